@@ -6,6 +6,11 @@ SHELL := bash
 
 TEMPLATES := t272 t333
 CELLS ?= tgdff_1 inv_1 tap_1
+CORNERS := tt ss
+# Liberty names of the corners in the locked limits files; char/liberty.py checks each against its corner.
+LABEL_tt := tt_025C_1v80
+LABEL_ss := ss_100C_1v60
+PYTHON ?= python3
 
 TOOL := build/tool/kudu-shift
 TESTS := build/tool/kudu-tests
@@ -19,10 +24,14 @@ SCHEMATICS := $(LAYOUTS:.mag=.spice)
 GDS := $(foreach t,$(TEMPLATES),$(foreach n,$(call names,$(t)),build/$(t)/$(n).gds))
 BUILT_LEF := $(foreach t,$(TEMPLATES),$(foreach n,$(call names,$(t)),build/lef/$(t)/$(n).lef))
 CLOCK_ROWS := $(foreach t,$(TEMPLATES),$(foreach n,$(call names,$(t)),build/$(t)/$(n).clock.rst))
+RECORDS = $(foreach cell,$(CELLS),build/char/$(1)/$(2)/$(cell).json)
+BUILT_LIBS := $(foreach t,$(TEMPLATES),$(foreach c,$(CORNERS),build/lib/kudu_$(t)__$(LABEL_$(c)).lib))
+BUILT_VERILOG := $(foreach t,$(TEMPLATES),build/verilog/kudu_$(t).v)
+CHAR_SOURCES := char/characterise.py char/tasks.py char/bench.py char/spice.py char/cells.toml
 
-.PHONY: all tool cells views update-views check unit-tests $(TEMPLATES:%=signoff-%) clean
+.PHONY: all tool cells views char update-views check unit-tests $(TEMPLATES:%=signoff-%) clean
 
-all: tool cells views build/doc/clock_report.rst
+all: tool cells views char build/doc/clock_report.rst
 
 # Tool
 build/tool/CMakeCache.txt: CMakeLists.txt
@@ -57,9 +66,43 @@ $(foreach t,$(TEMPLATES),$(eval $(call template_rules,$(t))))
 cells: $(LAYOUTS) $(SCHEMATICS)
 views: $(GDS) $(BUILT_LEF)
 
+# Characterisation
+# signoff extract writes the netlists that its own checks simulate. One run a template, because
+# runs of one configuration share signoff's work folder.
+define extract_rule
+build/extracted/kudu_$(1).stamp: $(foreach n,$(call names,$(1)),build/$(1)/$(n).mag build/$(1)/$(n).spice) signoff/kudu_$(1).toml
+	$(SIGNOFF) extract signoff/kudu_$(1).toml >build/$(1)/extract.log 2>&1 || { cat build/$(1)/extract.log; exit 1; }
+	touch $$@
+endef
+$(foreach t,$(TEMPLATES),$(eval $(call extract_rule,$(t))))
+
+# One job a cell and corner, each with its own run folder
+define char_rule
+build/char/$(1)/$(2)/%.json: cells/%.sym build/$(1)/kudu_$(1)__%.report.json build/extracted/kudu_$(1).stamp $(CHAR_SOURCES)
+	$(PYTHON) char/characterise.py --sym cells/$$*.sym --template $(1) --corner $(2) \
+	  --limits signoff/kudu_$(1).limits.toml --netlist build/extracted/kudu_$(1)__$$*.spice \
+	  --report build/$(1)/kudu_$(1)__$$*.report.json --work build/char/$(1)/$(2)/$$* --out $$@
+
+build/lib/kudu_$(1)__$(LABEL_$(2)).lib: $(call RECORDS,$(1),$(2)) char/liberty.py
+	$(PYTHON) char/liberty.py --template $(1) --corner $(2) --limits signoff/kudu_$(1).limits.toml \
+	  --sources build/char/$(1)/$(2) --out $$@ $(call RECORDS,$(1),$(2))
+endef
+$(foreach t,$(TEMPLATES),$(foreach c,$(CORNERS),$(eval $(call char_rule,$(t),$(c)))))
+
+build/verilog/kudu_%.v: build/lib/kudu_%__$(LABEL_tt).lib $(wildcard cells/*.v.in) char/verilog.py char/liberty_read.py
+	$(PYTHON) char/verilog.py --liberty $< --cells cells --template $* --out $@
+
+char: $(BUILT_LIBS) $(BUILT_VERILOG)
+
 # Committed views only change on request, so signoff can compare them with the rebuilt ones.
-update-views: $(BUILT_LEF) build/doc/clock_report.rst
+update-views: $(BUILT_LEF) $(BUILT_LIBS) $(BUILT_VERILOG) build/doc/clock_report.rst
 	cp build/doc/clock_report.rst doc/clock_report.rst
+	mkdir -p lib verilog
+	for view in $(BUILT_LIBS) $(BUILT_VERILOG); do \
+	  target=$${view#build/}; \
+	  cp $$view $$target; \
+	  echo "updated $$target"; \
+	done
 	for lef in $(BUILT_LEF); do \
 	  target=lef/$${lef#build/lef/}; \
 	  mkdir -p $$(dirname $$target); \
@@ -95,6 +138,8 @@ build/doc/clock_report.rst: $(CLOCK_ROWS)
 # Checks
 unit-tests: $(TESTS)
 	ctest --test-dir build/tool --output-on-failure --no-tests=error 2>&1 | tee build/tool/ctest.log
+	mkdir -p build/char
+	$(PYTHON) -m pytest tests/char -q -p no:cacheprovider 2>&1 | tee build/char/pytest.log
 
 # Each run keeps its log and verdict line beside signoff's own folder.
 define signoff_rule
@@ -125,4 +170,4 @@ check: all
 	exit $$status
 
 clean:
-	rm -rf build/tool build/lef build/doc build/signoff $(TEMPLATES:%=build/%)
+	rm -rf build/tool build/lef build/doc build/signoff build/extracted build/char build/lib build/verilog $(TEMPLATES:%=build/%)

@@ -6,7 +6,7 @@ This is our table of every case the design review of the plan found, plus the tw
 What this landing covers
 ------------------------
 
-This landing contains the generator, the two rule tables (templates/t272.toml and templates/t333.toml), and tgdff_1, inv_1 and tap_1 built on both templates. All three pass drc, abutment, lvs, pex, lef, original and rebuilt in both signoff runs, and the router_shares_node fault is caught by lvs on kudu_t333. Characterisation, the benches, the GDI cells, the synchronisers, the test block and the gdi_swapped_pn fault are not built.
+This landing contains the generator, the two rule tables (templates/t272.toml and templates/t333.toml), and tgdff_1, inv_1 and tap_1 built on both templates with Liberty at tt and ss and Verilog models. The benches beyond tgdff_1's function bench, the GDI cells, the synchronisers, the test block and the gdi_swapped_pn fault are not built.
 
 The steps named below are those of the plan's order of work:
 
@@ -29,7 +29,7 @@ The steps named below are those of the plan's order of work:
    * - 6
      - The studies: document-1 bench, cross-template match, datasheets
 
-Step 1 is done with this landing, so rows 3 to 7 and row 10 name the tests that cover them now. Every other row waits for a later step.
+Steps 1 and 2 are done with this landing, so rows 3 to 7, 10, 14 and 15 name the tests that cover them now. Every other row waits for a later step.
 
 Findings
 --------
@@ -113,10 +113,10 @@ Rows 1 to 13 come from the design review. Rows 14 and 15 come from the second re
    * - 14
      - One setup and one hold value per data edge, taken at the middle clock and data slew, is not a safe bound over the rest of the slew range. A slow clock slew delays the local clock inverters, so the tgdff_1 master stays open longer and hold measured at the middle slew can be short by tens of ps.
      - medium
-     - Rule for characterisation: setup is measured at the slowest data slew with the fastest clock slew, and hold at the fastest data slew with the slowest clock slew, with the same number of runs. Not built yet.
-     - Planned in step 2: signoff's arcs check, which runs the cell at each setup and hold and 30% short of it, at one grid point. No run yet shows that the corner values bound the whole slew range.
+     - Setup is a table over the D slew with CLK at its fastest edge, and hold a table over the CLK slew with D at its fastest edge, each of two points (0.01 and 1.0 ns). The slow point is the slew corner of this rule, and the fast point is the one that signoff's arcs check runs, where a single corner value would be too large for it by up to 400 ps. Built with characterisation, as the Characterisation document describes.
+     - signoff's arcs check at the fast point of each table, at tt and ss on both templates. The slow point is measured at the slew corner itself, so it bounds the corner; between the points STA interpolates.
    * - 15
      - A Liberty without internal power leaves a tool only the CLK pin capacitance to judge clock power by. tgdff_1, with a small pin load and an internal clock inverter pair, then looks far better than the GDI flops.
      - medium
-     - Rule for characterisation: supply energy is measured per CLK edge with D held and per output transition, less the energy of the load, and written as internal_power. One point is checked against a separate simulation. Not built yet.
-     - Planned in step 2: that one-point check, and signoff's arcs check, which compares the rise plus fall energy of each pin with ngspice within a factor of 1.35.
+     - Supply energy is measured per CLK edge with D held, per D edge with CLK held and per output transition, less the standing current and half the load's CV^2 per switching output, and written as internal_power. Built with characterisation.
+     - tests/char/test_second_simulation.py compares two clock cycles of supply energy with the sum of the Liberty groups, within 5%, and signoff's arcs check compares each pin's rise plus fall energy with ngspice within a factor of 1.35.

@@ -1,0 +1,6 @@
+library ("garbled") {
+  cell ("kudu_t272__inv_1") {
+    pin ("A") { direction : input; }
+    }
+  }
+}

@@ -1,0 +1,217 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests/cases/char"
+sys.path.insert(0, str(ROOT / "char"))
+import liberty  # noqa: E402
+from bench import Wave  # noqa: E402
+from spice import Corner, SimulationError, corner_label, find_corner, parse_values  # noqa: E402
+
+TT = Corner("tt", "tt", 1.8, 25.0)
+
+
+def lines(name):
+    return (CASES / name).read_text().splitlines(keepends=True)
+
+
+# Reading ngspice's answers
+def test_values_read():
+    values = parse_values(lines("measures_good.txt"), ["qa_50", "qa_20"], "point 3")
+    assert values == {"qa_50": 4.812345e-10, "qa_20": 4.712345e-10}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("measures_missing.txt", r"point 3: no result for qa_20"),
+    ("measures_garbled.txt", r"point 3: cannot read qa_20 from 'qa_20 = 4.71234.5e-10'"),
+    ("measures_failed.txt", r"point 3: measure qa_20 failed: Error: measure  qa_20  when\(WHEN\) : out of interval"),
+])
+def test_bad_answer_fails_by_name(case, message):
+    with pytest.raises(SimulationError, match=message):
+        parse_values(lines(case), ["qa_50", "qa_20"], "point 3")
+
+
+def test_failed_analysis_stops_the_run():
+    text = ["ngspice 4 -> tran 1p 8.7n 0 1p\n", "doAnalyses: TRAN:  Timestep too small; time = 2e-10\n",
+            "ngspice 5 -> print qa_50\n", "qa_50 = 1e-10\n"]
+    with pytest.raises(SimulationError, match="point 1: 'tran 1p 8.7n 0 1p' failed"):
+        parse_values(text, ["qa_50"], "point 1")
+
+
+# Corners and names
+def test_corner_labels():
+    assert corner_label(TT) == "tt_025C_1v80"
+    assert corner_label(Corner("ss", "ss", 1.6, 100.0)) == "ss_100C_1v60"
+    assert corner_label(Corner("ff", "ff", 1.95, -40.0)) == "ff_n40C_1v95"
+
+
+def test_corners_from_limits():
+    corner = find_corner(ROOT / "signoff/kudu_t272.limits.toml", "ss")
+    assert (corner.process, corner.vdd, corner.temp) == ("ss", 1.6, 100.0)
+    with pytest.raises(SimulationError, match="no corner named fs"):
+        find_corner(ROOT / "signoff/kudu_t272.limits.toml", "fs")
+    with pytest.raises(SimulationError, match="garbled_template.toml"):
+        find_corner(ROOT / "tests/cases/garbled_template.toml", "tt")
+
+
+def test_overlapping_edges_fail():
+    wave = Wave(0)
+    wave.edge(1.0, 0.5, 1, 0.5)
+    with pytest.raises(SimulationError, match="overlaps"):
+        wave.edge(1.2, 0.1, 0, 0.1)
+
+
+# Liberty writer
+@pytest.mark.parametrize("values", [[0.0018, 0.0056], [0.0056, 0.0018]])
+def test_capacitance_takes_the_worst_side_state(values):
+    assert liberty.worst(values, "D rise") == 0.0056
+
+
+def test_no_side_state_fails():
+    with pytest.raises(liberty.LibertyError, match="D rise: no side state"):
+        liberty.worst([], "D rise")
+
+
+def record(name, kind="gate"):
+    return {"cell": f"kudu_t272__{name}", "kind": kind, "template": "t272",
+            "corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25.0},
+            "area_um2": 1.2512, "pins": [], "slews_ns": [0.01, 0.1], "loads_pf": [0.001, 0.01]}
+
+
+def test_record_of_another_corner_fails():
+    wrong = record("tap_1", "tap")
+    wrong["corner"]["vdd"] = 1.6
+    with pytest.raises(liberty.LibertyError, match="kudu_t272__tap_1: characterised at"):
+        liberty.library([wrong], "t272", TT, "build/char/t272/tt")
+
+
+def test_missing_constraint_fails():
+    flop = record("tgdff_1", "flop")
+    grid = [[0.1, 0.2], [0.3, 0.4]]
+    flop.update(recipe={"clock": "CLK", "data": "D", "q": "Q", "qn": "QN"},
+                leakage=[{"when": "!CLK", "power_nw": 0.4}],
+                capacitance_pf={"CLK": {"rise": [0.0015], "fall": [0.0015]}, "D": {"rise": [0.002], "fall": [0.002]}},
+                quiet_energy_pj={key: [0.01, 0.01] for key in ("clock_rise_low", "clock_rise_high", "clock_fall_low",
+                                                              "clock_fall_high", "clock_fall_flip_low",
+                                                              "clock_fall_flip_high", "data_rise_open",
+                                                              "data_fall_open", "data_rise_closed",
+                                                              "data_fall_closed")},
+                clock_to_output={key: grid for key in ("energy_q_rise", "energy_q_fall")},
+                constraints=[{"kind": "setup", "edge": "rise", "slews_ns": [0.01, 0.1],
+                              "points": [{"value_ns": 0.02}, {"value_ns": 0.3}]}])
+    with pytest.raises(liberty.LibertyError, match="kudu_t272__tgdff_1: no setup fall constraint"):
+        liberty.library([flop], "t272", TT, "build/char/t272/tt")
+
+
+def test_non_positive_transition_fails():
+    gate = record("inv_1")
+    grid = [[0.1, 0.2], [0.3, 0.4]]
+    gate.update(recipe={"input": "A", "output": "Y", "function": "!A"}, negative_unate=True,
+                leakage=[{"when": "A", "power_nw": 0.3}], capacitance_pf={"A": {"rise": [0.002], "fall": [0.002]}},
+                input_to_output={"rise": grid, "fall": grid, "rise_slew": grid, "fall_slew": [[0.1, 0.2], [0.0, 0.4]],
+                                 "energy_rise": grid, "energy_fall": grid})
+    with pytest.raises(liberty.LibertyError, match="fall_slew: a transition is not positive"):
+        liberty.library([gate], "t272", TT, "build/char/t272/tt")
+    gate["input_to_output"]["fall_slew"] = grid
+    text = liberty.library([gate], "t272", TT, "build/char/t272/tt")
+    assert 'function : "!A";' in text and "timing_sense : negative_unate;" in text
+
+
+def test_library_name_must_match_its_corner(tmp_path):
+    path = tmp_path / "tap.json"
+    path.write_text(json.dumps(record("tap_1", "tap")))
+    command = [sys.executable, str(ROOT / "char/liberty.py"), "--template", "t272", "--corner", "tt",
+               "--limits", str(ROOT / "signoff/kudu_t272.limits.toml"), "--sources", "build/char/t272/tt"]
+    wrong = subprocess.run(command + ["--out", str(tmp_path / "kudu_t272__ss_100C_1v60.lib"), str(path)],
+                           capture_output=True, text=True)
+    assert wrong.returncode == 1 and "makes kudu_t272__tt_025C_1v80.lib" in wrong.stderr
+    right = subprocess.run(command + ["--out", str(tmp_path / "kudu_t272__tt_025C_1v80.lib"), str(path)],
+                           capture_output=True, text=True)
+    assert right.returncode == 0, right.stderr
+    assert (tmp_path / "kudu_t272__tt_025C_1v80.lib").read_text().startswith("/* Generated by char/liberty.py")
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "inv_1.json"
+    path.write_text('{"cell": "kudu_t272__inv_1", ')
+    command = [sys.executable, str(ROOT / "char/liberty.py"), "--template", "t272", "--corner", "tt",
+               "--limits", str(ROOT / "signoff/kudu_t272.limits.toml"), "--sources", "build/char/t272/tt",
+               "--out", str(tmp_path / "kudu_t272__tt_025C_1v80.lib"), str(path)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 1 and "inv_1.json" in result.stderr
+    assert not (tmp_path / "kudu_t272__tt_025C_1v80.lib").exists()
+
+
+# Setup and hold bisection, on a stand-in for the simulated race
+from tasks import BISECTION_STEPS, GAP_FAIL, GAP_PASS, PUSH_OUT, FlopTask  # noqa: E402
+
+
+class StandIn(FlopTask):
+    def __init__(self, boundary, delay=0.3, push=0.0):
+        self.cell = "stand_in"
+        self.boundary, self.delay, self.push = boundary, delay, push
+        self.runs = 0
+
+    def race(self, session, kind, rising, gap, data_slew, clock_slew):
+        self.runs += 1
+        if gap < self.boundary:
+            return None
+        # The delay pushes out as the gap closes on the boundary
+        return self.delay * (1 + self.push / max(gap - self.boundary, 1e-6))
+
+
+def test_bisection_lands_on_the_boundary():
+    stand_in = StandIn(0.1234)
+    result = stand_in.bisect(None, "setup", True, 0.01, 0.01)
+    assert 0 <= result["value_ns"] - 0.1234 <= result["step_ns"] <= 0.001
+    assert stand_in.runs == BISECTION_STEPS + 2
+
+
+def test_push_out_just_past_the_limit_fails():
+    # At 10 ps past the boundary the delay is pushed out by just over PUSH_OUT.
+    push = PUSH_OUT * 0.010 * 1.01
+    result = StandIn(0.1, push=push).bisect(None, "hold", False, 0.01, 0.01)
+    assert result["value_ns"] > 0.110
+    assert result["value_ns"] - 0.110 < 0.001
+
+
+@pytest.mark.parametrize("boundary, message", [
+    (GAP_PASS + 0.1, "fails even at a gap of"),
+    (GAP_FAIL - 0.1, "still passes at a gap of .* no bracket"),
+])
+def test_bisection_without_a_bracket_fails(boundary, message):
+    with pytest.raises(SimulationError, match=message):
+        StandIn(boundary).bisect(None, "setup", False, 1.0, 0.01)
+
+
+# Recipes
+import characterise  # noqa: E402
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[inv_1]\nkind = "gate"\ninput = "A"\noutput = "Y"\n', "inv_1 has no function"),
+    ('[inv_1]\nkind = "latch"\n', "kind 'latch'"),
+    ('[inv_1]\nkind = "gate"\ninput = "B"\noutput = "Y"\nfunction = "!B"\n', "names B, which is not a pin"),
+    ('[tap_1]\nkind = "tap"\n', "no entry for inv_1"),
+    ('[inv_1\nkind = "gate"\n', "recipes"),
+])
+def test_bad_recipe_fails(tmp_path, text, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    pins = [{"name": "A", "direction": "input"}, {"name": "Y", "direction": "output"}]
+    with pytest.raises(SimulationError, match=message):
+        characterise.load_recipe(path, "inv_1", pins)
+
+
+def test_missing_netlist_fails(tmp_path):
+    command = [sys.executable, str(ROOT / "char/characterise.py"), "--sym", str(ROOT / "cells/inv_1.sym"),
+               "--template", "t272", "--corner", "tt", "--limits", str(ROOT / "signoff/kudu_t272.limits.toml"),
+               "--netlist", str(tmp_path / "none.spice"), "--report", str(CASES / "inv_1.report.json"),
+               "--work", str(tmp_path / "work"), "--out", str(tmp_path / "inv_1.json")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 1 and "cannot read netlist" in result.stderr
+    assert not (tmp_path / "inv_1.json").exists()

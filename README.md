@@ -14,13 +14,14 @@ Every output carries the full name kudu_T__NAME, for example kudu_t272__tgdff_1.
 
 ## Set-up and use
 
-On a fresh machine with the SKY130 PDK in $PDK_ROOT, Magic, netgen, ngspice, KLayout and `signoff`:
+On a fresh machine with the SKY130 PDK in $PDK_ROOT, Magic, netgen, ngspice, KLayout, OpenSTA, Yosys, Icarus
+Verilog and `signoff`:
 
-    make          # the tool, every cell on both templates, GDS and LEF
-    make check    # unit tests, layout cases, and both sign-off runs
+    make          # the tool, every cell on both templates, GDS, LEF, Liberty and Verilog
+    make check    # unit tests, layout cases, characterisation tests, and both sign-off runs
 
-`.ci/run` installs the Debian packages that the build needs (CMake, g++, Boost, toml++, Catch2) and then runs
-both commands. One cell by hand:
+`.ci/run` installs the Debian packages that the build needs (CMake, g++, Boost, toml++, Catch2) and pytest, and
+then runs both commands. One cell by hand:
 
     build/tool/kudu-shift --template templates/t272.toml --cell cells/tgdff_1.sym --out build/t272
 
@@ -42,7 +43,25 @@ tgdff_1 must capture D on seven rising edges of CLK, at tt and at ss, on the ext
 faults (tests/faults/) are run by signoff's faults check in kudu_t333: router_shares_node must fail lvs and
 tgdff_falling_edge must fail the function bench. `make check` also runs the unit tests and the layout cases
 (tests/layout/check_cases.py: small generated cells between taps through the kit's KLayout deck and Magic's
-full rules, and the extraction of a 0.36 um nfet) under ctest.
+full rules, and the extraction of a 0.36 um nfet) under ctest, and the characterisation tests under pytest
+(tests/char/), among them separate ngspice runs that check a delay point, the power model and a leakage state
+of the committed Liberty.
+
+## Timing views
+
+char/ characterises every cell at the corners of the locked limits files (tt at 1.8 V and 25 C, ss at 1.6 V
+and 100 C) on the netlists that `signoff extract` writes, and builds from them:
+
+| View | Made by | Committed |
+|---|---|---|
+| build/char/T/CORNER/NAME.json | char/characterise.py, one job a cell and corner | no |
+| lib/kudu_T__CORNER.lib (for example kudu_t272__tt_025C_1v80.lib) | char/liberty.py | yes |
+| verilog/kudu_T.v | char/verilog.py, from the tt Liberty and cells/NAME.v.in | yes |
+
+What each cell needs for characterisation beyond its symbolic source (its kind, and for a flop the nets that hold
+its state) is in char/cells.toml. The method and its counts are in doc/characterisation.rst. The committed LEF,
+Liberty, Verilog and clock report are compared with the rebuilt ones by signoff, so after a change that moves them
+run `make update-views` and commit what it copies.
 
 ## Layout
 
@@ -52,7 +71,8 @@ full rules, and the extraction of a 0.36 um nfet) under ctest.
 | templates/ | t272.toml, t333.toml |
 | cells/ | the symbolic cells |
 | magic/ | Magic Tcl that writes GDS and LEF |
-| lef/ | committed LEF views, compared with the rebuilt ones |
+| char/ | characterisation, the Liberty and Verilog writers |
+| lef/, lib/, verilog/ | committed views, compared with the rebuilt ones |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | templates, design review, clock report |
-| tests/ | unit tests, layout cases, test inputs (cases/) |
+| doc/ | templates, design review, characterisation, clock report |
+| tests/ | unit tests, layout cases, characterisation tests (char/), test inputs (cases/) |
