@@ -153,8 +153,10 @@ Checks of our own
 -----------------
 
 signoff's arcs check runs every table at one random grid point and at its sharpest bend, and runs setup, hold,
-capacitance, leakage and energy again. The tests in tests/char/ add separate ngspice runs of the committed t272
-tt library, written apart from char/:
+capacitance, leakage and energy again, the energy of CLK and D only in one ``when`` state each. The tests in
+tests/char/ add separate ngspice runs of the committed t272 tt library, written apart from char/, and cover the
+other states too. Each writes its pair of figures to build/char/second_simulation.txt; the values below are from
+``python3 -m pytest tests/char`` on the committed library.
 
 .. list-table::
    :header-rows: 1
@@ -162,21 +164,36 @@ tt library, written apart from char/:
    * - Figure
      - Second simulation
      - Bound
-   * - CLK to Q, rise and fall, at 0.12 ns and 0.008 pF
+     - Simulated
+     - Liberty
+   * - CLK to Q rise at 0.12 ns and 0.008 pF (ns)
      - the same point with the state set by clock edges, at a 0.1 ps step
      - 1%
-   * - Internal energy
-     - two clock cycles in which Q falls and rises and D moves while CLK is high, against the sum of the CLK,
-       Q, QN and D groups and the loads' CV^2
+     - 0.344258
+     - 0.34427
+   * - CLK to Q fall, the same point (ns)
+     - the same run
+     - 1%
+     - 0.378725
+     - 0.37875
+   * - Internal energy of two cycles (pJ)
+     - Q falls and rises and D moves while CLK is high, against the sum of the CLK group where D differs from Q,
+       the Q, QN and D groups and the loads' CV^2
      - 5%
-   * - Leakage of !CLK&!D&Q
-     - the state seeded on other nets and read as the current into the grounds
+     - 0.218974
+     - 0.218973
+   * - D rising and falling with CLK low (pJ)
+     - the two edges in one run, against D's ``!CLK`` group
+     - 5%
+     - 0.0315259
+     - 0.032512
+   * - Leakage of !CLK&!D&Q (nW)
+     - the state seeded on other nets and read as the current into the grounds and the inputs held low
      - 2%
-   * - Verilog delays
-     - read back against the tables
-     - 0.6 ps
+     - 0.484179
+     - 0.484179
 
-The committed library passes all four within 0.01% (``python3 -m pytest tests/char``).
+The Verilog delays are read back against the tables, within 0.6 ps.
 
 Run time
 --------

@@ -215,3 +215,14 @@ def test_missing_netlist_fails(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 1 and "cannot read netlist" in result.stderr
     assert not (tmp_path / "inv_1.json").exists()
+
+
+@pytest.mark.parametrize("level, stored, holds", [(0.17, 0, True), (0.19, 0, False), (1.63, 1, True), (1.61, 1, False)])
+def test_run_must_start_from_the_seeded_state(level, stored, holds):
+    stand_in = StandIn(0.0)
+    stand_in.vdd = 1.8
+    if holds:
+        stand_in.start_check({"q_start": level}, stored, "point 1")
+    else:
+        with pytest.raises(SimulationError, match=f"point 1: the run does not start from Q={stored}"):
+            stand_in.start_check({"q_start": level}, stored, "point 1")

@@ -16,6 +16,19 @@ CELL = "kudu_t272__tgdff_1"
 LIBRARY = ROOT / "lib/kudu_t272__tt_025C_1v80.lib"
 NETLIST = ROOT / f"build/extracted/{CELL}.spice"
 TT = Corner("tt", "tt", 1.8, 25.0)
+REPORT = ROOT / "build/char/second_simulation.txt"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def report():
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("# figure, second simulation, committed Liberty\n")
+
+
+def compare(name, measured, stated, rel):
+    with REPORT.open("a") as out:
+        out.write(f"{name} {measured:.6g} {stated:.6g}\n")
+    assert measured == pytest.approx(stated, rel=rel), f"{name}: {measured:.6g} simulated, {stated:.6g} in Liberty"
 
 
 @pytest.fixture(scope="module")
@@ -67,8 +80,9 @@ meas tran rise_delay trig v(clk) val=0.9 rise=1 td=1.4n targ v(q) val=0.9 rise=1
 meas tran fall_delay trig v(clk) val=0.9 rise=1 td=3.5n targ v(q) val=0.9 fall=1 td=3.5n
 .endc"""
     values, output = simulate(tmp_path, "delay_point", body)
-    assert values["rise_delay"] / 1e-9 == pytest.approx(rise.at(2, 2), rel=0.01), output[-1500:]
-    assert values["fall_delay"] / 1e-9 == pytest.approx(fall.at(2, 2), rel=0.01), output[-1500:]
+    assert "rise_delay" in values and "fall_delay" in values, output[-1500:]
+    compare("clock_to_q_rise_ns", values["rise_delay"] / 1e-9, rise.at(2, 2), 0.01)
+    compare("clock_to_q_fall_ns", values["fall_delay"] / 1e-9, fall.at(2, 2), 0.01)
 
 
 def test_power_model_over_two_cycles(tmp_path, flop):
@@ -110,8 +124,34 @@ meas tran q_late find v(q) at=16.5n
 .endc"""
     values, output = simulate(tmp_path, "two_cycles", body)
     assert values["q_mid"] < 0.1 and values["q_late"] > 1.7, "Q must fall in the third cycle and rise in the fourth"
-    measured = -(values["q_pwr"] + values["q_pb"]) * 1.8 / 1e-12
-    assert measured == pytest.approx(expected, rel=0.05), f"{measured:.5f} pJ simulated, {expected:.5f} pJ from Liberty"
+    compare("two_cycles_pj", -(values["q_pwr"] + values["q_pb"]) * 1.8 / 1e-12, expected, 0.05)
+
+
+def test_data_edges_with_the_master_open(tmp_path, flop):
+    """D rising and falling with CLK low, against D's group when !CLK, within 5%."""
+    slew = 0.12
+    ramp = slew / 0.6
+    rise = table(flop, "D", "internal_power/rise_power", when="!CLK")
+    fall = table(flop, "D", "internal_power/fall_power", when="!CLK")
+    index = rise.index_1.index(slew)
+    body = f"""
+Vvpwr vpwr 0 1.8
+Vvpb vpb 0 1.8
+Vclk clk 0 0
+Vd d 0 PWL(0 0 1n 0 {1 + ramp:.4f}n 1.8 3n 1.8 {3 + ramp:.4f}n 0)
+Xdut clk d q qn 0 0 vpb vpwr {CELL}
+Cq q 0 0.5f
+Cqn qn 0 0.5f
+.nodeset v(xdut.s2)=0 v(xdut.s3)=1.8
+.control
+tran 1p 5n 0 1p
+meas tran q_pwr integ i(vvpwr) from=0.9n to=5n
+meas tran q_pb integ i(vvpb) from=0.9n to=5n
+meas tran q_most max v(q) from=0.9n to=5n
+.endc"""
+    values, output = simulate(tmp_path, "master_open", body)
+    assert values["q_most"] < 0.1, "Q must stay low while the master follows D"
+    compare("data_open_pj", -(values["q_pwr"] + values["q_pb"]) * 1.8 / 1e-12, rise.at(index, 0) + fall.at(index, 0), 0.05)
 
 
 def test_leakage_of_one_state(tmp_path, flop):
@@ -135,8 +175,7 @@ print v(q) ground
     values, output = simulate(tmp_path, "leakage_state", body)
     assert "ground" in values, output[-1500:]
     assert re.search(r"^v\(q\) = 1\.[789]", output, re.MULTILINE), "the seeds must hold Q high"
-    measured = values["ground"] * 1.8 / 1e-9
-    assert measured == pytest.approx(stated, rel=0.02), f"{measured:.5f} nW simulated, {stated} nW in Liberty"
+    compare("leakage_nw", values["ground"] * 1.8 / 1e-9, stated, 0.02)
 
 
 def test_specify_delays_are_the_chosen_table_point(flop):
@@ -146,5 +185,5 @@ def test_specify_delays_are_the_chosen_table_point(flop):
         assert match, f"no CLK to {pin} path"
         rise = table(flop, pin, "timing/cell_rise", "CLK").at(1, 1)
         fall = table(flop, pin, "timing/cell_fall", "CLK").at(1, 1)
-        assert float(match.group(1)) == pytest.approx(rise, abs=0.0006)
-        assert float(match.group(2)) == pytest.approx(fall, abs=0.0006)
+        assert float(match.group(1)) == pytest.approx(rise, abs=0.0006), f"CLK to {pin} rise"
+        assert float(match.group(2)) == pytest.approx(fall, abs=0.0006), f"CLK to {pin} fall"

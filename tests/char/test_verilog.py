@@ -13,7 +13,7 @@ import verilog  # noqa: E402
 
 MODULES = ["kudu_t272__tgdff_1", "kudu_t272__inv_1", "kudu_t272__tap_1"]
 
-# Read by hand from arcs.lib at [1][1], where every cell_rise is above its cell_fall
+# The values of arcs.lib at [1][1], where every cell_rise is above its cell_fall, copied from the file
 RISE_LARGER = [
     "(posedge CLK => (Q +: D)) = (0.411, 0.311);",
     "(posedge CLK => (QN -: D)) = (0.461, 0.361);",
