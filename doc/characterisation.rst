@@ -95,8 +95,8 @@ Pin capacitance
 Capacitance is the charge that an input's source delivers over one edge, less its standing current, divided by
 the swing, on 50 ps edges with the outputs at the lightest load. We measure CLK rising with Q still and with Q
 switching, and falling, and D rising and falling with CLK low and with CLK high. Liberty takes the largest value
-of each edge over these side states. The side states of D differ by 3x (5.6 fF with CLK low, when D charges the
-master node through the open transmission gate, and 1.8 fF with CLK high), and the largest value is the safe
+of each edge over these side states. The side states of D differ by 3x (in kudu_t272__tgdff_1 at tt, 5.6 fF with CLK low,
+when D charges the master node through the open transmission gate, and 1.8 fF with CLK high), and the largest value is the safe
 one for the data paths that arrive late.
 
 Leakage
@@ -105,8 +105,8 @@ Leakage
 Leakage is the power of the operating point, the sum of V times I over VPWR, VPB and the inputs held high, for
 every input state and stored value (eight states of CLK, D and Q for a flop, two for an inverter). Liberty gives
 each state in a ``leakage_power`` group with its ``when``, and their mean as ``cell_leakage_power``. Our pfets are
-pfet_01v8, not the kit's high-threshold ones, so tgdff_1 leaks about 0.47 nW at tt against 0.008 nW for
-sky130_fd_sc_hd__dfxtp_1.
+pfet_01v8, not the kit's high-threshold ones, so tgdff_1 leaks about 0.47 nW at tt (cell_leakage_power in
+lib/kudu_t272__tt_025C_1v80.lib) against 0.008 nW for sky130_fd_sc_hd__dfxtp_1 in the kit's tt library.
 
 Internal energy
 ---------------
