@@ -45,17 +45,17 @@ Start state
 -----------
 
 A flop run starts from an operating point with CLK low, and the stored value is chosen by ``.nodeset`` seeds on
-the nets that char/cells.toml names for the cell (for tgdff_1, s1 and m1). Each run checks Q at its first
-picosecond against the state it asked for, so a seed that fails to hold stops the job. This saves the clock
-pulse that would otherwise set the state, and with it a third of the run time.
+the nets that char/cells.toml names for the cell (for tgdff_1, s1 and m1). Each run checks Q at 10 ps against
+the state it asked for, so a seed that fails to hold stops the job. This saves the clock pulse that would
+otherwise set the state.
 
 Delay and slew
 --------------
 
 For each slew and load, one transient holds both edges of the output: CLK rises with D high (Q rises, QN
 falls), D falls while CLK is high, CLK falls on a fast edge, and 1.5 ns later CLK rises again (Q falls, QN
-rises). Q and QN carry the same load, as in signoff's runs. The 1.5 ns is needed at ss, where the master takes
-more than 0.5 ns to take up the new D after CLK falls. An inverter gets its input rising and falling in one
+rises). Q and QN carry the same load, as in signoff's runs. The 1.5 ns lets the master take up the new D
+before the second edge, which at ss takes more than 0.5 ns. An inverter gets its input rising and falling in one
 transient in the same way.
 
 Setup and hold
