@@ -27,7 +27,7 @@ CLOCK_ROWS := $(foreach t,$(TEMPLATES),$(foreach n,$(call names,$(t)),build/$(t)
 RECORDS = $(foreach cell,$(CELLS),build/char/$(1)/$(2)/$(cell).json)
 BUILT_LIBS := $(foreach t,$(TEMPLATES),$(foreach c,$(CORNERS),build/lib/kudu_$(t)__$(LABEL_$(c)).lib))
 BUILT_VERILOG := $(foreach t,$(TEMPLATES),build/verilog/kudu_$(t).v)
-CHAR_SOURCES := char/characterise.py char/tasks.py char/bench.py char/spice.py char/cells.toml
+CHAR_SOURCES := char/characterise.py char/tasks.py char/bench.py char/spice.py char/files.py char/cells.toml
 
 .PHONY: all tool cells views char update-views check unit-tests $(TEMPLATES:%=signoff-%) clean
 
@@ -83,13 +83,13 @@ build/char/$(1)/$(2)/%.json: cells/%.sym build/$(1)/kudu_$(1)__%.report.json bui
 	  --limits signoff/kudu_$(1).limits.toml --netlist build/extracted/kudu_$(1)__$$*.spice \
 	  --report build/$(1)/kudu_$(1)__$$*.report.json --work build/char/$(1)/$(2)/$$* --out $$@
 
-build/lib/kudu_$(1)__$(LABEL_$(2)).lib: $(call RECORDS,$(1),$(2)) char/liberty.py
+build/lib/kudu_$(1)__$(LABEL_$(2)).lib: $(call RECORDS,$(1),$(2)) char/liberty.py char/spice.py char/files.py
 	$(PYTHON) char/liberty.py --template $(1) --corner $(2) --limits signoff/kudu_$(1).limits.toml \
 	  --sources build/char/$(1)/$(2) --out $$@ $(call RECORDS,$(1),$(2))
 endef
 $(foreach t,$(TEMPLATES),$(foreach c,$(CORNERS),$(eval $(call char_rule,$(t),$(c)))))
 
-build/verilog/kudu_%.v: build/lib/kudu_%__$(LABEL_tt).lib $(wildcard cells/*.v.in) char/verilog.py char/liberty_read.py
+build/verilog/kudu_%.v: build/lib/kudu_%__$(LABEL_tt).lib $(wildcard cells/*.v.in) char/verilog.py char/liberty_read.py char/files.py
 	$(PYTHON) char/verilog.py --liberty $< --cells cells --template $* --out $@
 
 char: $(BUILT_LIBS) $(BUILT_VERILOG)

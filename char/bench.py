@@ -7,6 +7,7 @@ from spice import SimulationError, header
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "0", "VNB": "0"}
 OPTIONS = "method=gear"
+# Maximum transient step
 STEP = "1p"
 
 NS = 1e-9

@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import os
 import shutil
 import sys
 import tomllib
@@ -11,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from files import replace_file  # noqa: E402
 from spice import SimulationError, find_corner  # noqa: E402
 from tasks import LOADS, SLEWS, FlopTask, GateTask  # noqa: E402
 
@@ -56,7 +56,7 @@ def characterise(args):
     name = symbolic.get("name", Path(args.sym).stem)
     cell = f"kudu_{args.template}__{name}"
     recipe = load_recipe(args.recipes, name, pins)
-    report = read_toml_json(args.report)
+    report = read_json(args.report)
     if report.get("cell") != cell:
         raise SimulationError(f"{args.report} is the report of {report.get('cell')}, not {cell}")
 
@@ -101,14 +101,10 @@ def characterise(args):
         record["capacitance_pf"] = task.capacitance()
         record["leakage"] = task.leakage()
 
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_suffix(".json.part")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    os.replace(temporary, out)
+    replace_file(args.out, json.dumps(record, indent=1) + "\n")
 
 
-def read_toml_json(path):
+def read_json(path):
     try:
         return json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:

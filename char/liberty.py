@@ -3,12 +3,12 @@
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from files import replace_file  # noqa: E402
 from spice import SimulationError, corner_label, find_corner  # noqa: E402
 
 SUPPLY_PINS = (
@@ -42,6 +42,10 @@ def energy(value):
     return number(value, 6)
 
 
+def power(value):
+    return number(value, 6)
+
+
 def row(values, format_value):
     return '"' + ", ".join(format_value(value) for value in values) + '"'
 
@@ -68,7 +72,7 @@ class Writer:
     def table(self, kind, template, indexes, values, format_value):
         self.open(f'{kind} ("{template}")')
         for number_, index in enumerate(indexes, 1):
-            self.line(f"index_{number_} ({row(index, number_to_text(index))});")
+            self.line(f"index_{number_} ({row(index, index_value)});")
         if values and isinstance(values[0], list):
             rows = [row(values_row, format_value) for values_row in values]
             self.line("values (" + ", \\\n".join(rows) + ");")
@@ -77,8 +81,8 @@ class Writer:
         self.close()
 
 
-def number_to_text(index):
-    return lambda value: number(value, 6)
+def index_value(value):
+    return number(value, 6)
 
 
 def check_record(record, template, corner):
@@ -98,8 +102,8 @@ def grid_shape(table, rows, columns, what):
         raise LibertyError(f"{what}: the table is not {rows} by {columns}")
 
 
-def supplies(writer):
-    for name, kind, _ in SUPPLY_PINS:
+def supplies(writer, pins=SUPPLY_PINS):
+    for name, kind, _ in pins:
         writer.open(f'pg_pin ("{name}")')
         writer.attribute("pg_type", kind)
         writer.attribute("voltage_name", f'"{name}"')
@@ -113,11 +117,11 @@ def leakage(writer, record):
     if not states:
         raise LibertyError(f"{record['cell']}: no leakage states")
     mean = sum(state["power_nw"] for state in states) / len(states)
-    writer.attribute("cell_leakage_power", energy(mean))
+    writer.attribute("cell_leakage_power", power(mean))
     for state in states:
         writer.open("leakage_power ()")
         writer.attribute("when", f'"{state["when"]}"')
-        writer.attribute("value", energy(state["power_nw"]))
+        writer.attribute("value", power(state["power_nw"]))
         writer.close()
 
 
@@ -268,7 +272,7 @@ def templates(writer, slews, loads):
         for number_, variable in enumerate(variables, 1):
             writer.attribute(f"variable_{number_}", variable)
         for number_, index in enumerate(indexes, 1):
-            writer.line(f"index_{number_} ({row(index, number_to_text(index))});")
+            writer.line(f"index_{number_} ({row(index, index_value)});")
         writer.close()
 
 
@@ -316,11 +320,7 @@ def library(records, template, corner, sources):
         if record["kind"] == "tap":
             writer.attribute("dont_use", "true")
             writer.attribute("dont_touch", "true")
-            for name_, kind, _ in SUPPLY_PINS[:2]:
-                writer.open(f'pg_pin ("{name_}")')
-                writer.attribute("pg_type", kind)
-                writer.attribute("voltage_name", f'"{name_}"')
-                writer.close()
+            supplies(writer, SUPPLY_PINS[:2])
         else:
             supplies(writer)
             leakage(writer, record)
@@ -369,10 +369,7 @@ def main(argv=None):
     if out.name != expected:
         print(f"liberty: corner {corner.name} of {args.limits} makes {expected}, not {out.name}", file=sys.stderr)
         return 1
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_suffix(".lib.part")
-    temporary.write_text(text)
-    os.replace(temporary, out)
+    replace_file(out, text)
     return 0
 
 

@@ -7,22 +7,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-MODEL_FILES = (
-    "continuous/parameters_fet_{process}.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/{process}.spice",
-    "corners/{process}/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
-
 # The same settings as signoff's arcs runs, so both simulations share their numerics.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -79,23 +63,36 @@ def find_corner(limits_file, name):
     raise SimulationError(f"{limits_file}: no corner named {name}")
 
 
-def header(corner, options=""):
+def model_section(process):
+    """The lines of the kit's sky130.lib.spice section for a process, with its includes made absolute."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SimulationError("PDK_ROOT is not set")
-    combined = Path(pdk) / "sky130A" / "libs.tech" / "combined"
-    lines = [
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-    ]
-    for pattern in MODEL_FILES:
-        model = combined / pattern.format(process=corner.process)
-        if not model.is_file():
-            raise SimulationError(f"no model file {model}")
-        lines.append(f".include {model}")
+    library = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {library}: {error}") from None
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+        elif words[:2] == [".endl", process]:
+            return lines
+        elif inside and words and not words[0].startswith("*"):
+            if words[0].lower() == ".include":
+                model = library.parent / words[1].strip("'\"")
+                if not model.is_file():
+                    raise SimulationError(f"no model file {model}")
+                line = f".include {model}"
+            lines.append(line.strip())
+    raise SimulationError(f"{library} has no complete section {process}")
+
+
+def header(corner, options=""):
+    """Models of the corner's process as signoff loads them, flattened, with its temperature and supply."""
+    lines = model_section(corner.process)
     lines.append(f".option seed=1 {options}".rstrip())
     lines.append(f".temp {corner.temp:g}")
     lines.append(f".param vdd={corner.vdd:g}")
@@ -172,7 +169,10 @@ class Session:
         except OSError as error:
             self.log.close()
             raise SimulationError(f"cannot start {command}: {error}") from None
-        self.run([], where=f"loading {self.deck.name}")
+        loaded = self.run([], where=f"loading {self.deck.name}")
+        if bad := [line.strip() for line in loaded if BAD_LINE.search(line)]:
+            self.close()
+            raise SimulationError(f"loading {self.deck}: ngspice says: {bad[0][:300]}")
 
     def run(self, commands, where):
         if self.process.poll() is not None:
@@ -186,7 +186,8 @@ class Session:
             line = self.process.stdout.readline()
             if not line:
                 self.log.write("".join(output))
-                raise SimulationError(f"{where}: ngspice ended before answering")
+                said = next((text.strip() for text in output if BAD_LINE.search(text)), "")
+                raise SimulationError(f"{where}: ngspice ended before answering: {said[:300]}")
             if line.strip() == self.MARKER:
                 break
             output.append(line)

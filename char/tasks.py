@@ -1,6 +1,6 @@
 """The characterisation runs of one cell at one corner."""
 
-from bench import NS, Deck, Wave, crossing_measures, energy_from, energy_measures
+from bench import NS, STEP, Deck, Wave, crossing_measures, energy_from, energy_measures, seconds
 from spice import Session, SimulationError
 
 # Table axes: input slew (20% to 80%, ns) and output load (pF)
@@ -31,7 +31,7 @@ def ramp_of(slew):
 
 
 def tran(stop_ns):
-    return f"tran 1p {stop_ns * NS:.6g} 0 1p"
+    return f"tran {STEP} {seconds(stop_ns)} 0 {STEP}"
 
 
 def point_commands(params):
@@ -73,8 +73,8 @@ class Task:
         names = []
         for index, (pin, level, at) in enumerate(edges):
             source = f"v{pin.lower()}"
-            commands.append(f"meas tran c{index}_q integ i({source}) from={(at - before) * NS:.6g} to={(at + after) * NS:.6g}")
-            commands.append(f"meas tran c{index}_i avg i({source}) from={(at - 0.3) * NS:.6g} to={(at - before) * NS:.6g}")
+            commands.append(f"meas tran c{index}_q integ i({source}) from={seconds(at - before)} to={seconds(at + after)}")
+            commands.append(f"meas tran c{index}_i avg i({source}) from={seconds(at - 0.3)} to={seconds(at - before)}")
             names += [f"c{index}_q", f"c{index}_i"]
         with self.session(deck, "capacitance") as session:
             values = session.values(commands, names, f"{self.cell} pin capacitance")
@@ -218,7 +218,7 @@ class FlopTask(Task):
                              ("q_high", "min", windows["clock_fall_high"], windows["data_fall_open"] + span),
                              ("q_end", "max", windows["data_rise_closed"], start))
                 for name, kind, begin, finish in stretches:
-                    commands.append(f"meas tran {name} {kind} v({q}) from={begin * NS:.6g} to={finish * NS:.6g}")
+                    commands.append(f"meas tran {name} {kind} v({q}) from={seconds(begin)} to={seconds(finish)}")
                     names.append(name)
                 values = session.values(commands, names, where)
                 self.start_check(values, 0, where)
@@ -310,8 +310,8 @@ class FlopTask(Task):
                  f"D slew {data_slew} ns, CLK slew {clock_slew} ns")
         commands = point_commands(params) + [
             tran(end + 0.02), self.start_measure(),
-            f"meas tran q_end find v({q}) at={end * NS:.6g}",
-            f"meas tran qn_end find v({qn}) at={end * NS:.6g}",
+            f"meas tran q_end find v({q}) at={seconds(end)}",
+            f"meas tran qn_end find v({qn}) at={seconds(end)}",
         ]
         values = session.values(commands, ["q_start", "q_end", "qn_end"], where)
         self.start_check(values, stored, where)

@@ -2,14 +2,13 @@
 # usage: char/verilog.py --liberty lib/kudu_t272__tt_025C_1v80.lib --cells cells --template t272 --out build/verilog/kudu_t272.v
 
 import argparse
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import liberty_read  # noqa: E402
+from files import replace_file  # noqa: E402
 
 GENERATOR = "char/verilog.py"
 
@@ -215,20 +214,6 @@ def build(liberty, cells, template):
     return header + "\n" + "\n".join(modules)
 
 
-def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8", newline="\n") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the Verilog models of one template from its Liberty.")
     parser.add_argument("--liberty", required=True)
@@ -241,7 +226,7 @@ def main(argv=None):
     except (ModelError, liberty_read.LibertyError, OSError) as error:
         print(f"verilog.py: error: {error}", file=sys.stderr)
         return 1
-    write(arguments.out, text)
+    replace_file(arguments.out, text)
     return 0
 
 

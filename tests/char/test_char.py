@@ -226,3 +226,17 @@ def test_run_must_start_from_the_seeded_state(level, stored, holds):
     else:
         with pytest.raises(SimulationError, match=f"point 1: the run does not start from Q={stored}"):
             stand_in.start_check({"q_start": level}, stored, "point 1")
+
+
+def test_process_the_kit_lacks_fails():
+    from spice import header
+    with pytest.raises(SimulationError, match="no complete section nokit"):
+        header(Corner("tt", "nokit", 1.8, 25.0))
+
+
+def test_deck_that_does_not_load_fails(tmp_path):
+    from spice import Session
+    deck = tmp_path / "broken.sp"
+    deck.write_text(f"* broken\n.include {tmp_path / 'none.spice'}\nV1 a 0 1\n.end\n")
+    with pytest.raises(SimulationError, match="loading broken.sp: ngspice ended before answering: Error: Could not find include"):
+        Session(deck, tmp_path / "run")
