@@ -86,7 +86,7 @@ most, with the other pin at its worst corner:
      - D at 0.01 ns
 
 At the fast point both pins have fast edges, which is where signoff runs the flop at the stated limit and 30%
-short of it. A single value taken at the slew corner would be up to 450 ps too large there. The slow point carries the slew corner: slowest data with the fastest clock for setup, fastest data
+short of it. A single value taken at the slew corner would be up to 453.5 ps too large there (setup of a falling D in the committed t272 ss library, 183.0 against 636.5 ps). The slow point carries the slew corner: slowest data with the fastest clock for setup, fastest data
 with the slowest clock for hold. The Verilog ``$setuphold`` takes the largest value of each table.
 
 Pin capacitance

@@ -113,7 +113,7 @@ Rows 1 to 13 come from the design review. Rows 14 and 15 come from the second re
    * - 14
      - One setup and one hold value per data edge, taken at the middle clock and data slew, is not a safe bound over the rest of the slew range. A slow clock slew delays the local clock inverters, so the tgdff_1 master stays open longer and hold measured at the middle slew can be short by tens of ps.
      - medium
-     - Setup is a table over the D slew with CLK at its fastest edge, and hold a table over the CLK slew with D at its fastest edge, each of two points (0.01 and 1.0 ns). The slow point is the slew corner of this rule, and the fast point is the one that signoff's arcs check runs, where a single corner value would be too large for it by up to 400 ps. Built with characterisation, as the Characterisation document describes.
+     - Setup is a table over the D slew with CLK at its fastest edge, and hold a table over the CLK slew with D at its fastest edge, each of two points (0.01 and 1.0 ns). The slow point is the slew corner of this rule, and the fast point is the one that signoff's arcs check runs, where a single corner value would be too large for it by up to 453.5 ps (the two points of each table in the committed lib/kudu_T__*.lib, written by make char). Built with characterisation, as the Characterisation document describes.
      - signoff's arcs check at the fast point of each table, at tt and ss on both templates. The slow point is measured at the slew corner itself, so it bounds the corner; between the points STA interpolates.
    * - 15
      - A Liberty without internal power leaves a tool only the CLK pin capacitance to judge clock power by. tgdff_1, with a small pin load and an internal clock inverter pair, then looks far better than the GDI flops.
