@@ -52,7 +52,7 @@ tool: $(TOOL) $(TESTS)
 
 # Cells and views
 define template_rules
-build/$(1)/kudu_$(1)__%.mag build/$(1)/kudu_$(1)__%.spice build/$(1)/kudu_$(1)__%.report.json build/$(1)/kudu_$(1)__%.clock.rst: cells/%.sym templates/$(1).toml $(TOOL)
+build/$(1)/kudu_$(1)__%.mag build/$(1)/kudu_$(1)__%.spice build/$(1)/kudu_$(1)__%.report.json build/$(1)/kudu_$(1)__%.clock.rst: cells/%.sym templates/$(1).toml templates/sky130_rules.toml $(TOOL)
 	$(TOOL) --template templates/$(1).toml --cell cells/$$*.sym --out build/$(1)
 
 build/$(1)/kudu_$(1)__%.gds build/lef/$(1)/kudu_$(1)__%.lef: build/$(1)/kudu_$(1)__%.mag magic/views.tcl

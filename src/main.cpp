@@ -1,26 +1,12 @@
 #include "layout.hpp"
+#include "output.hpp"
 
-#include <cstdio>
-#include <filesystem>
-#include <fstream>
 #include <iostream>
 
 namespace {
 
 void usage() {
     std::cerr << "usage: kudu-shift --template templates/T.toml --cell cells/NAME.sym --out build/T\n";
-}
-
-// Written beside the target and renamed, so a failed run leaves nothing half written
-void write_file(const std::filesystem::path& path, const std::string& text) {
-    std::filesystem::path part = path;
-    part += ".part";
-    {
-        std::ofstream out(part, std::ios::binary);
-        out << text;
-        if (!out) throw std::runtime_error("cannot write " + part.string());
-    }
-    std::filesystem::rename(part, path);
 }
 
 }  // namespace
@@ -47,17 +33,11 @@ int main(int argc, char** argv) {
         kudu::Built built;
         kudu::build(tmpl, cell, built);
         std::string name = kudu::full_name(tmpl, cell);
-        std::string mag = kudu::write_mag(built.layout, tmpl, built.placement);
-        std::string spice = kudu::write_schematic(tmpl, cell);
-        std::string json = kudu::write_report_json(tmpl, cell, built);
-        std::string row = kudu::write_report_row(tmpl, cell, built);
-
-        std::filesystem::path dir(out_dir);
-        std::filesystem::create_directories(dir);
-        write_file(dir / (name + ".mag"), mag);
-        write_file(dir / (name + ".spice"), spice);
-        write_file(dir / (name + ".report.json"), json);
-        write_file(dir / (name + ".clock.rst"), row);
+        kudu::write_outputs(out_dir, name,
+                            {{name + ".mag", kudu::write_mag(built.layout, tmpl, built.placement)},
+                             {name + ".spice", kudu::write_schematic(tmpl, cell)},
+                             {name + ".report.json", kudu::write_report_json(tmpl, cell, built)},
+                             {name + ".clock.rst", kudu::write_report_row(tmpl, cell, built)}});
         std::cout << name << ": " << kudu::to_um(built.layout.width) << " x " << kudu::to_um(built.layout.height)
                   << " um, clock wire " << built.clock.wire_um << " um, " << built.routing.passes_used
                   << " route pass(es)\n";

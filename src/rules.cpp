@@ -1,6 +1,8 @@
 #include "rules.hpp"
 #include "toml_read.hpp"
 
+#include <algorithm>
+#include <filesystem>
 #include <sstream>
 
 namespace kudu {
@@ -59,8 +61,8 @@ void validate(const Template& t) {
     Coord y_pc = t.track_y(t.poly_contact_track);
     require(y_pc - r.licon / 2 - t.n_top_max() >= r.poly_contact_diff_space, f,
             "poly contact row is closer than licon.14 to the widest N strip");
-    require(t.p_bottom_min() - (y_pc + r.licon / 2) >= r.poly_contact_diff_space, f,
-            "poly contact row is closer than licon.14 to the widest P strip");
+    require(t.p_bottom_min() - (y_pc + r.licon / 2) >= std::max(r.poly_contact_diff_space, r.poly_contact_pdiff_space),
+            f, "poly contact row is closer than licon.14, or licon.9 with psdm.5a, to the widest P strip");
     require(y_pc - t.poly_pad_height() / 2 - t.n_top_max() >= r.poly_diff_space, f,
             "poly pad is closer than poly.4 to the widest N strip");
     require(t.p_bottom_min() - (y_pc + t.poly_pad_height() / 2) >= r.poly_diff_space, f,
@@ -89,50 +91,36 @@ void validate(const Template& t) {
             "the hvtp band must be at least 0.38 tall and clear of the P row");
     require(t.pin_first_track >= 1 && t.pin_first_track + t.pin_tracks <= t.track_count - 1, f,
             "pin tracks leave the row");
+    require(t.poly_contact_track >= 1 && t.poly_contact_track < t.track_count - 1, f,
+            "the poly contact track leaves the row");
 }
 
 }  // namespace
 
-Template load_template(const std::string& path) {
-    toml::table root = parse_toml(path);
-    TableReader top(path, root);
-    Template t;
-    t.file = path;
-    t.name = top.text("name");
-    t.site = top.text("site");
-    t.site_width = top.length("site_width");
-    t.height = top.length("height");
-    t.gate_pitch = top.length("gate_pitch");
-    t.edge_sites = top.integer("edge_sites");
-    t.break_sites = top.integer("break_sites");
-    t.route_passes = top.integer("route_passes");
+namespace {
 
-    TableReader tracks = top.sub("tracks");
-    t.track_offset = tracks.length("offset");
-    t.track_pitch = tracks.length("pitch");
-    t.track_count = tracks.integer("count");
-    t.poly_contact_track = tracks.integer("poly_contact");
-    t.pin_first_track = tracks.integer("pin_first");
-    t.pin_tracks = tracks.integer("pin_count");
+// The shared rule file, resolved beside the template. It holds [rules], [models] and [magic] and nothing
+// else, and the template may not give them again.
+const char* const kRuleTables[] = {"rules", "models", "magic"};
 
-    TableReader rows = top.sub("rows");
-    t.n_bottom = rows.length("n_bottom");
-    t.n_width_max = rows.length("n_width_max");
-    t.p_top = rows.length("p_top");
-    t.p_width_max = rows.length("p_width_max");
+toml::table load_rule_file(const std::string& path, const toml::table& root, std::string& rules_path) {
+    const toml::node* include = root.get("include");
+    if (!include) return root;
+    auto name = include->value<std::string>();
+    if (!name) fail_at(path, include, "include", "not a string");
+    rules_path = (std::filesystem::path(path).parent_path() / *name).lexically_normal().string();
+    toml::table rules = parse_toml(rules_path);
+    for (const auto& [key, value] : rules) {
+        std::string text(key.str());
+        if (std::find(std::begin(kRuleTables), std::end(kRuleTables), text) == std::end(kRuleTables))
+            fail_at(rules_path, &value, text, "an included rule file holds only [rules], [models] and [magic]");
+        if (const toml::node* again = root.get(text))
+            fail_at(path, again, text, "already given in " + rules_path);
+    }
+    return rules;
+}
 
-    TableReader well = top.sub("well");
-    t.nwell_bottom = well.length("nwell_bottom");
-    t.nwell_top = well.length("nwell_top");
-    t.nwell_extend = well.length("nwell_extend");
-    t.rail_implant = well.length("rail_implant");
-    t.hvtp_band = well.length("hvtp_band");
-
-    TableReader rails = top.sub("rails");
-    t.rail_met1_width = rails.length("met1_width");
-    t.rail_li_width = rails.length("li1_width");
-    t.rail_mcon_pitch = rails.length("mcon_pitch");
-
+void read_rules(Template& t, const TableReader& top) {
     TableReader rules = top.sub("rules");
     LayerRules& r = t.rules;
     const std::pair<const char*, Coord LayerRules::*> lengths[] = {
@@ -154,6 +142,7 @@ Template load_template(const std::string& path) {
         {"poly_licon_enclosure", &LayerRules::poly_licon_enclosure},
         {"poly_licon_enclosure_one", &LayerRules::poly_licon_enclosure_one},
         {"poly_contact_diff_space", &LayerRules::poly_contact_diff_space},
+        {"poly_contact_pdiff_space", &LayerRules::poly_contact_pdiff_space},
         {"tap_licon_enclosure_one", &LayerRules::tap_licon_enclosure_one},
         {"npc_enclosure", &LayerRules::npc_enclosure},
         {"npc_space", &LayerRules::npc_space},
@@ -175,23 +164,82 @@ Template load_template(const std::string& path) {
         {"special_nfet_below", &LayerRules::special_nfet_below},
     };
     for (const auto& [key, field] : lengths) r.*field = rules.length(key);
-    r.li_area_min = rules.number("li_area_min");
-    r.met1_area_min = rules.number("met1_area_min");
+    r.li_area_min = rules.positive_number("li_area_min");
+    r.met1_area_min = rules.positive_number("met1_area_min");
+    rules.refuse_unread();
 
     TableReader models = top.sub("models");
     t.nfet_model = models.text("nfet");
     t.special_nfet_model = models.text("special_nfet");
     t.pfet_model = models.text("pfet");
+    models.refuse_unread();
 
     TableReader magic = top.sub("magic");
     for (const auto& [key, value] : magic.table()) {
         auto name = value.value<std::string>();
-        if (!name) fail_at(path, &value, "magic." + std::string(key.str()), "not a string");
+        if (!name) fail_at(top.file(), &value, "magic." + std::string(key.str()), "not a string");
         t.magic[std::string(key.str())] = *name;
     }
     for (const char* role : {"ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos", "poly", "polycont", "li", "mcon",
                              "met1", "nwell", "pwell", "ptap", "ntap", "ptapc", "ntapc"})
-        t.layer(role);
+        if (!magic.node(role)) fail_at(top.file(), &magic.table(), "magic." + std::string(role), "missing");
+}
+
+}  // namespace
+
+Template load_template(const std::string& path) {
+    toml::table root = parse_toml(path);
+    TableReader top(path, root);
+    Template t;
+    t.file = path;
+    t.name = top.name("name");
+    t.site = top.name("site");
+    t.site_width = top.length("site_width");
+    t.height = top.length("height");
+    t.gate_pitch = top.length("gate_pitch");
+    t.edge_sites = top.at_least("edge_sites", 1);
+    t.break_sites = top.at_least("break_sites", 1);
+    t.route_passes = top.at_least("route_passes", 1);
+
+    TableReader tracks = top.sub("tracks");
+    t.track_offset = tracks.length("offset");
+    t.track_pitch = tracks.length("pitch");
+    t.track_count = tracks.at_least("count", 3);
+    t.poly_contact_track = tracks.integer("poly_contact");
+    t.pin_first_track = tracks.integer("pin_first");
+    t.pin_tracks = tracks.at_least("pin_count", 1);
+
+    TableReader rows = top.sub("rows");
+    t.n_bottom = rows.length("n_bottom");
+    t.n_width_max = rows.length("n_width_max");
+    t.p_top = rows.length("p_top");
+    t.p_width_max = rows.length("p_width_max");
+
+    TableReader well = top.sub("well");
+    t.nwell_bottom = well.length("nwell_bottom");
+    t.nwell_top = well.length("nwell_top");
+    t.nwell_extend = well.length("nwell_extend");
+    t.rail_implant = well.length("rail_implant");
+    t.hvtp_band = well.length("hvtp_band", true);
+
+    TableReader rails = top.sub("rails");
+    t.rail_met1_width = rails.length("met1_width");
+    t.rail_li_width = rails.length("li1_width");
+    t.rail_mcon_pitch = rails.length("mcon_pitch");
+
+    for (TableReader* table : {&tracks, &rows, &well, &rails}) table->refuse_unread();
+    top.node("include");
+    for (const char* key : kRuleTables) top.node(key);
+    top.refuse_unread();
+
+    std::string rules_path;
+    toml::table rule_root = load_rule_file(path, root, rules_path);
+    try {
+        read_rules(t, TableReader(rules_path.empty() ? path : rules_path, rule_root));
+    } catch (const InputError& error) {
+        if (rules_path.empty()) throw;
+        throw InputError(std::string(error.what()) + " (included by " + path + ")");
+    }
 
     validate(t);
     return t;

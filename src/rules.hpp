@@ -15,7 +15,9 @@ struct LayerRules {
     Coord nfet_width_min, pfet_width_min, gate_length_min;
     Coord licon, licon_space, diff_licon_enclosure, diff_licon_enclosure_one;
     Coord licon_gate_space, poly_licon_enclosure, poly_licon_enclosure_one;
-    Coord poly_contact_diff_space, tap_licon_enclosure_one;
+    Coord poly_contact_diff_space;   // licon.14
+    Coord poly_contact_pdiff_space;  // licon.9 with psdm.5a, as Magic's full rules check it
+    Coord tap_licon_enclosure_one;
     Coord npc_enclosure, npc_space;
     Coord li_width, li_space, li_licon_enclosure_one;
     Coord mcon, mcon_space;

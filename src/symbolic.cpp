@@ -2,6 +2,7 @@
 #include "toml_read.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <map>
 
 namespace kudu {
@@ -49,6 +50,26 @@ std::vector<std::string> strings(const std::string& file, const toml::array& arr
     return values;
 }
 
+// IEEE 1364-2005 reserved words; pins become ports of the Verilog models
+const std::set<std::string> kVerilogWords = {
+    "always", "and", "assign", "automatic", "begin", "buf", "bufif0", "bufif1", "case", "casex", "casez", "cell",
+    "cmos", "config", "deassign", "default", "defparam", "design", "disable", "edge", "else", "end", "endcase",
+    "endconfig", "endfunction", "endgenerate", "endmodule", "endprimitive", "endspecify", "endtable", "endtask",
+    "event", "for", "force", "forever", "fork", "function", "generate", "genvar", "highz0", "highz1", "if", "ifnone",
+    "incdir", "include", "initial", "inout", "input", "instance", "integer", "join", "large", "liblist", "library",
+    "localparam", "macromodule", "medium", "module", "nand", "negedge", "nmos", "nor", "noshowcancelled", "not",
+    "notif0", "notif1", "or", "output", "parameter", "pmos", "posedge", "primitive", "pull0", "pull1", "pulldown",
+    "pullup", "pulsestyle_ondetect", "pulsestyle_onevent", "rcmos", "real", "realtime", "reg", "release", "repeat",
+    "rnmos", "rpmos", "rtran", "rtranif0", "rtranif1", "scalared", "showcancelled", "signed", "small", "specify",
+    "specparam", "strong0", "strong1", "supply0", "supply1", "table", "task", "time", "tran", "tranif0", "tranif1",
+    "tri", "tri0", "tri1", "triand", "trior", "trireg", "unsigned", "use", "uwire", "vectored", "wait", "wand",
+    "weak0", "weak1", "while", "wire", "wor", "xnor", "xor"};
+
+std::string lower(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
 }  // namespace
 
 Cell load_cell(const std::string& path) {
@@ -56,19 +77,27 @@ Cell load_cell(const std::string& path) {
     TableReader top(path, root);
     Cell cell;
     cell.file = path;
-    cell.name = top.text("name");
+    cell.name = top.name("name");
     cell.clock = top.text_or("clock", "");
-    cell.sites = top.node("sites") ? top.integer("sites") : 0;
+    cell.sites = top.node("sites") ? top.at_least("sites", 1) : 0;
 
-    std::map<std::string, int> names;  // every pin, net and device name, to find duplicates
+    // Every pin, net and device name, lower case, because SPICE and netgen read A and a as one name.
+    // ngspice takes gnd for its ground node.
+    std::map<std::string, std::pair<std::string, int>> names;
     auto claim = [&](const std::string& name, const toml::node* node, const std::string& item) {
-        if (name.empty()) fail_at(path, node, item, "empty name");
-        auto [place, fresh] = names.emplace(name, node ? node->source().begin.line : 0);
-        if (!fresh)
-            fail_at(path, node, item,
-                    "duplicate name '" + name + "' (first at line " + std::to_string(place->second) + ")");
+        std::string problem = name_problem(name);
+        if (!problem.empty()) fail_at(path, node, item, problem);
+        int line = node ? static_cast<int>(node->source().begin.line) : 0;
+        auto [place, fresh] = names.emplace(lower(name), std::pair{name, line});
+        if (fresh) return;
+        const auto& [first, first_line] = place->second;
+        if (first_line == 0) fail_at(path, node, item, "'" + name + "' is reserved for " + first);
+        fail_at(path, node, item,
+                "duplicate name '" + name + "' (first at line " + std::to_string(first_line) +
+                    (first == name ? "" : " as '" + first + "', and SPICE does not tell case apart") + ")");
     };
-    for (const std::string& supply : kSupplies) names.emplace(supply, 0);
+    for (const std::string& supply : kSupplies) names.emplace(lower(supply), std::pair{"the supply " + supply, 0});
+    names.emplace("gnd", std::pair{"ngspice's ground node", 0});
 
     if (const toml::array* pins = array_of(top, "pin", false)) {
         for (const toml::node& node : *pins) {
@@ -80,6 +109,14 @@ Cell load_cell(const std::string& path) {
             if (pin.direction != "input" && pin.direction != "output")
                 fail_at(path, &node, "pin " + pin.name, "direction must be input or output");
             claim(pin.name, &node, "pin " + pin.name);
+            if (kVerilogWords.count(pin.name))
+                fail_at(path, &node, "pin " + pin.name, "'" + pin.name + "' is a Verilog reserved word");
+            for (const Pin& other : cell.pins)
+                if (other.column == pin.column)
+                    fail_at(path, &node, "pin " + pin.name,
+                            "column " + std::to_string(pin.column) + " already holds pin " + other.name + " (line " +
+                                std::to_string(other.line) + ")");
+            reader.refuse_unread();
             cell.pins.push_back(pin);
         }
     }
@@ -121,6 +158,7 @@ Cell load_cell(const std::string& path) {
             device.drain = reader.text("d");
             device.gate = reader.text("g");
             device.source = reader.text("s");
+            reader.refuse_unread();
             for (const std::string* net : {&device.drain, &device.gate, &device.source})
                 if (!known_net(*net)) fail_at(path, &node, item, "unknown net '" + *net + "'");
             if (device.gate == "VPB" || device.gate == "VNB" || device.drain == "VPB" || device.drain == "VNB" ||
@@ -142,11 +180,13 @@ Cell load_cell(const std::string& path) {
                 tap.well = DeviceType::Pfet;
             else if (well != "ptap")
                 fail_at(path, &node, "tap", "unknown tap type '" + well + "'");
+            reader.refuse_unread();
             cell.taps.push_back(tap);
         }
     }
 
     const toml::node* columns_node = top.node("columns");
+    top.refuse_unread();
     if (columns_node) {
         const toml::table* columns = columns_node->as_table();
         if (!columns) fail_at(path, columns_node, "columns", "not a table");
@@ -154,6 +194,11 @@ Cell load_cell(const std::string& path) {
         cell.rows_line = static_cast<int>(columns_node->source().begin.line);
         cell.p_row = strings(path, *array_of(reader, "p", true), "columns.p");
         cell.n_row = strings(path, *array_of(reader, "n", true), "columns.n");
+        reader.refuse_unread();
+        if (cell.p_row.size() != cell.n_row.size())
+            fail_at(path, columns_node, "columns",
+                    "p has " + std::to_string(cell.p_row.size()) + " entries and n has " +
+                        std::to_string(cell.n_row.size()) + "; both rows need one entry a column, \"-\" where empty");
     } else if (!cell.devices.empty()) {
         fail_at(path, &root, "columns", "missing");
     }

@@ -27,6 +27,8 @@ CASES = [
     ("inv_036", "t272"),
     ("inv_036", "t333"),
     ("three_gates", "t333"),
+    ("p_at_limit", "t272"),
+    ("p_at_limit_t333", "t333"),
 ]
 DEVICE_CASES = {"inv_036"}
 

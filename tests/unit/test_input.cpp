@@ -3,8 +3,15 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <toml++/toml.hpp>
+
+#include <unistd.h>
+
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
 #include <string>
 
 using Catch::Matchers::ContainsSubstring;
@@ -25,6 +32,37 @@ std::string error_of(const std::function<void()>& action) {
 
 Template t272() { return load_template(path("templates/t272.toml")); }
 
+// ctest runs test cases side by side, so each process has its own folders
+std::filesystem::path scratch(const std::string& name) {
+    return std::filesystem::temp_directory_path() / (name + "-" + std::to_string(getpid()));
+}
+
+std::string read_text(const std::filesystem::path& file) {
+    std::ifstream in(file);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// A copy of templates/t272.toml and sky130_rules.toml in a scratch folder, with one value replaced
+std::filesystem::path edited_template(const std::string& file, const std::string& key, const std::string& value) {
+    std::filesystem::path dir = scratch("kudu-rule-values");
+    std::filesystem::remove_all(dir);
+    std::filesystem::create_directories(dir);
+    for (const char* name : {"t272.toml", "sky130_rules.toml"}) {
+        std::string text = read_text(path(std::string("templates/") + name));
+        if (file == name) {
+            std::regex line("^" + key + " *= *[^#\n]*?( *#|$)", std::regex::multiline);
+            std::string edited = std::regex_replace(text, line, key + " = " + value + "$1",
+                                                    std::regex_constants::format_first_only);
+            REQUIRE(edited != text);
+            text = edited;
+        }
+        std::ofstream(dir / name) << text;
+    }
+    return dir / "t272.toml";
+}
+
 }  // namespace
 
 TEST_CASE("both templates load and pass their derived rule checks") {
@@ -32,9 +70,13 @@ TEST_CASE("both templates load and pass their derived rule checks") {
     CHECK(load_template(path("templates/t333.toml")).name == "t333");
 }
 
-TEST_CASE("a missing symbolic file names the file") {
+TEST_CASE("a missing file is named as missing, with no line and no syntax error") {
     std::string text = error_of([] { load_cell(path("tests/cases/nonexistent.sym")); });
-    CHECK_THAT(text, ContainsSubstring("tests/cases/nonexistent.sym"));
+    CHECK(text == path("tests/cases/nonexistent.sym") + ": no such file");
+    text = error_of([] { load_template(path("tests/cases/nonexistent.toml")); });
+    CHECK(text == path("tests/cases/nonexistent.toml") + ": no such file");
+    text = error_of([] { load_cell(path("tests/cases")); });
+    CHECK(text == path("tests/cases") + ": not a regular file");
 }
 
 TEST_CASE("garbled TOML names the file and line") {
@@ -70,7 +112,7 @@ TEST_CASE("a finger at the row limit fits and one step past it does not") {
 }
 
 TEST_CASE("a cell that fails writes nothing") {
-    std::filesystem::path out = std::filesystem::temp_directory_path() / "kudu-input-test";
+    std::filesystem::path out = scratch("kudu-input-test");
     std::filesystem::remove_all(out);
     std::string command = std::string(KUDU_SHIFT) + " --template " + path("templates/t272.toml") + " --cell " +
                           path("tests/cases/n_past_limit.sym") + " --out " + out.string() + " 2>/dev/null";
@@ -92,4 +134,109 @@ TEST_CASE("a template is refused when its break is one site too short or too lon
     CHECK_THAT(text, ContainsSubstring("a break of 1 sites leaves 0.17 of diffusion gap, below 0.27"));
     text = error_of([] { load_template(path("tests/cases/t272_break_3.toml")); });
     CHECK_THAT(text, ContainsSubstring("break_sites is larger than the diffusion spacing needs"));
+}
+
+TEST_CASE("names that SPICE, Magic, LEF or Verilog cannot take are refused with file, line and item") {
+    const std::pair<const char*, const char*> cases[] = {
+        {"name_space", "name_space.sym:2: name: name 'inv 1' may hold only letters, digits and underscores"},
+        {"name_empty", "name_empty.sym:2: name: empty name"},
+        {"name_path", "name_path.sym:2: name: name '../../escape' must start with a letter or underscore"},
+        {"pin_space", "pin_space.sym:4: pin A B: name 'A B' may hold only letters, digits and underscores"},
+        {"pin_digit", "pin_digit.sym:4: pin 1A: name '1A' must start with a letter or underscore"},
+        {"device_space", "device_space.sym:14: device M N: name 'M N' may hold only letters, digits and underscores"},
+        {"pin_keyword", "pin_keyword.sym:9: pin output: 'output' is a Verilog reserved word"},
+        {"pin_gnd", "pin_gnd.sym:4: pin GND: 'GND' is reserved for ngspice's ground node"},
+        {"name_case", "name_case.sym:9: pin y: duplicate name 'y' (first at line 4 as 'Y', and SPICE does not tell "
+                      "case apart)"},
+    };
+    for (const auto& [name, message] : cases) {
+        std::string text = error_of([&] { load_cell(path(std::string("tests/cases/") + name + ".sym")); });
+        INFO(name);
+        CHECK_THAT(text, ContainsSubstring(message));
+    }
+}
+
+TEST_CASE("a cell name with slashes writes nothing, inside or outside the output folder") {
+    std::filesystem::path out = scratch("kudu-name-test") / "a" / "b";
+    std::filesystem::remove_all(out.parent_path().parent_path());
+    std::string command = std::string(KUDU_SHIFT) + " --template " + path("templates/t272.toml") + " --cell " +
+                          path("tests/cases/name_path.sym") + " --out " + out.string() + " 2>/dev/null";
+    CHECK(std::system(command.c_str()) != 0);
+    CHECK(!std::filesystem::exists(out.parent_path().parent_path()));
+}
+
+TEST_CASE("a misspelt key in a cell is refused") {
+    std::string text = error_of([] { load_cell(path("tests/cases/unknown_key.sym")); });
+    CHECK_THAT(text, ContainsSubstring("unknown_key.sym:3: clok: unknown key"));
+}
+
+TEST_CASE("a cell width of no sites is refused") {
+    std::string text = error_of([] { load_cell(path("tests/cases/tap_sites.sym")); });
+    CHECK_THAT(text, ContainsSubstring("tap_sites.sym:3: sites: 0 is below 1"));
+}
+
+TEST_CASE("two pins on one column are an input error") {
+    std::string text = error_of([] { load_cell(path("tests/cases/pin_column.sym")); });
+    CHECK_THAT(text, ContainsSubstring("pin_column.sym:9: pin Y: column 0 already holds pin A (line 4)"));
+}
+
+TEST_CASE("P and N rows of unequal length are refused") {
+    std::string text = error_of([] { load_cell(path("tests/cases/rows_unequal.sym")); });
+    CHECK_THAT(text, ContainsSubstring("rows_unequal.sym:34: columns: p has 2 entries and n has 1"));
+}
+
+TEST_CASE("a P finger at the row limit fits and one step past it does not") {
+    Template tmpl = t272();
+    CHECK(to_um(tmpl.p_width_max) == 0.825);
+    Cell at = load_cell(path("tests/cases/p_at_limit.sym"));
+    CHECK_NOTHROW(place(tmpl, at));
+    Cell past = load_cell(path("tests/cases/p_past_limit.sym"));
+    std::string text = error_of([&] { place(tmpl, past); });
+    CHECK_THAT(text, ContainsSubstring("p_past_limit.sym:24: device MP: finger of 0.83 um does not fit the P row of "
+                                       "template t272 (0.825 um)"));
+}
+
+TEST_CASE("rule and template values out of range are refused with file, line and key") {
+    toml::table cases = toml::parse_file(path("tests/cases/rule_values.toml"));
+    const toml::array* list = cases["case"].as_array();
+    REQUIRE(list);
+    REQUIRE(list->size() >= 9);
+    for (const toml::node& node : *list) {
+        const toml::table& entry = *node.as_table();
+        std::string file = entry["file"].value_or(""), key = entry["key"].value_or("");
+        std::string value = entry["value"].value_or(""), message = entry["message"].value_or("");
+        std::filesystem::path tmpl = edited_template(file, key, value);
+        std::string text = error_of([&] { load_template(tmpl.string()); });
+        INFO(file << " " << key << " = " << value);
+        CHECK_THAT(text, ContainsSubstring(message));
+    }
+}
+
+TEST_CASE("every rule of the shared table is refused at zero, and hvtp_band is allowed zero but not below") {
+    std::string rules = read_text(path("templates/sky130_rules.toml"));
+    std::regex key_line("^([a-z0-9_]+) *= *[0-9.]+", std::regex::multiline);
+    int count = 0;
+    for (auto match = std::sregex_iterator(rules.begin(), rules.end(), key_line); match != std::sregex_iterator();
+         ++match) {
+        std::string key = (*match)[1];
+        std::filesystem::path tmpl = edited_template("sky130_rules.toml", key, "0");
+        std::string text = error_of([&] { load_template(tmpl.string()); });
+        INFO(key);
+        CHECK_THAT(text, ContainsSubstring("rules." + key + ": 0 is not positive"));
+        ++count;
+    }
+    CHECK(count == 40);
+    CHECK_NOTHROW(load_template(edited_template("t272.toml", "hvtp_band", "0").string()));
+}
+
+TEST_CASE("the shared rule table is given once") {
+    std::filesystem::path tmpl = edited_template("t272.toml", "include", "\"sky130_rules.toml\"\n[models]\nnfet = \"x\"");
+    std::string text = error_of([&] { load_template(tmpl.string()); });
+    CHECK_THAT(text, ContainsSubstring("models: already given in"));
+    tmpl = edited_template("t272.toml", "route_passes", "120\nroute_pases = 3");
+    text = error_of([&] { load_template(tmpl.string()); });
+    CHECK_THAT(text, ContainsSubstring("t272.toml:10: route_pases: unknown key"));
+    tmpl = edited_template("t272.toml", "include", "\"nokit_rules.toml\"");
+    text = error_of([&] { load_template(tmpl.string()); });
+    CHECK_THAT(text, ContainsSubstring("nokit_rules.toml: no such file"));
 }

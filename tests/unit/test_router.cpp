@@ -3,6 +3,9 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
+#include <iostream>
+#include <map>
 #include <string>
 
 using Catch::Matchers::ContainsSubstring;
@@ -11,6 +14,17 @@ using namespace kudu;
 namespace {
 
 std::string path(const std::string& relative) { return std::string(KUDU_SOURCE_DIR) + "/" + relative; }
+
+// The search source joined to every node, and empty halos
+void finish(Grid& grid) {
+    Graph& g = grid.graph;
+    grid.source = boost::add_vertex(Node{Layer::Source, 0, 0, 0, 0, -1}, g);
+    size_t count = boost::num_vertices(g);
+    for (VertexId v = 0; v < count; ++v)
+        if (v != grid.source) boost::add_edge(grid.source, v, Link{0, false}, g);
+    grid.halo.assign(count, {});
+    grid.exclusive.assign(count, {});
+}
 
 // A hand-made graph: two li1 terminals joined by a poly path with two poly contacts and by a met1 path
 // with two vias, both 0.92 um long
@@ -42,12 +56,7 @@ struct TwoPaths {
             path(Layer::Mcon, Layer::Met1);
             path(Layer::PolyContact, Layer::Poly);
         }
-        grid.source = boost::add_vertex(Node{Layer::Source, 0, 0, 0, 0, -1}, g);
-        size_t count = boost::num_vertices(g);
-        for (VertexId v = 0; v < count; ++v)
-            if (v != grid.source) boost::add_edge(grid.source, v, Link{0, false}, g);
-        grid.halo.assign(count, {});
-        grid.exclusive.assign(count, {});
+        finish(grid);
     }
 
     int poly_contacts(const Routing& routing) const {
@@ -57,6 +66,43 @@ struct TwoPaths {
         return used;
     }
 };
+
+// Nodes that each net owns, after checking that its own edges join every terminal and touch only its nodes.
+// A net whose edges run through a node that another net owns shares that node.
+std::map<std::string, int> routed_nodes(const std::vector<NetSpec>& nets, const Routing& routing) {
+    std::map<std::string, int> counts;
+    for (size_t n = 0; n < nets.size(); ++n) {
+        const NetSpec& net = nets[n];
+        int owned = 0;
+        for (int owner : routing.owner) owned += owner == static_cast<int>(n);
+        counts[net.name] = owned;
+        std::map<VertexId, std::vector<VertexId>> links;
+        for (const auto& [a, b] : routing.edges[n]) {
+            CHECK(routing.owner[a] == static_cast<int>(n));
+            CHECK(routing.owner[b] == static_cast<int>(n));
+            links[a].push_back(b);
+            links[b].push_back(a);
+        }
+        if (net.terminals.size() < 2) continue;
+        std::set<VertexId> reached;
+        std::vector<VertexId> stack;
+        for (VertexId v : net.terminals.front())
+            if (routing.owner[v] == static_cast<int>(n)) stack.push_back(v);
+        while (!stack.empty()) {
+            VertexId v = stack.back();
+            stack.pop_back();
+            if (!reached.insert(v).second) continue;
+            for (VertexId w : links[v]) stack.push_back(w);
+        }
+        for (const auto& terminal : net.terminals) {
+            bool joined = false;
+            for (VertexId v : terminal) joined = joined || reached.count(v);
+            INFO("net " << net.name);
+            CHECK(joined);
+        }
+    }
+    return counts;
+}
 
 // Poly costs the same as metal here, so only the clock's poly contact cost tells the paths apart
 RouteCosts even_costs() {
@@ -101,14 +147,33 @@ TEST_CASE("two nets that must share a node fail by name after the last pass") {
 }
 
 TEST_CASE("routed cells share no node and keep every halo") {
+    const std::map<std::string, std::vector<std::string>> expected = {
+        {"tests/cases/inv_pair.sym", {"A", "B", "Y", "Z", "VGND", "VPWR"}},
+        {"cells/inv_1.sym", {"A", "Y", "VGND", "VPWR"}},
+        {"cells/tgdff_1.sym",
+         {"CLK", "D", "Q", "QN", "ckb", "ck", "m1", "m2", "m3", "s1", "s2", "s3", "VGND", "VPWR"}},
+        {"cells/tap_1.sym", {"VGND", "VPWR"}},
+    };
     for (const char* name : {"t272", "t333"}) {
         Template tmpl = load_template(path(std::string("templates/") + name + ".toml"));
-        for (const char* cell_file : {"tests/cases/inv_pair.sym", "cells/tgdff_1.sym", "cells/inv_1.sym", "cells/tap_1.sym"}) {
+        for (const auto& [cell_file, signals] : expected) {
             Cell cell = load_cell(path(cell_file));
             Built built;
             build(tmpl, cell, built);
             const Routing& routing = built.routing;
             const Grid& grid = built.grid;
+            INFO(name << " " << cell_file);
+
+            std::map<std::string, int> nodes = routed_nodes(built.nets, routing);
+            for (const std::string& signal : signals) {
+                auto net = std::find_if(built.nets.begin(), built.nets.end(),
+                                        [&](const NetSpec& spec) { return spec.name == signal; });
+                INFO("net " << signal << ", " << nodes[signal] << " nodes");
+                REQUIRE(net != built.nets.end());
+                CHECK(net->terminals.size() >= 2);
+                CHECK(nodes[signal] >= static_cast<int>(std::max<size_t>(3, net->terminals.size())));
+            }
+
             for (VertexId v = 0; v < routing.owner.size(); ++v) {
                 int net = routing.owner[v];
                 if (net < 0) continue;
@@ -119,11 +184,42 @@ TEST_CASE("routed cells share no node and keep every halo") {
     }
 }
 
-// the first pass of tgdff_1 leaves nodes shared, so later passes must rip up and reroute
+// X goes first and takes the short way through m, the only way Y has, so the first pass
+// must leave m shared and a later pass must move X to its long way through n
 TEST_CASE("nets left sharing nodes after the first pass get routed") {
+    Placement placement;
+    placement.half_columns = 8;
+    Grid grid;
+    grid.placement = &placement;
+    Graph& g = grid.graph;
+    auto node = [&](Coord x, Coord y) { return boost::add_vertex(Node{Layer::Li, 0, 0, x, y, -1}, g); };
+    VertexId a = node(0, 0), b = node(200, 0), m = node(100, 0), n = node(100, 100);
+    VertexId c = node(100, -100), d = node(100, 200);
+    boost::add_edge(a, m, Link{100, false}, g);
+    boost::add_edge(m, b, Link{100, false}, g);
+    boost::add_edge(a, n, Link{150, false}, g);
+    boost::add_edge(n, b, Link{150, false}, g);
+    boost::add_edge(c, m, Link{100, false}, g);
+    boost::add_edge(m, d, Link{200, false}, g);
+    finish(grid);
+
+    std::vector<NetSpec> nets = {NetSpec{"X", {{a}, {b}}, {a, b}, {}, {}, false},
+                                 NetSpec{"Y", {{c}, {d}}, {c, d}, {}, {}, false}};
+    Routing routing = route(grid, nets, 20);
+    std::map<std::string, int> nodes = routed_nodes(nets, routing);
+    CHECK(nodes["X"] == 3);
+    CHECK(nodes["Y"] == 3);
+    CHECK(routing.owner[m] == 1);
+    CHECK(routing.owner[n] == 0);
+    std::cout << "rip-up case: " << routing.passes_used << " passes\n";
+
+    // the same outcome on a cell that needs many passes
     Template tmpl = load_template(path("templates/t272.toml"));
     Cell cell = load_cell(path("cells/tgdff_1.sym"));
     Built built;
     build(tmpl, cell, built);
-    CHECK(built.routing.passes_used >= 2);
+    nodes = routed_nodes(built.nets, built.routing);
+    for (const NetSpec& net : built.nets)
+        if (net.terminals.size() >= 2) CHECK(nodes[net.name] > 0);
+    std::cout << "tgdff_1 on t272: " << built.routing.passes_used << " passes\n";
 }
