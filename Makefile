@@ -30,7 +30,7 @@ BUILT_VERILOG := $(foreach t,$(TEMPLATES),build/verilog/kudu_$(t).v)
 DECKS := $(foreach t,$(TEMPLATES),$(patsubst benches/%.sp,build/benches/%_$(t).sp,$(wildcard benches/*.sp)))
 CHAR_SOURCES := char/characterise.py char/tasks.py char/bench.py char/spice.py char/files.py char/cells.toml
 
-.PHONY: all tool cells views decks char update-views check unit-tests $(TEMPLATES:%=signoff-%) clean
+.PHONY: all tool cells views decks char update-views check unit-tests $(TEMPLATES:%=emit-% signoff-%) clean
 
 all: tool cells views decks char build/doc/clock_report.rst
 
@@ -66,6 +66,18 @@ $(foreach t,$(TEMPLATES),$(eval $(call template_rules,$(t))))
 
 cells: $(LAYOUTS) $(SCHEMATICS)
 views: $(GDS) $(BUILT_LEF)
+
+# Emitting with another tool
+# emit-T runs EMIT_TOOL over every cell of one template, whatever is up to date. The faults
+# use it with a tool built from patched sources, which make knows nothing of.
+EMIT_TOOL ?= $(TOOL)
+define emit_rule
+emit-$(1):
+	for cell in $(CELLS); do \
+	  $$(EMIT_TOOL) --template templates/$(1).toml --cell cells/$$$$cell.sym --out build/$(1); \
+	done
+endef
+$(foreach t,$(TEMPLATES),$(eval $(call emit_rule,$(t))))
 
 # Testbenches
 # Each deck in benches/ is written once a template, with the template's name for @TEMPLATE@.
