@@ -1,7 +1,9 @@
 Row templates
 =============
 
-A template is one rule table in templates/ that fixes the row geometry, the track grid, the layer rules and the Magic layer names for one row height. The generator reads every dimension from the table and checks the derived rules when it loads it, so the same symbolic cell builds on either template. We keep two: t272 abuts sky130_fd_sc_hd on the kit's unithd site, and t333 uses a site of our own in the style of the kit's high-speed library.
+A template is one table in templates/ that fixes the row geometry and the track grid for one row height. The SKY130 rules, the model names and the Magic layer names are the same for every row height, so they live in one file, templates/sky130_rules.toml, which each template pulls in with the line ``include = "sky130_rules.toml"`` (the name is resolved beside the template). The generator reads every dimension from these tables and checks the derived rules when it loads a template, so the same symbolic cell builds on either one. We keep two: t272 abuts sky130_fd_sc_hd on the kit's unithd site, and t333 uses a site of our own in the style of the kit's high-speed library, sky130_fd_sc_hs.
+
+The hd library is in the PDK under $PDK_ROOT/sky130A/libs.ref, but the hs library is not. Its LEF, Liberty and GDS come with the flow instead, in $FLOW_HOME/platforms/sky130hs (/opt/orfs/flow/platforms/sky130hs on this machine). That folder holds the technology LEF, whose unit site is 0.48 x 3.33 like kudu_t333, the merged cell LEF, the GDS and Liberty at tt only (25 and 100 C).
 
 Geometry
 --------
@@ -21,13 +23,13 @@ Values are in um, with y measured from the bottom edge of the row (the centre of
    "Poly contact track", "3, y 1.19", "3, y 1.295", "one contact height between the rows"
    "Pin stubs (li1 on a gate column)", "tracks 3 and 4, y 1.19 and 1.53", "tracks 3 to 5, y 1.295, 1.665 and 2.035", "each pin reachable from two (t272) or three (t333) met1 tracks"
    "Nwell", "1.305 to 2.91", "1.57 to 3.52", "t272 as hd so wells merge, t333 from difftap.8, both 0.19 past the cell sides and top"
-   "Implants of logic cells", "nsdm -0.19 to 1.04, psdm 1.36 to 2.91", "nsdm -0.19 to 1.145, psdm 1.625 to 3.52", "nsd.5a and psd.5a over the widest fingers, full cell width, the rail bands as hd"
+   "Implants of logic cells", "nsdm -0.19 to 1.04, psdm 1.385 to 2.91", "nsdm -0.19 to 1.145, psdm 1.625 to 3.52", "nsd.5a and psd.5a over the widest fingers, full cell width, the rail bands as hd"
    "Implants of tap_1", "nsdm -0.19 to 0.19 and 1.62 to 2.53, psdm 0.19 to 0.76 and 2.53 to 2.91", "nsdm -0.19 to 0.19 and 1.785 to 3.14, psdm 0.19 to 0.805 and 3.14 to 3.52", "same rail bands as every cell, and nsd.2 and psd.2 (0.38) to the implants of a logic cell beside it"
    "hvtp", "2.34 to 2.72, full cell width", "none", "hd cells are hvt; without the band their hvtp meets a flipped neighbour's corner to corner (hvtp.1, hvtp.2)"
    "N row bottom", "0.385", "0.43", "licon.5a below the track 1 contact"
    "Widest N finger", "0.53 (top 0.915)", "0.59 (top 1.02)", "licon.14 to the poly contact"
    "P row top", "2.335", "2.9", "licon.5a above the top contact (track 6, track 7)"
-   "Widest P finger", "0.85 (bottom 1.485)", "1.15 (bottom 1.75)", "difftap.8"
+   "Widest P finger", "0.825 (bottom 1.51)", "1.15 (bottom 1.75)", "licon.9 with psdm.5a on t272, difftap.8 on t333"
    "Narrowest fingers", "N 0.36, P 0.42", "N 0.36, P 0.42", "nfets under 0.42 are legal under areaid.standardc and use special_nfet_01v8"
    "N contact rows", "track 1 (y 0.51)", "track 1 (y 0.555)", "licon.5a on both sides across the strip, licon.5c on one"
    "P contact rows", "track 6 (y 2.21), track 5 (y 1.87) from 0.59 wide", "track 7 (y 2.775), track 6 (y 2.405) from 0.62 wide, track 5 (y 2.035) from 0.99 wide", "licon.5a and licon.5c as for N"
@@ -47,9 +49,9 @@ On t272 two neighbouring gates of different nets cannot both take a poly contact
 How the rows are sized
 ----------------------
 
-Each diffusion row starts at its outer contact track and grows toward the poly contact until a rule stops it. On t272 the track 1 contact sits at 0.51, so the N row starts at 0.51 - 0.085 - 0.04 = 0.385 (licon.5a). The widest N finger must keep the poly contact licon at 1.19 clear by licon.14 (0.19), which gives 0.385 + 0.53 + 0.19 + 0.085 = 1.19. The P row hangs from track 6 in the same way (2.21 + 0.085 + 0.04 = 2.335), and the widest P finger is set by the nwell, which stays where hd has it and must enclose pdiff by 0.18 (difftap.8): 1.305 + 0.18 = 1.485 = 2.335 - 0.85.
+Each diffusion row starts at its outer contact track and grows toward the poly contact until a rule stops it. On t272 the track 1 contact sits at 0.51, so the N row starts at 0.51 - 0.085 - 0.04 = 0.385 (licon.5a). The widest N finger must keep the poly contact licon at 1.19 clear by licon.14 (0.19), which gives 0.385 + 0.53 + 0.19 + 0.085 = 1.19. The P row hangs from track 6 in the same way (2.21 + 0.085 + 0.04 = 2.335). On the P side Magic's full rules ask more of the poly contact than licon.14 does, because licon.9 with psdm.5a keeps it 0.235 from P diffusion. The poly contact licon's top edge is at 1.19 + 0.085 = 1.275, so the widest P strip can come down to 1.275 + 0.235 = 1.51, which gives a finger of 2.335 - 1.51 = 0.825. The nwell stays where hd has it (bottom 1.305) and encloses that strip by 0.205, which clears difftap.8's 0.18.
 
-The same steps on t333 give 0.555 - 0.125 = 0.43 for the N row, 0.43 + 0.59 + 0.19 + 0.085 = 1.295 for the widest N finger, and 2.775 + 0.125 = 2.9 for the P row top. There is no kit cell to match there, so the nwell bottom follows from difftap.8 and the widest P finger: 2.9 - 1.15 - 0.18 = 1.57.
+The same steps on t333 give 0.555 - 0.125 = 0.43 for the N row, 0.43 + 0.59 + 0.19 + 0.085 = 1.295 for the widest N finger, and 2.775 + 0.125 = 2.9 for the P row top. There is no kit cell to match there, so the nwell bottom follows from difftap.8 and the widest P finger (2.9 - 1.15 - 0.18 = 1.57). On t333 the poly contact licon's top edge is at 1.38, well clear of the widest P strip, so licon.9 does not bind.
 
 The t333 numbers are first choices. They pass the tool's own checks below and are judged by the kit's DRC deck in signoff.
 
@@ -57,6 +59,8 @@ Checks at load
 --------------
 
 load_template refuses a template that fails any derived check (validate in src/rules.cpp). The table gives the margins of the two templates as they stand. The tool also requires rail implant bands of at least 0.38 (nsd.1) across the rail, an hvtp band of at least 0.38 clear of the P row, one gate column a site, tracks symmetric about the row, pin tracks inside tracks 1 to count - 2, and a contact row in the narrowest N and P strips.
+
+Every length and number in a template and in the rules file must be positive, except hvtp_band, which is 0 for none. edge_sites, break_sites, route_passes and pin_count must be at least 1 and the track count at least 3, and a key that the tool does not know is refused. The tool names the file, line and key of each value it refuses.
 
 .. csv-table::
    :header: "Check", "Limit", "t272", "t333"
@@ -66,10 +70,11 @@ load_template refuses a template that fails any derived check (validate in src/r
    "Break gap at break_sites", "0.27 or more (difftap.3)", "0.63", "0.67"
    "Break gap one site shorter", "below 0.27", "0.17", "0.19"
    "Strip end to cell side", "0.135 or more", "0.315", "0.335"
-   "Poly contact licon to widest N, widest P", "0.19 or more (licon.14)", "0.19, 0.21", "0.19, 0.37"
-   "Poly pad (0.27 x 0.33) to widest N, widest P", "0.075 or more (poly.4)", "0.11, 0.13", "0.11, 0.29"
+   "Poly contact licon to widest N", "0.19 or more (licon.14)", "0.19", "0.19"
+   "Poly contact licon to widest P", "0.235 or more (licon.9 with psdm.5a)", "0.235", "0.37"
+   "Poly pad (0.27 x 0.33) to widest N, widest P", "0.075 or more (poly.4)", "0.11, 0.155", "0.11, 0.29"
    "Nwell to widest N", "0.34 or more (difftap.9)", "0.39", "0.55"
-   "Nwell over widest P", "0.18 or more (difftap.8)", "0.18", "0.18"
+   "Nwell over widest P", "0.18 or more (difftap.8)", "0.205", "0.18"
    "Track pitch", "0.34 or more (li.1 + li.3)", "0.34", "0.37"
    "Track 1 li1 to the li1 rail", "0.17 or more (li.3)", "0.34", "0.385"
    "Track 1 via pad to the met1 rail", "0.14 or more (m1.2)", "0.155", "0.2"

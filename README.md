@@ -26,10 +26,37 @@ then runs both commands. One cell by hand:
     build/tool/kudu-shift --template templates/t272.toml --cell cells/tgdff_1.sym --out build/t272
 
 A cell that fails (bad input, a finger that does not fit, a net left unrouted) gets an error naming the file,
-line and item, and nothing is written for it.
+line and item, and nothing is written for it. The four outputs of a cell (.mag, .spice, .report.json, .clock.rst)
+are written under temporary names and put in place together, so a write that fails part way leaves the old
+outputs as they were and no temporary file behind.
 
-When a cell does not route, `KUDU_TRACE=1` prints the shared nodes of each negotiation pass and `KUDU_DEBUG=1`
-prints a map of li1, met1 and poly as the last pass left them.
+When a cell does not route, `KUDU_TRACE=1` prints the count of shared nodes after each negotiation pass, and the
+shared nodes themselves after the last pass only. `KUDU_DEBUG=1` prints a map of li1, met1 and poly as the last
+pass left them.
+
+## Cell format
+
+A symbolic cell is a TOML file, cells/NAME.sym. cells/inv_1.sym is the smallest example and cells/tgdff_1.sym a
+full flop.
+
+| Key | Holds |
+|---|---|
+| name | the cell name; outputs are named kudu_T__NAME |
+| clock | the clock pin, for the clock report (flops only) |
+| nets | internal nets, each on two device terminals or more |
+| [[pin]] | name, direction (input or output) and the gate column that carries its li1 stub |
+| [[device]] | name, type (nfet or pfet), w and l in um, fingers, and the nets on d, g and s |
+| [columns] | p and n: the P and N rows from left to right, one device name a finger or "-" for an empty column |
+| [[tap]] | type (ptap or ntap) and column, for tap cells; sites gives their width |
+
+The two row lists must have the same length, one entry a gate column, so that a column means the same place in
+both rows; write "-" where a row has no finger. A run of fingers without "-" is one diffusion strip, and
+neighbouring fingers must share a diffusion net. Two pins may not use one column.
+
+Names of cells, pins, nets and devices hold only letters, digits and underscores and start with a letter or
+underscore, because they become Magic labels, SPICE nodes, LEF pins, Verilog ports and file names. Two names may
+not differ by case alone (SPICE and netgen read them as one), VGND, VNB, VPB, VPWR and gnd are taken, and a pin may
+not be a Verilog reserved word.
 
 ## Sign-off
 
@@ -38,7 +65,7 @@ The project needs the `signoff` command, which judges what we build against the 
 means that everything that failed is listed in signoff/pending, which holds every figure not met yet and every
 cell, study, block and fault not built yet, each with its reason. No release is cut while it holds a row.
 
-Beside the locked rows, each configuration holds a function bench of our own (benches/tgdff_function_T.sp):
+Beside the locked rows, each configuration holds a function bench of our own (benches/tgdff_function.sp):
 tgdff_1 must capture D on seven rising edges of CLK, at tt and at ss, on the extracted netlist. The planted
 faults (tests/faults/) are run by signoff's faults check in kudu_t333: router_shares_node must fail lvs and
 tgdff_falling_edge must fail the function bench. `make check` also runs the unit tests and the layout cases
@@ -63,12 +90,50 @@ its state) is in char/cells.toml. The method and its counts are in doc/character
 Liberty, Verilog and clock report are compared with the rebuilt ones by signoff, so after a change that moves them
 run `make update-views` and commit what it copies.
 
+## Adding a cell
+
+The Makefile's CELLS is the list of cells. make and the faults' builds (`make emit-T`, which runs a given tool
+over every cell of one template) take it from there. A new cell NAME also needs:
+
+- cells/NAME.sym, and cells/NAME.v.in for its Verilog model,
+- a table [NAME] in char/cells.toml, with its kind and, for a flop, the nets that hold its state,
+- kudu_T__NAME in [library] cells of signoff/kudu_t272.toml and signoff/kudu_t333.toml,
+- its kudu:cell:NAME row taken out of signoff/pending once both runs pass it,
+- `make update-views`, and a commit of the LEF, Liberty, Verilog and clock report that it copies.
+
+tests/char/test_project.py fails when the Makefile, cells/, char/cells.toml and the two configurations do not name
+the same cells.
+
+## Adding a bench
+
+A bench is a plain ngspice deck in benches/, written once for both templates with @TEMPLATE@ where the template's
+name goes (kudu_@TEMPLATE@__tgdff_1, for example). make writes build/benches/NAME_T.sp for each template, with a
+first line that marks it as generated. Each configuration then needs a [[bench]] whose deck is that file, and a
+[[spec]] row for each figure. A figure is named after the bench and the vector that the deck prints, so the
+function bench's `print errors` gives function.errors. signoff supplies {vdd}, the models, the temperature and the
+cells at each corner of the limits file (tt and ss), so a deck holds none of its own. Times are best written from
+a .param such as period; the control section cannot read a .param, so the deck hands it over with .csparam and
+uses $&name in its meas lines.
+
+## Adding a template rule
+
+A rule that the generator uses goes in five places:
+
+1. a field of LayerRules in src/rules.hpp, with the rule's name in a comment,
+2. its key in the list that read_rules in src/rules.cpp reads (every value there must be positive),
+3. the value in templates/sky130_rules.toml, with the rule's name,
+4. a check in validate (src/rules.cpp) where the rule bounds the row geometry, so that a template which breaks it
+   is refused at load,
+5. the check's margins on both templates in the table of doc/templates.rst.
+
+The unit test that sets every rule of the shared table to zero counts them, so its count goes up by one.
+
 ## Layout
 
 | Folder | Holds |
 |---|---|
 | src/ | the tool: symbolic reader, rule table, placer, grid, router, writers |
-| templates/ | t272.toml, t333.toml |
+| templates/ | t272.toml, t333.toml (row geometry), sky130_rules.toml (layer rules, models, Magic names) |
 | cells/ | the symbolic cells |
 | magic/ | Magic Tcl that writes GDS and LEF |
 | char/ | characterisation, the Liberty and Verilog writers |
