@@ -28,7 +28,7 @@ This is our table of every case the design review of the plan found, plus the ca
      - Built with the generator. The rule table carries the pad size (licon.1, licon.8, licon.8a) and poly.2. Poly-contact grid nodes exclude each other when closer than pad width plus poly.2 (0.48 um), so on t272 two neighbouring gates of different nets cannot both be contacted in their own columns and one of them jogs in poly to a diffusion column. On t333 (0.48 um pitch) both can be contacted.
      - tests/cases/three_gates.sym (a three-input NAND) placed between taps and run through the kit's KLayout deck and Magic's full rules on both templates (ctest layout_cases), and drc on every cell in both signoff runs, tgdff_1 included.
    * - 4
-     - A diffusion break of one site leaves 0.21 to 0.25 um between strip ends on t272 and 0.23 um on t333, against difftap.3's 0.27 um. Every flop needs breaks, because a net that is touched once ends a strip.
+     - In the plan's geometry a diffusion break of one site leaves 0.21 to 0.25 um between strip ends on t272 and 0.23 um on t333, against difftap.3's 0.27 um. Every flop needs breaks, because a net that is touched once ends a strip.
      - high
      - Built with the generator. break_sites = 2 in both templates. At load the tool refuses a template where one site less would already meet difftap.3 or where two sites would not, and the placer refuses a cell with a shorter break.
      - tests/cases/break_strips.sym through the kit's KLayout deck and Magic's full rules on both templates (ctest layout_cases), and the unit test that a template whose break is one site too short or too long is refused at load.
