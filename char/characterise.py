@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from files import replace_file  # noqa: E402
+from files import read_json, replace_file  # noqa: E402
 from spice import SimulationError, find_corner  # noqa: E402
 from tasks import LOADS, SLEWS, FlopTask, GateTask  # noqa: E402
 
@@ -56,7 +56,7 @@ def characterise(args):
     name = symbolic.get("name", Path(args.sym).stem)
     cell = f"kudu_{args.template}__{name}"
     recipe = load_recipe(args.recipes, name, pins)
-    report = read_json(args.report)
+    report = read_json(args.report, SimulationError, "layout report ")
     if report.get("cell") != cell:
         raise SimulationError(f"{args.report} is the report of {report.get('cell')}, not {cell}")
 
@@ -102,13 +102,6 @@ def characterise(args):
         record["leakage"] = task.leakage()
 
     replace_file(args.out, json.dumps(record, indent=1) + "\n")
-
-
-def read_json(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise SimulationError(f"layout report {path}: {error}") from None
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 """Outputs are put in place whole, so a failed run never leaves a part of one."""
 
+import json
 import os
 import tempfile
 from pathlib import Path
@@ -17,3 +18,11 @@ def replace_file(path, text):
     except BaseException:
         os.unlink(temporary)
         raise
+
+
+def read_json(path, error_type, what=""):
+    """A JSON file, or error_type naming the file."""
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise error_type(f"{what}{path}: {error}") from None

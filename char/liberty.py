@@ -2,13 +2,12 @@
 """Write one Liberty library from the characterisation records of a template and corner."""
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from files import replace_file  # noqa: E402
+from files import read_json, replace_file  # noqa: E402
 from spice import SimulationError, corner_label, find_corner  # noqa: E402
 
 SUPPLY_PINS = (
@@ -335,13 +334,6 @@ def library(records, template, corner, sources):
     return "\n".join(writer.lines) + "\n"
 
 
-def read_record(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise LibertyError(f"{path}: {error}") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--template", required=True)
@@ -353,7 +345,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corner = find_corner(args.limits, args.corner)
-        records = [read_record(path) for path in args.records]
+        records = [read_json(path, LibertyError) for path in args.records]
         text = library(records, args.template, corner, args.sources)
     except (LibertyError, SimulationError) as error:
         print(f"liberty: {error}", file=sys.stderr)

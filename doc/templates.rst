@@ -3,7 +3,7 @@ Row templates
 
 A template is one table in templates/ that fixes the row geometry and the track grid for one row height. The SKY130 rules, the model names and the Magic layer names are the same for every row height, so they live in one file, templates/sky130_rules.toml, which each template pulls in with the line ``include = "sky130_rules.toml"`` (the name is resolved beside the template). The generator reads every dimension from these tables and checks the derived rules when it loads a template, so the same symbolic cell builds on either one. We keep two: t272 abuts sky130_fd_sc_hd on the kit's unithd site, and t333 uses a site of our own in the style of the kit's high-speed library, sky130_fd_sc_hs.
 
-The hd library is in the PDK under $PDK_ROOT/sky130A/libs.ref, but the hs library is not. Its LEF, Liberty and GDS come with the flow instead, in $FLOW_HOME/platforms/sky130hs (/opt/orfs/flow/platforms/sky130hs on this machine). That folder holds the technology LEF, whose unit site is 0.48 x 3.33 like kudu_t333, the merged cell LEF, the GDS and Liberty at tt only (25 and 100 C).
+The hd library is in the PDK under $PDK_ROOT/sky130A/libs.ref, but the hs library is not. Its LEF, Liberty and GDS come with the flow instead, in the flow's platforms/sky130hs folder ($FLOW_HOME/platforms/sky130hs). That folder holds the technology LEF, whose unit site is 0.48 x 3.33 like kudu_t333, the merged cell LEF, the GDS and Liberty at tt only (25 and 100 C).
 
 Geometry
 --------

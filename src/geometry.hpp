@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <cstdint>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -13,6 +14,15 @@ using Coord = std::int64_t;
 constexpr double kUnitsPerMicron = 200.0;
 
 inline double to_um(Coord value) { return static_cast<double>(value) / kUnitsPerMicron; }
+
+// Shortest decimal text, for messages
+inline std::string decimal(double value) {
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
+inline std::string um(Coord value) { return decimal(to_um(value)); }
 
 struct Rect {
     Coord x1 = 0, y1 = 0, x2 = 0, y2 = 0;

@@ -58,12 +58,6 @@ Set bloated(Set s, Coord by) {
     return s;
 }
 
-std::string um(Coord value) {
-    std::ostringstream text;
-    text << to_um(value);
-    return text.str();
-}
-
 }  // namespace
 
 std::string full_name(const Template& tmpl, const Cell& cell) { return "kudu_" + tmpl.name + "__" + cell.name; }

@@ -8,12 +8,6 @@ namespace kudu {
 
 namespace {
 
-std::string um(Coord value) {
-    std::ostringstream text;
-    text << to_um(value);
-    return text.str();
-}
-
 [[noreturn]] void fail(const Cell& cell, int line, const std::string& item, const std::string& text) {
     throw InputError(cell.file + ":" + std::to_string(line) + ": " + item + ": " + text);
 }

@@ -33,12 +33,6 @@ void require(bool holds, const std::string& file, const std::string& text) {
     if (!holds) throw InputError(file + ": template: " + text);
 }
 
-std::string um(Coord value) {
-    std::ostringstream text;
-    text << to_um(value);
-    return text.str();
-}
-
 // Derived rules: every number the generator relies on is checked against the layer rules here
 void validate(const Template& t) {
     const LayerRules& r = t.rules;
@@ -94,10 +88,6 @@ void validate(const Template& t) {
     require(t.poly_contact_track >= 1 && t.poly_contact_track < t.track_count - 1, f,
             "the poly contact track leaves the row");
 }
-
-}  // namespace
-
-namespace {
 
 // The shared rule file, resolved beside the template. It holds [rules], [models] and [magic] and nothing
 // else, and the template may not give them again.

@@ -85,7 +85,7 @@ public:
     double positive_number(const std::string& key, bool zero_allowed = false) const {
         double value = number(key);
         if (value < 0 || (value == 0 && !zero_allowed))
-            fail_at(file_, &need(key), item(key), show(value) + (zero_allowed ? " is negative" : " is not positive"));
+            fail_at(file_, &need(key), item(key), decimal(value) + (zero_allowed ? " is negative" : " is not positive"));
         return value;
     }
 
@@ -93,7 +93,7 @@ public:
     Coord length(const std::string& key, bool zero_allowed = false) const {
         double value = positive_number(key, zero_allowed);
         double units = value * kUnitsPerMicron;
-        if (units > 1e9) fail_at(file_, &need(key), item(key), show(value) + " um is out of range");
+        if (units > 1e9) fail_at(file_, &need(key), item(key), decimal(value) + " um is out of range");
         if (std::fabs(units - std::round(units)) > 1e-6)
             fail_at(file_, &need(key), item(key), "not on the 0.005 um grid");
         return static_cast<Coord>(std::llround(units));
@@ -149,12 +149,6 @@ public:
     std::string item(const std::string& key) const { return prefix_ + key; }
 
 private:
-    static std::string show(double value) {
-        std::ostringstream text;
-        text << value;
-        return text.str();
-    }
-
     std::string file_;
     const toml::table& table_;
     std::string prefix_;

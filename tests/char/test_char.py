@@ -240,3 +240,14 @@ def test_deck_that_does_not_load_fails(tmp_path):
     deck.write_text(f"* broken\n.include {tmp_path / 'none.spice'}\nV1 a 0 1\n.end\n")
     with pytest.raises(SimulationError, match="loading broken.sp: ngspice ended before answering: Error: Could not find include"):
         Session(deck, tmp_path / "run")
+
+
+# JSON inputs of the characteriser and the Liberty writer
+@pytest.mark.parametrize("text", [None, "{\"cell\": ", ""], ids=["missing", "garbled", "empty"])
+def test_bad_json_input_fails_naming_the_file(tmp_path, text):
+    from files import read_json
+    path = tmp_path / "record.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match="record.json"):
+        read_json(path, liberty.LibertyError)

@@ -1,11 +1,11 @@
 #include "layout.hpp"
 
+#include "test_files.hpp"
+
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <toml++/toml.hpp>
-
-#include <unistd.h>
 
 #include <cstdlib>
 #include <filesystem>
@@ -19,8 +19,6 @@ using namespace kudu;
 
 namespace {
 
-std::string path(const std::string& relative) { return std::string(KUDU_SOURCE_DIR) + "/" + relative; }
-
 std::string error_of(const std::function<void()>& action) {
     try {
         action();
@@ -31,18 +29,6 @@ std::string error_of(const std::function<void()>& action) {
 }
 
 Template t272() { return load_template(path("templates/t272.toml")); }
-
-// ctest runs test cases side by side, so each process has its own folders
-std::filesystem::path scratch(const std::string& name) {
-    return std::filesystem::temp_directory_path() / (name + "-" + std::to_string(getpid()));
-}
-
-std::string read_text(const std::filesystem::path& file) {
-    std::ifstream in(file);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 // A copy of templates/t272.toml and sky130_rules.toml in a scratch folder, with one value replaced
 std::filesystem::path edited_template(const std::string& file, const std::string& key, const std::string& value) {

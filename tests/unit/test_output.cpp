@@ -1,5 +1,7 @@
 #include "output.hpp"
 
+#include "test_files.hpp"
+
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
@@ -19,17 +21,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string path(const std::string& relative) { return std::string(KUDU_SOURCE_DIR) + "/" + relative; }
-
-std::string read_text(const fs::path& file) {
-    std::ifstream in(file);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 fs::path fresh_folder(const char* name) {
-    fs::path dir = fs::temp_directory_path() / (std::string(name) + "-" + std::to_string(getpid()));
+    fs::path dir = scratch(name);
     fs::remove_all(dir);
     fs::create_directories(dir);
     return dir;

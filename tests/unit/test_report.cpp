@@ -1,6 +1,8 @@
 #include "layout.hpp"
 
 #include <catch2/catch_approx.hpp>
+#include "test_files.hpp"
+
 #include <catch2/catch_test_macros.hpp>
 
 #include <string>
@@ -9,8 +11,6 @@ using Catch::Approx;
 using namespace kudu;
 
 namespace {
-
-std::string path(const std::string& relative) { return std::string(KUDU_SOURCE_DIR) + "/" + relative; }
 
 }  // namespace
 

@@ -1,5 +1,7 @@
 #include "layout.hpp"
 
+#include "test_files.hpp"
+
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
@@ -12,8 +14,6 @@ using Catch::Matchers::ContainsSubstring;
 using namespace kudu;
 
 namespace {
-
-std::string path(const std::string& relative) { return std::string(KUDU_SOURCE_DIR) + "/" + relative; }
 
 // The search source joined to every node, and empty halos
 void finish(Grid& grid) {
