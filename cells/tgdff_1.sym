@@ -6,22 +6,22 @@ nets = ["ckb", "ck", "m1", "m2", "m3", "s1", "s2", "s3"]
 [[pin]]
 name = "CLK"
 direction = "input"
-column = 16
+column = 11
 
 [[pin]]
 name = "D"
 direction = "input"
-column = 23
+column = 13
 
 [[pin]]
 name = "Q"
 direction = "output"
-column = 8
+column = 2
 
 [[pin]]
 name = "QN"
 direction = "output"
-column = 4
+column = 3
 
 # local clock pair: CLK sees one small inverter
 [[device]]
@@ -267,7 +267,15 @@ d = "QN"
 g = "s2"
 s = "VPWR"
 
-# slave loop, outputs, slave gates, clock pair, master gates, master loop; the wide breaks give the router room
+# Outputs, slave, clock pair, master gates, master loop. The slave's transmission gates are split, so its
+# four columns share one strip with the slave loop.
 [columns]
-p = ["MP_I2", "MP_F2", "-", "-", "-", "MP_QN", "MP_Q", "-", "-", "-", "MP_T4", "MP_T3", "-", "-", "-", "MP_C2", "MP_C1", "-", "-", "MP_T1", "MP_T2", "-", "-", "-", "-", "MP_F1", "MP_I1"]
-n = ["MN_I2", "MN_F2", "-", "-", "-", "MN_QN", "MN_Q", "-", "-", "-", "MN_T3", "MN_T4", "-", "-", "-", "MN_C2", "MN_C1", "-", "-", "MN_T2", "MN_T1", "-", "-", "-", "-", "MN_F1", "MN_I1"]
+p = ["MP_Q", "MP_QN", "-", "-", "MP_I2", "MP_F2", "MP_T4", "MP_T3", "-", "-", "MP_C2", "MP_C1", "-", "-", "MP_T1", "MP_T2", "-", "-", "MP_F1", "MP_I1"]
+n = ["MN_Q", "MN_QN", "-", "-", "MN_I2", "MN_F2", "MN_T4", "MN_T3", "-", "-", "MN_C2", "MN_C1", "-", "-", "MN_T2", "MN_T1", "-", "-", "MN_F1", "MN_I1"]
+
+# The 2.72 um row is too low for split gates beside one another, so every transmission gate pairs with the
+# other gate's opposite device and the cell keeps six strips.
+[columns.t272]
+p = ["MP_I2", "MP_F2", "-", "-", "MP_QN", "MP_Q", "-", "-", "MP_T4", "MP_T3", "-", "-", "MP_C2", "MP_C1", "-", "-", "MP_T1", "MP_T2", "-", "-", "MP_F1", "MP_I1"]
+n = ["MN_I2", "MN_F2", "-", "-", "MN_QN", "MN_Q", "-", "-", "MN_T3", "MN_T4", "-", "-", "MN_C2", "MN_C1", "-", "-", "MN_T2", "MN_T1", "-", "-", "MN_F1", "MN_I1"]
+pins = { CLK = 13, D = 15, Q = 6, QN = 3 }

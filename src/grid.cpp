@@ -1,24 +1,71 @@
 #include "grid.hpp"
 
-#include <cstdlib>
+#include <algorithm>
 
 namespace kudu {
 
+NodeShapes node_shapes(const Grid& grid, VertexId v) {
+    const Template& tmpl = *grid.placement->tmpl;
+    const LayerRules& rules = tmpl.rules;
+    const Node& node = grid.graph[v];
+    NodeShapes shapes;
+    switch (node.layer) {
+    case Layer::Li: shapes.li.push_back(centred(node.x, node.y, rules.li_width, rules.li_width)); break;
+    case Layer::Met1: shapes.met1.push_back(centred(node.x, node.y, rules.met1_width, rules.met1_width)); break;
+    case Layer::Mcon:
+        shapes.met1.push_back(centred(node.x, node.y, rules.mcon + 2 * rules.met1_mcon_enclosure_one,
+                                      rules.mcon + 2 * rules.met1_mcon_enclosure));
+        shapes.mcon.push_back(centred(node.x, node.y, rules.mcon, rules.mcon));
+        break;
+    case Layer::PolyContact: {
+        const ContactOption& option = grid.option(v);
+        shapes.li = option.shape.li;
+        shapes.poly = option.shape.poly;
+        shapes.licon.push_back(option.shape.licon);
+        break;
+    }
+    default: break;
+    }
+    return shapes;
+}
+
 namespace {
 
-Coord gap(Coord distance, Coord size) { return std::llabs(distance) - size; }
+Rect bounds(const NodeShapes& shapes) {
+    Rect box{0, 0, 0, 0};
+    bool first = true;
+    for (const auto* list : {&shapes.li, &shapes.met1, &shapes.poly, &shapes.licon, &shapes.mcon})
+        for (const Rect& r : *list) {
+            if (first) box = r;
+            box = Rect{std::min(box.x1, r.x1), std::min(box.y1, r.y1), std::max(box.x2, r.x2), std::max(box.y2, r.y2)};
+            first = false;
+        }
+    return box;
+}
+
+bool overlap(const std::vector<Rect>& one, const std::vector<Rect>& two) {
+    for (const Rect& a : one)
+        for (const Rect& b : two)
+            if (std::min(a.x2, b.x2) > std::max(a.x1, b.x1) && std::min(a.y2, b.y2) > std::max(a.y1, b.y1)) return true;
+    return false;
+}
+
+bool empty(const NodeShapes& shapes) {
+    return shapes.li.empty() && shapes.met1.empty() && shapes.poly.empty() && shapes.licon.empty() &&
+           shapes.mcon.empty();
+}
 
 }  // namespace
 
 Grid build_grid(const Placement& placement) {
-    const Template& t = *placement.tmpl;
-    const LayerRules& r = t.rules;
+    const Template& tmpl = *placement.tmpl;
+    const LayerRules& rules = tmpl.rules;
     Grid grid;
     grid.placement = &placement;
-    Graph& g = grid.graph;
+    Graph& graph = grid.graph;
 
     auto add = [&](Layer layer, int column, int track, Coord y) {
-        VertexId v = boost::add_vertex(Node{layer, column, track, placement.x(column), y, -1}, g);
+        VertexId v = boost::add_vertex(Node{layer, column, track, placement.x(column), y, -1}, graph);
         grid.index[{layer, column, track}] = v;
         return v;
     };
@@ -27,48 +74,60 @@ Grid build_grid(const Placement& placement) {
         Coord x = placement.x(column);
         return x - width / 2 >= (space + 1) / 2 && x + width / 2 <= placement.width - (space + 1) / 2;
     };
+    auto link = [&](VertexId a, VertexId b, Coord length, bool via) { boost::add_edge(a, b, Link{length, via}, graph); };
 
-    Coord pad_w = r.mcon + 2 * r.met1_mcon_enclosure_one, pad_h = r.mcon + 2 * r.met1_mcon_enclosure;
-    Coord npc_w = r.licon + 2 * r.npc_enclosure;
-    int last = t.track_count - 1;
-    for (int c = 1; c < placement.half_columns; ++c) {
-        if (inside(c, r.li_width, r.li_space))
-            for (int k = 0; k <= last; ++k) add(Layer::Li, c, k, t.track_y(k));
-        if (inside(c, pad_w, r.met1_space))
-            for (int k = 1; k < last; ++k) {
-                add(Layer::Met1, c, k, t.track_y(k));
-                add(Layer::Mcon, c, k, t.track_y(k));
+    // li1 and met1 tracks, with mcon between them
+    Coord pad_width = rules.mcon + 2 * rules.met1_mcon_enclosure_one;
+    int last = tmpl.track_count - 1;
+    for (int column = 1; column < placement.half_columns; ++column) {
+        if (inside(column, rules.li_width, rules.li_space))
+            for (int track = 0; track <= last; ++track) add(Layer::Li, column, track, tmpl.track_y(track));
+        if (inside(column, pad_width, rules.met1_space))
+            for (int track = 1; track < last; ++track) {
+                add(Layer::Met1, column, track, tmpl.track_y(track));
+                add(Layer::Mcon, column, track, tmpl.track_y(track));
             }
-        if (inside(c, r.poly_width, r.poly_space)) add(Layer::Poly, c, t.poly_contact_track, t.track_y(t.poly_contact_track));
-        if (inside(c, t.poly_pad_width(), r.poly_space) && inside(c, npc_w, r.npc_space) &&
-            grid.has(Layer::Li, c, t.poly_contact_track))
-            add(Layer::PolyContact, c, t.poly_contact_track, t.track_y(t.poly_contact_track));
     }
-
-    auto link = [&](VertexId a, VertexId b, Coord length, bool via) { boost::add_edge(a, b, Link{length, via}, g); };
-    for (int c = 1; c < placement.half_columns; ++c) {
-        for (int k = 0; k <= last; ++k) {
-            if (!grid.has(Layer::Li, c, k)) continue;
-            VertexId here = grid.at(Layer::Li, c, k);
-            if (k > 0 && k < last && grid.has(Layer::Li, c + 1, k))
-                link(here, grid.at(Layer::Li, c + 1, k), t.half_pitch(), false);
-            if (k < last && grid.has(Layer::Li, c, k + 1)) link(here, grid.at(Layer::Li, c, k + 1), t.track_pitch, false);
-            if (grid.has(Layer::Mcon, c, k)) {
-                VertexId via = grid.at(Layer::Mcon, c, k);
+    for (int column = 1; column < placement.half_columns; ++column) {
+        for (int track = 0; track <= last; ++track) {
+            if (!grid.has(Layer::Li, column, track)) continue;
+            VertexId here = grid.at(Layer::Li, column, track);
+            if (track > 0 && track < last && grid.has(Layer::Li, column + 1, track))
+                link(here, grid.at(Layer::Li, column + 1, track), tmpl.half_pitch(), false);
+            if (track < last && grid.has(Layer::Li, column, track + 1))
+                link(here, grid.at(Layer::Li, column, track + 1), tmpl.track_pitch, false);
+            if (grid.has(Layer::Mcon, column, track)) {
+                VertexId via = grid.at(Layer::Mcon, column, track);
                 link(here, via, 0, true);
-                link(via, grid.at(Layer::Met1, c, k), 0, true);
+                link(via, grid.at(Layer::Met1, column, track), 0, true);
             }
         }
-        for (int k = 1; k < last; ++k)
-            if (grid.has(Layer::Met1, c, k) && grid.has(Layer::Met1, c + 1, k))
-                link(grid.at(Layer::Met1, c, k), grid.at(Layer::Met1, c + 1, k), t.half_pitch(), false);
-        int pk = t.poly_contact_track;
-        if (grid.has(Layer::Poly, c, pk) && grid.has(Layer::Poly, c + 1, pk))
-            link(grid.at(Layer::Poly, c, pk), grid.at(Layer::Poly, c + 1, pk), t.half_pitch(), false);
-        if (grid.has(Layer::PolyContact, c, pk)) {
-            VertexId via = grid.at(Layer::PolyContact, c, pk);
-            link(grid.at(Layer::Poly, c, pk), via, 0, true);
-            link(via, grid.at(Layer::Li, c, pk), 0, true);
+        for (int track = 1; track < last; ++track) {
+            if (!grid.has(Layer::Met1, column, track)) continue;
+            VertexId here = grid.at(Layer::Met1, column, track);
+            if (grid.has(Layer::Met1, column + 1, track))
+                link(here, grid.at(Layer::Met1, column + 1, track), tmpl.half_pitch(), false);
+            if (grid.has(Layer::Met1, column, track + 1))
+                link(here, grid.at(Layer::Met1, column, track + 1), tmpl.track_pitch, false);
+        }
+    }
+
+    // gate parts and their contact options; an option joins the li1 track it reaches
+    for (size_t i = 0; i < placement.parts.size(); ++i) {
+        const GatePart& part = placement.parts[i];
+        VertexId gate = boost::add_vertex(Node{Layer::Poly, part.column, -1, placement.x(part.column), 0, -1,
+                                               static_cast<int>(i), -1},
+                                          graph);
+        grid.gate.push_back(gate);
+        for (size_t j = 0; j < part.options.size(); ++j) {
+            const ContactOption& option = part.options[j];
+            if (!grid.has(Layer::Li, option.column, option.track)) continue;
+            VertexId contact = boost::add_vertex(Node{Layer::PolyContact, option.column, option.track, option.x,
+                                                      option.y, -1, static_cast<int>(i), static_cast<int>(j)},
+                                                 graph);
+            Coord stub = std::llabs(option.y - tmpl.track_y(option.track)) + std::llabs(option.x - placement.x(option.column));
+            link(gate, contact, 0, true);
+            link(contact, grid.at(Layer::Li, option.column, option.track), stub, false);
         }
     }
 
@@ -76,47 +135,51 @@ Grid build_grid(const Placement& placement) {
         const DiffTerminal& terminal = placement.terminals[i];
         VertexId v = boost::add_vertex(Node{Layer::Diff, terminal.column, -1, placement.x(terminal.column), 0,
                                             static_cast<int>(i)},
-                                       g);
+                                       graph);
         grid.diff.push_back(v);
-        for (int k : terminal.tracks)
-            if (grid.has(Layer::Li, terminal.column, k)) link(v, grid.at(Layer::Li, terminal.column, k), 0, true);
+        for (int track : terminal.tracks)
+            if (grid.has(Layer::Li, terminal.column, track)) link(v, grid.at(Layer::Li, terminal.column, track), 0, true);
     }
 
-    grid.source = boost::add_vertex(Node{Layer::Source, 0, 0, 0, 0, -1}, g);
-    size_t count = boost::num_vertices(g);
+    grid.source = boost::add_vertex(Node{Layer::Source, 0, 0, 0, 0, -1}, graph);
+    size_t count = boost::num_vertices(graph);
     for (VertexId v = 0; v < count; ++v)
         if (v != grid.source) link(grid.source, v, 0, false);
 
-    // halos from the layer rules, with node shapes as drawn: li1 and poly squares, met1 wires, via pads
+    // Halos from the layer rules, corner to corner as the decks measure, over the shapes that each node
+    // draws. Nodes are swept left to right, so only neighbours in x are compared.
     grid.halo.assign(count, {});
     grid.exclusive.assign(count, {});
-    Coord ppad_w = t.poly_pad_width();
-    for (VertexId a = 0; a < count; ++a) {
-        const Node& p = g[a];
-        for (VertexId b = a + 1; b < count; ++b) {
-            const Node& q = g[b];
-            Coord dx = p.x - q.x, dy = p.y - q.y;
-            bool conflict = false, exclusive = false;
-            auto pair = [&](Layer one, Layer two) {
-                return (p.layer == one && q.layer == two) || (p.layer == two && q.layer == one);
-            };
-            if (pair(Layer::Li, Layer::Li))
-                conflict = gap(dx, r.li_width) < r.li_space && gap(dy, r.li_width) < r.li_space;
-            else if (pair(Layer::Met1, Layer::Met1))
-                conflict = gap(dx, r.met1_width) < r.met1_space && gap(dy, r.met1_width) < r.met1_space;
-            else if (pair(Layer::Poly, Layer::Poly))
-                conflict = gap(dx, r.poly_width) < r.poly_space && gap(dy, r.poly_width) < r.poly_space;
-            else if (pair(Layer::Mcon, Layer::Met1))
-                conflict = gap(dx, (pad_w + r.met1_width) / 2) < r.met1_space &&
-                           gap(dy, (pad_h + r.met1_width) / 2) < r.met1_space;
-            else if (pair(Layer::Mcon, Layer::Mcon)) {
-                conflict = gap(dx, pad_w) < r.met1_space && gap(dy, pad_h) < r.met1_space;
-                exclusive = gap(dx, r.mcon) < r.mcon_space && gap(dy, r.mcon) < r.mcon_space;
-            } else if (pair(Layer::PolyContact, Layer::Poly))
-                conflict = dy == 0 && gap(dx, (ppad_w + r.poly_width) / 2) < r.poly_space;
-            else if (pair(Layer::PolyContact, Layer::PolyContact))
-                // Magic merges npc of contacts closer than npc.2, so only poly.2 limits the pads here
-                exclusive = dy == 0 && gap(dx, ppad_w) < r.poly_space;
+    std::vector<NodeShapes> shapes(count);
+    std::vector<VertexId> drawn;
+    for (VertexId v = 0; v < count; ++v) {
+        shapes[v] = node_shapes(grid, v);
+        if (!empty(shapes[v])) drawn.push_back(v);
+    }
+    std::vector<Rect> box(count);
+    for (VertexId v : drawn) box[v] = bounds(shapes[v]);
+    std::sort(drawn.begin(), drawn.end(), [&](VertexId a, VertexId b) {
+        return box[a].x1 != box[b].x1 ? box[a].x1 < box[b].x1 : a < b;
+    });
+    Coord reach = std::max({rules.li_space, rules.met1_space, rules.poly_space, rules.licon_space, rules.mcon_space});
+    for (size_t i = 0; i < drawn.size(); ++i) {
+        VertexId a = drawn[i];
+        const NodeShapes& one = shapes[a];
+        for (size_t j = i + 1; j < drawn.size(); ++j) {
+            VertexId b = drawn[j];
+            if (box[b].x1 >= box[a].x2 + reach) break;
+            if (box[b].y1 >= box[a].y2 + reach || box[a].y1 >= box[b].y2 + reach) continue;
+            const NodeShapes& two = shapes[b];
+            const Node& p = graph[a];
+            const Node& q = graph[b];
+            bool same_part = p.layer == Layer::PolyContact && q.layer == Layer::PolyContact && p.part == q.part;
+            // same-net pads closer than poly.2 would be joined by a sliver, so they never pair up
+            bool exclusive = same_part || closer_than(one.mcon, two.mcon, rules.mcon_space) ||
+                             closer_than(one.licon, two.licon, rules.licon_space) ||
+                             (closer_than(one.poly, two.poly, rules.poly_space) && !overlap(one.poly, two.poly));
+            bool conflict = closer_than(one.li, two.li, rules.li_space) ||
+                            closer_than(one.met1, two.met1, rules.met1_space) ||
+                            closer_than(one.poly, two.poly, rules.poly_space);
             if (exclusive) {
                 grid.exclusive[a].push_back(b);
                 grid.exclusive[b].push_back(a);
@@ -126,6 +189,28 @@ Grid build_grid(const Placement& placement) {
             }
         }
     }
+    for (auto* lists : {&grid.halo, &grid.exclusive})
+        for (auto& list : *lists) std::sort(list.begin(), list.end());
+
+    // li.5 room of every diffusion licon
+    grid.blocks_above_below.assign(count, {});
+    grid.blocks_left_right.assign(count, {});
+    Coord enclosed = rules.licon + 2 * rules.li_licon_enclosure_one;
+    for (size_t i = 0; i < placement.terminals.size(); ++i)
+        for (int track : placement.terminals[i].tracks) {
+            if (!grid.has(Layer::Li, placement.terminals[i].column, track)) continue;
+            VertexId v = grid.at(Layer::Li, placement.terminals[i].column, track);
+            if (!grid.blocks_above_below[v].empty() || !grid.blocks_left_right[v].empty()) continue;
+            const Node& node = graph[v];
+            Rect above_below = centred(node.x, node.y, rules.licon, enclosed);
+            Rect left_right = centred(node.x, node.y, enclosed, rules.licon);
+            for (VertexId u : drawn) {
+                if (u == v || shapes[u].li.empty()) continue;
+                if (std::binary_search(grid.halo[v].begin(), grid.halo[v].end(), u)) continue;
+                if (closer_than(shapes[u].li, {above_below}, rules.li_space)) grid.blocks_above_below[v].push_back(u);
+                if (closer_than(shapes[u].li, {left_right}, rules.li_space)) grid.blocks_left_right[v].push_back(u);
+            }
+        }
     return grid;
 }
 

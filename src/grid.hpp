@@ -18,6 +18,8 @@ struct Node {
     int track = 0;
     Coord x = 0, y = 0;
     int terminal = -1;  // index into Placement::terminals for Diff nodes
+    int part = -1;      // index into Placement::parts for Poly and PolyContact nodes
+    int option = -1;    // index into the part's options for PolyContact nodes
 };
 
 struct Link {
@@ -35,15 +37,29 @@ struct Grid {
     const Placement* placement = nullptr;
     std::map<std::tuple<Layer, int, int>, VertexId> index;  // (layer, column, track)
     std::vector<VertexId> diff;                             // one for each terminal
+    std::vector<VertexId> gate;                             // one for each gate part
     // halo[v]: nodes that another net may not use while v is used
     std::vector<std::vector<VertexId>> halo;
     // exclusive[v]: nodes that no net may use while v is used, the same net included
     std::vector<std::vector<VertexId>> exclusive;
+    // A diffusion licon under li1 node v needs li.5's enclosure above and below, or left and right.
+    // These nodes, used by another net, take away the first or the second.
+    std::vector<std::vector<VertexId>> blocks_above_below, blocks_left_right;
 
     bool has(Layer layer, int column, int track) const { return index.count({layer, column, track}) > 0; }
     VertexId at(Layer layer, int column, int track) const { return index.at({layer, column, track}); }
     const Node& node(VertexId v) const { return graph[v]; }
+    const ContactOption& option(VertexId v) const {
+        const Node& found = graph[v];
+        return placement->parts[found.part].options[found.option];
+    }
 };
+
+// Shapes that a node adds when a net uses it, by layer
+struct NodeShapes {
+    std::vector<Rect> li, met1, poly, licon, mcon;
+};
+NodeShapes node_shapes(const Grid& grid, VertexId v);
 
 Grid build_grid(const Placement& placement);
 

@@ -63,324 +63,344 @@ Set bloated(Set s, Coord by) {
 std::string full_name(const Template& tmpl, const Cell& cell) { return "kudu_" + tmpl.name + "__" + cell.name; }
 
 std::vector<NetSpec> net_specs(const Grid& grid, std::vector<VertexId>* blocked) {
-    const Placement& p = *grid.placement;
-    const Template& t = *p.tmpl;
-    const Cell& cell = *p.cell;
+    const Placement& placement = *grid.placement;
+    const Template& tmpl = *placement.tmpl;
+    const Cell& cell = *placement.cell;
     std::vector<std::string> names = cell.ports();
     names.insert(names.end(), cell.nets.begin(), cell.nets.end());
     std::vector<NetSpec> nets;
-    int poly_track = t.poly_contact_track;
 
     for (const std::string& name : names) {
         if (name == "VPB" || name == "VNB") continue;
         NetSpec net;
         net.name = name;
         net.clock = !cell.clock.empty() && name == cell.clock;
-        int rail = name == "VGND" ? 0 : (name == "VPWR" ? t.track_count - 1 : -1);
+        int rail = name == "VGND" ? 0 : (name == "VPWR" ? tmpl.track_count - 1 : -1);
         if (rail >= 0) {
             std::vector<VertexId> nodes;
-            for (int c = 1; c < p.half_columns; ++c)
-                if (grid.has(Layer::Li, c, rail)) nodes.push_back(grid.at(Layer::Li, c, rail));
+            for (int column = 1; column < placement.half_columns; ++column)
+                if (grid.has(Layer::Li, column, rail)) nodes.push_back(grid.at(Layer::Li, column, rail));
             net.terminals.push_back(nodes);
             net.reserved = nodes;
         }
-        for (const PinStub& stub : p.pins) {
+        for (const PinStub& stub : placement.pins) {
             if (stub.net != name) continue;
             std::vector<VertexId> nodes;
-            for (int k : stub.tracks) {
-                if (!grid.has(Layer::Li, stub.column, k))
+            for (int track : stub.tracks) {
+                if (!grid.has(Layer::Li, stub.column, track))
                     throw InputError(cell.file + ": pin " + name + ": stub leaves the li1 grid");
-                nodes.push_back(grid.at(Layer::Li, stub.column, k));
+                nodes.push_back(grid.at(Layer::Li, stub.column, track));
             }
             for (size_t i = 1; i < nodes.size(); ++i) net.fixed_edges.push_back({nodes[i - 1], nodes[i]});
             net.fixed.insert(net.fixed.end(), nodes.begin(), nodes.end());
             net.terminals.push_back(nodes);
             // keep the met1 over the stub free for the block's router
             if (blocked)
-                for (int k : stub.tracks)
-                    for (int c = stub.column - 1; c <= stub.column + 1; ++c)
+                for (int track : stub.tracks)
+                    for (int column = stub.column - 1; column <= stub.column + 1; ++column)
                         for (Layer layer : {Layer::Met1, Layer::Mcon})
-                            if (grid.has(layer, c, k)) blocked->push_back(grid.at(layer, c, k));
+                            if (grid.has(layer, column, track)) blocked->push_back(grid.at(layer, column, track));
         }
-        for (size_t i = 0; i < p.terminals.size(); ++i) {
-            const DiffTerminal& terminal = p.terminals[i];
+        for (size_t i = 0; i < placement.terminals.size(); ++i) {
+            const DiffTerminal& terminal = placement.terminals[i];
             if (terminal.net != name) continue;
             VertexId v = grid.diff[i];
             net.fixed.push_back(v);
             net.terminals.push_back({v});
             int first = terminal.tracks.front();
-            if (grid.has(Layer::Li, terminal.column, first)) net.reserved.push_back(grid.at(Layer::Li, terminal.column, first));
+            if (grid.has(Layer::Li, terminal.column, first))
+                net.reserved.push_back(grid.at(Layer::Li, terminal.column, first));
         }
-        for (const Gate& gate : p.gates) {
-            if (gate.net() != name) continue;
-            if (!grid.has(Layer::Poly, gate.column, poly_track))
-                throw InputError(cell.file + ": gate of " + name + " is outside the poly grid");
-            VertexId v = grid.at(Layer::Poly, gate.column, poly_track);
-            net.fixed.push_back(v);
-            net.terminals.push_back({v});
+        for (size_t i = 0; i < placement.parts.size(); ++i) {
+            if (placement.parts[i].net != name) continue;
+            net.fixed.push_back(grid.gate[i]);
+            net.terminals.push_back({grid.gate[i]});
         }
         nets.push_back(net);
     }
     return nets;
 }
 
-CellLayout draw(const Grid& grid, const std::vector<NetSpec>& nets, const Routing& routing, const std::string& name) {
-    const Placement& p = *grid.placement;
-    const Template& t = *p.tmpl;
-    const LayerRules& r = t.rules;
-    const Graph& g = grid.graph;
-    CellLayout out;
-    out.name = name;
-    out.width = p.width;
-    out.height = t.height;
-    Coord W = p.width, H = t.height;
-    int poly_track = t.poly_contact_track;
-    Coord y_pc = t.track_y(poly_track);
+namespace {
 
-    size_t count = nets.size();
-    std::vector<Set> li(count), met1(count), poly(count);
-    Set licon_diff_n, licon_diff_p, licon_tap_n, licon_tap_p, licon_poly, mcon;
-    std::vector<std::pair<Coord, Coord>> licons_li;  // centres of every licon, for li.5
-    std::vector<int> licons_net;
-
-    auto net_index = [&](const std::string& net) -> int {
-        for (size_t n = 0; n < count; ++n)
-            if (nets[n].name == net) return static_cast<int>(n);
-        return -1;
-    };
-
-    // routed nodes and wires
-    Coord pad_w = r.mcon + 2 * r.met1_mcon_enclosure_one, pad_h = r.mcon + 2 * r.met1_mcon_enclosure;
-    for (VertexId v = 0; v < routing.owner.size(); ++v) {
-        int n = routing.owner[v];
-        if (n < 0) continue;
-        const Node& node = g[v];
-        switch (node.layer) {
-        case Layer::Li: {
-            li[n].insert(box(centred(node.x, node.y, r.li_width, r.li_width)));
-            if (node.track == 0) li[n].insert(box(Rect{node.x - r.li_width / 2, 0, node.x + r.li_width / 2, node.y}));
-            if (node.track == t.track_count - 1)
-                li[n].insert(box(Rect{node.x - r.li_width / 2, node.y, node.x + r.li_width / 2, H}));
-            break;
-        }
-        case Layer::Met1: met1[n].insert(box(centred(node.x, node.y, r.met1_width, r.met1_width))); break;
-        case Layer::Poly: poly[n].insert(box(centred(node.x, node.y, r.poly_width, r.poly_width))); break;
-        case Layer::Mcon:
-            met1[n].insert(box(centred(node.x, node.y, pad_w, pad_h)));
-            mcon.insert(box(centred(node.x, node.y, r.mcon, r.mcon)));
-            break;
-        case Layer::PolyContact:
-            poly[n].insert(box(centred(node.x, node.y, t.poly_pad_width(), t.poly_pad_height())));
-            licon_poly.insert(box(centred(node.x, node.y, r.licon, r.licon)));
-            licons_li.push_back({node.x, node.y});
-            licons_net.push_back(n);
-            break;
-        default: break;
-        }
-    }
-    for (size_t n = 0; n < count; ++n)
-        for (const auto& [a, b] : routing.edges[n]) {
-            const Node& u = g[a];
-            const Node& v = g[b];
-            if (u.layer != v.layer) continue;
-            Rect span{std::min(u.x, v.x), std::min(u.y, v.y), std::max(u.x, v.x), std::max(u.y, v.y)};
-            Coord w = u.layer == Layer::Li ? r.li_width : (u.layer == Layer::Met1 ? r.met1_width : r.poly_width);
-            Rect wire{span.x1 - w / 2, span.y1 - w / 2, span.x2 + w / 2, span.y2 + w / 2};
-            if (u.layer == Layer::Li) li[n].insert(box(wire));
-            if (u.layer == Layer::Met1) met1[n].insert(box(wire));
-            if (u.layer == Layer::Poly) poly[n].insert(box(wire));
-        }
-
-    // rails
-    int vgnd = net_index("VGND"), vpwr = net_index("VPWR");
-    for (auto [net, y] : {std::pair{vgnd, Coord{0}}, std::pair{vpwr, H}}) {
-        li[net].insert(box(Rect{0, y - t.rail_li_width / 2, W, y + t.rail_li_width / 2}));
-        met1[net].insert(box(Rect{0, y - t.rail_met1_width / 2, W, y + t.rail_met1_width / 2}));
-        for (Coord x = t.rail_mcon_pitch / 2; x < W; x += t.rail_mcon_pitch)
-            mcon.insert(box(centred(x, y, r.mcon, r.mcon)));
-    }
-
-    // diffusion, gates and contacts
+// Shapes of each net and of the devices, before they become Magic types
+struct Drawing {
+    std::vector<Set> li, met1, poly;
+    Set ndiff_licon, pdiff_licon, ptap_licon, ntap_licon, poly_licon, mcon;
     Set ndiff, pdiff, ngate, pgate, ptap, ntap;
-    for (const Strip& strip : p.strips) {
-        Rect area{p.x(strip.first_gate - 1) - t.strip_end(), strip.bottom, p.x(strip.last_gate + 1) + t.strip_end(),
-                  strip.top};
-        (strip.row == DeviceType::Nfet ? ndiff : pdiff).insert(box(area));
-    }
-    for (const Gate& gate : p.gates) {
-        int n = net_index(gate.net());
-        Coord length = gate.n_length ? gate.n_length : gate.p_length;
-        Coord x = p.x(gate.column);
-        Coord low = y_pc - r.poly_width / 2, high = y_pc + r.poly_width / 2;
-        if (gate.n_strip) {
-            ngate.insert(box(Rect{x - length / 2, gate.n_strip->bottom, x + length / 2, gate.n_strip->top}));
-            low = gate.n_strip->bottom - r.poly_endcap;
-        }
-        if (gate.p_strip) {
-            pgate.insert(box(Rect{x - length / 2, gate.p_strip->bottom, x + length / 2, gate.p_strip->top}));
-            high = gate.p_strip->top + r.poly_endcap;
-        }
-        poly[n].insert(box(Rect{x - length / 2, low, x + length / 2, high}));
-    }
-    for (size_t i = 0; i < p.terminals.size(); ++i) {
-        const DiffTerminal& terminal = p.terminals[i];
-        int n = net_index(terminal.net);
-        Coord x = p.x(terminal.column);
-        for (int k : terminal.tracks) {
-            if (!grid.has(Layer::Li, terminal.column, k)) continue;
-            VertexId v = grid.at(Layer::Li, terminal.column, k);
-            if (routing.owner[v] != n) continue;
-            Rect cut = centred(x, t.track_y(k), r.licon, r.licon);
-            bool nrow = terminal.row == DeviceType::Nfet;
-            if (terminal.tap)
-                (nrow ? licon_tap_n : licon_tap_p).insert(box(cut));
-            else
-                (nrow ? licon_diff_n : licon_diff_p).insert(box(cut));
-            licons_li.push_back({x, t.track_y(k)});
-            licons_net.push_back(n);
-        }
-        if (terminal.tap)
-            (terminal.row == DeviceType::Nfet ? ptap : ntap)
-                .insert(box(Rect{x - r.licon / 2 - r.tap_licon_enclosure_one, terminal.bottom,
-                                 x + r.licon / 2 + r.tap_licon_enclosure_one, terminal.top}));
-    }
+    std::vector<std::pair<Coord, Coord>> licon_centres;  // every licon, for li.5
+    std::vector<int> licon_nets;
+};
 
-    // same-net gaps closed, then li.5 at every licon
-    for (size_t n = 0; n < count; ++n) {
-        li[n] = closed(li[n], r.li_space);
-        met1[n] = closed(met1[n], r.met1_space);
-        poly[n] = closed(poly[n], r.poly_space);
+int net_index(const std::vector<NetSpec>& nets, const std::string& name) {
+    for (size_t n = 0; n < nets.size(); ++n)
+        if (nets[n].name == name) return static_cast<int>(n);
+    return -1;
+}
+
+// Routed nodes and the wires between them
+void draw_routing(const Grid& grid, const std::vector<NetSpec>& nets, const Routing& routing, Drawing& drawing) {
+    const Template& tmpl = *grid.placement->tmpl;
+    const LayerRules& rules = tmpl.rules;
+    const Graph& graph = grid.graph;
+    for (VertexId v = 0; v < routing.owner.size(); ++v) {
+        int net = routing.owner[v];
+        if (net < 0) continue;
+        const Node& node = graph[v];
+        NodeShapes shapes = node_shapes(grid, v);
+        for (const Rect& r : shapes.li) drawing.li[net].insert(box(r));
+        for (const Rect& r : shapes.met1) drawing.met1[net].insert(box(r));
+        for (const Rect& r : shapes.poly) drawing.poly[net].insert(box(r));
+        for (const Rect& r : shapes.mcon) drawing.mcon.insert(box(r));
+        for (const Rect& r : shapes.licon) {
+            drawing.poly_licon.insert(box(r));
+            drawing.licon_centres.push_back({(r.x1 + r.x2) / 2, (r.y1 + r.y2) / 2});
+            drawing.licon_nets.push_back(net);
+        }
+        // the rail tracks run into the rails
+        if (node.layer == Layer::Li && node.track == 0)
+            drawing.li[net].insert(box(Rect{node.x - rules.li_width / 2, 0, node.x + rules.li_width / 2, node.y}));
+        if (node.layer == Layer::Li && node.track == tmpl.track_count - 1)
+            drawing.li[net].insert(
+                box(Rect{node.x - rules.li_width / 2, node.y, node.x + rules.li_width / 2, tmpl.height}));
     }
-    Coord half = r.licon / 2, one = r.li_licon_enclosure_one;
-    for (size_t i = 0; i < licons_li.size(); ++i) {
-        auto [x, y] = licons_li[i];
-        int n = licons_net[i];
+    for (size_t net = 0; net < nets.size(); ++net)
+        for (const auto& [a, b] : routing.edges[net]) {
+            const Node& one = graph[a];
+            const Node& two = graph[b];
+            if (one.layer != two.layer || (one.layer != Layer::Li && one.layer != Layer::Met1)) continue;
+            Coord width = one.layer == Layer::Li ? rules.li_width : rules.met1_width;
+            Rect wire{std::min(one.x, two.x) - width / 2, std::min(one.y, two.y) - width / 2,
+                      std::max(one.x, two.x) + width / 2, std::max(one.y, two.y) + width / 2};
+            (one.layer == Layer::Li ? drawing.li : drawing.met1)[net].insert(box(wire));
+        }
+}
+
+void draw_rails(const Template& tmpl, const std::vector<NetSpec>& nets, Coord width, Drawing& drawing) {
+    const LayerRules& rules = tmpl.rules;
+    for (auto [net, y] : {std::pair{net_index(nets, "VGND"), Coord{0}}, std::pair{net_index(nets, "VPWR"), tmpl.height}}) {
+        drawing.li[net].insert(box(Rect{0, y - tmpl.rail_li_width / 2, width, y + tmpl.rail_li_width / 2}));
+        drawing.met1[net].insert(box(Rect{0, y - tmpl.rail_met1_width / 2, width, y + tmpl.rail_met1_width / 2}));
+        for (Coord x = tmpl.rail_mcon_pitch / 2; x < width; x += tmpl.rail_mcon_pitch)
+            drawing.mcon.insert(box(centred(x, y, rules.mcon, rules.mcon)));
+    }
+}
+
+// Diffusion, gates with the poly that every contact option keeps, and diffusion contacts
+void draw_devices(const Grid& grid, const std::vector<NetSpec>& nets, const Routing& routing, Drawing& drawing) {
+    const Placement& placement = *grid.placement;
+    const Template& tmpl = *placement.tmpl;
+    const LayerRules& rules = tmpl.rules;
+    for (const Strip& strip : placement.strips)
+        (strip.row == DeviceType::Nfet ? drawing.ndiff : drawing.pdiff).insert(box(strip.area));
+    for (const Gate& gate : placement.gates) {
+        Coord x = placement.x(gate.column);
+        if (gate.n_strip)
+            drawing.ngate.insert(box(Rect{x - gate.n_length / 2, gate.n_strip->bottom, x + gate.n_length / 2, gate.n_strip->top}));
+        if (gate.p_strip)
+            drawing.pgate.insert(box(Rect{x - gate.p_length / 2, gate.p_strip->bottom, x + gate.p_length / 2, gate.p_strip->top}));
+    }
+    for (const GatePart& part : placement.parts)
+        for (const Rect& r : part.poly) drawing.poly[net_index(nets, part.net)].insert(box(r));
+
+    for (size_t i = 0; i < placement.terminals.size(); ++i) {
+        const DiffTerminal& terminal = placement.terminals[i];
+        int net = net_index(nets, terminal.net);
+        Coord x = placement.x(terminal.column);
+        bool n_row = terminal.row == DeviceType::Nfet;
+        for (int track : terminal.tracks) {
+            if (!grid.has(Layer::Li, terminal.column, track)) continue;
+            VertexId v = grid.at(Layer::Li, terminal.column, track);
+            if (routing.owner[v] != net) continue;
+            Rect cut = centred(x, tmpl.track_y(track), rules.licon, rules.licon);
+            if (terminal.tap) (n_row ? drawing.ptap_licon : drawing.ntap_licon).insert(box(cut));
+            else (n_row ? drawing.ndiff_licon : drawing.pdiff_licon).insert(box(cut));
+            drawing.licon_centres.push_back({x, tmpl.track_y(track)});
+            drawing.licon_nets.push_back(net);
+        }
+        if (terminal.tap) {
+            Coord half = rules.licon / 2 + rules.tap_licon_enclosure_one;
+            (n_row ? drawing.ptap : drawing.ntap).insert(box(Rect{x - half, terminal.bottom, x + half, terminal.top}));
+        }
+    }
+}
+
+// li.5: each licon takes its enclosure above and below, or else left and right, where no other net is near
+void enclose_licons(const std::vector<NetSpec>& nets, const LayerRules& rules, Coord width, const std::string& name,
+                    Drawing& drawing) {
+    Coord half = rules.licon / 2, one = rules.li_licon_enclosure_one;
+    for (size_t i = 0; i < drawing.licon_centres.size(); ++i) {
+        auto [x, y] = drawing.licon_centres[i];
+        int net = drawing.licon_nets[i];
         Rect across{x - half - one, y - half, x + half + one, y + half};
         Rect along{x - half, y - half - one, x + half, y + half + one};
-        Set covered_across = set_of(across) - li[n], covered_along = set_of(along) - li[n];
-        if (covered_across.empty() || covered_along.empty()) continue;
+        Set uncovered_across = set_of(across) - drawing.li[net], uncovered_along = set_of(along) - drawing.li[net];
+        if (uncovered_across.empty() || uncovered_along.empty()) continue;
         Set others;
-        for (size_t m = 0; m < count; ++m)
-            if (static_cast<int>(m) != n) others |= li[m];
-        Set keep_out = bloated(others, r.li_space - 1);
+        for (size_t other = 0; other < nets.size(); ++other)
+            if (static_cast<int>(other) != net) others |= drawing.li[other];
+        Set keep_out = bloated(others, rules.li_space - 1);
         bool done = false;
         for (const Rect& extension : {along, across}) {
             Set grown = set_of(extension);
-            bool clear = !touches(grown, keep_out) && extension.x1 >= (r.li_space + 1) / 2 &&
-                         extension.x2 <= W - (r.li_space + 1) / 2;
+            bool clear = !touches(grown, keep_out) && extension.x1 >= (rules.li_space + 1) / 2 &&
+                         extension.x2 <= width - (rules.li_space + 1) / 2;
             if (clear) {
-                li[n] |= grown;
-                li[n] = closed(li[n], r.li_space);
+                drawing.li[net] |= grown;
+                drawing.li[net] = closed(drawing.li[net], rules.li_space);
                 done = true;
                 break;
             }
         }
-        if (!done && std::getenv("KUDU_DEBUG")) {
-            for (size_t m = 0; m < count; ++m)
-                if (static_cast<int>(m) != n)
-                    for (const Rect& e : {along, across})
-                        if (touches(bloated(li[m], r.li_space - 1), set_of(e)))
-                            std::cerr << "li.5 blocked by " << nets[m].name << "\n";
-        }
         if (!done)
             throw InputError(name + ": no room for the li1 enclosure (li.5) of the licon at " + um(x) + " " + um(y) +
-                             " on net " + nets[n].name);
+                             " on net " + nets[net].name);
     }
+}
 
-    // widths after the gaps were closed
-    for (size_t n = 0; n < count; ++n)
-        for (auto [layer, set, width] : {std::tuple{"li1", &li[n], r.li_width}, std::tuple{"met1", &met1[n], r.met1_width},
-                                         std::tuple{"poly", &poly[n], r.poly_width}}) {
-            Set opened = *set;
-            int d = static_cast<int>(width / 2 - 1);
-            opened.shrink(d, d, d, d);
-            opened.bloat(d, d, d, d);
-            Set narrow = *set - opened;
+void check_widths(const std::vector<NetSpec>& nets, const LayerRules& rules, const std::string& name,
+                  const Drawing& drawing) {
+    for (size_t net = 0; net < nets.size(); ++net)
+        for (auto [layer, shapes, width] : {std::tuple{"li1", &drawing.li[net], rules.li_width},
+                                            std::tuple{"met1", &drawing.met1[net], rules.met1_width},
+                                            std::tuple{"poly", &drawing.poly[net], rules.poly_width}}) {
+            Set opened = *shapes;
+            int shrink = static_cast<int>(width / 2 - 1);
+            opened.shrink(shrink, shrink, shrink, shrink);
+            opened.bloat(shrink, shrink, shrink, shrink);
+            Set narrow = *shapes - opened;
             if (!narrow.empty())
-                throw InputError(name + ": a " + std::string(layer) + " piece of net " + nets[n].name +
+                throw InputError(name + ": a " + std::string(layer) + " piece of net " + nets[net].name +
                                  " is narrower than " + um(width) + " um");
         }
+}
 
-    // minimum areas
-    for (size_t n = 0; n < count; ++n) {
-        for (auto [layer, set, least] : {std::tuple{"li1", &li[n], r.li_area_min}, std::tuple{"met1", &met1[n], r.met1_area_min}}) {
+void check_areas(const std::vector<NetSpec>& nets, const LayerRules& rules, const std::string& name,
+                 const Drawing& drawing) {
+    for (size_t net = 0; net < nets.size(); ++net)
+        for (auto [layer, shapes, least] : {std::tuple{"li1", &drawing.li[net], rules.li_area_min},
+                                            std::tuple{"met1", &drawing.met1[net], rules.met1_area_min}}) {
             std::vector<gtl::polygon_90_with_holes_data<int>> pieces;
-            set->get(pieces);
+            shapes->get(pieces);
             for (const auto& piece : pieces) {
                 double area = static_cast<double>(gtl::area(piece)) / (kUnitsPerMicron * kUnitsPerMicron);
                 if (area + 1e-9 < least)
-                    throw InputError(name + ": a " + std::string(layer) + " piece of net " + nets[n].name +
+                    throw InputError(name + ": a " + std::string(layer) + " piece of net " + nets[net].name +
                                      " is below the minimum area");
             }
         }
-    }
+}
 
-    // disjoint Magic types, contacts cut out of the layers they join
+// Disjoint Magic types, contacts cut out of the layers they join
+void write_types(const Template& tmpl, Coord width, const Drawing& drawing, CellLayout& out) {
     Set all_li, all_met1, all_poly;
-    for (size_t n = 0; n < count; ++n) {
-        all_li |= li[n];
-        all_met1 |= met1[n];
-        all_poly |= poly[n];
+    for (size_t net = 0; net < drawing.li.size(); ++net) {
+        all_li |= drawing.li[net];
+        all_met1 |= drawing.met1[net];
+        all_poly |= drawing.poly[net];
     }
-    Set nmos = ndiff & ngate, pmos = pdiff & pgate;
-    Set contacts = licon_diff_n | licon_diff_p | licon_tap_n | licon_tap_p | licon_poly;
-    auto put = [&](const std::string& role, const Set& s) {
-        std::vector<Rect> list = rects_of(s);
-        if (!list.empty()) out.rects[t.layer(role)] = list;
+    Set nmos = drawing.ndiff & drawing.ngate, pmos = drawing.pdiff & drawing.pgate;
+    Set contacts = drawing.ndiff_licon | drawing.pdiff_licon | drawing.ptap_licon | drawing.ntap_licon | drawing.poly_licon;
+    auto put = [&](const std::string& role, const Set& shapes) {
+        std::vector<Rect> list = rects_of(shapes);
+        if (!list.empty()) out.rects[tmpl.layer(role)] = list;
     };
     put("nmos", nmos);
     put("pmos", pmos);
-    put("ndiff", ndiff - nmos - licon_diff_n);
-    put("pdiff", pdiff - pmos - licon_diff_p);
-    put("ndiffc", licon_diff_n);
-    put("pdiffc", licon_diff_p);
-    put("ptap", ptap - licon_tap_n);
-    put("ntap", ntap - licon_tap_p);
-    put("ptapc", licon_tap_n);
-    put("ntapc", licon_tap_p);
-    put("poly", all_poly - nmos - pmos - licon_poly);
-    put("polycont", licon_poly);
-    put("li", all_li - contacts - mcon);
-    put("mcon", mcon);
-    put("met1", all_met1 - mcon);
-    Rect well{-t.nwell_extend, t.nwell_bottom, W + t.nwell_extend, t.nwell_top};
-    put("nwell", set_of(well));
-    Rect pwell{0, 0, W, std::min(t.n_top_max(), t.nwell_bottom)};
-    put("pwell", set_of(pwell));
+    put("ndiff", drawing.ndiff - nmos - drawing.ndiff_licon);
+    put("pdiff", drawing.pdiff - pmos - drawing.pdiff_licon);
+    put("ndiffc", drawing.ndiff_licon);
+    put("pdiffc", drawing.pdiff_licon);
+    put("ptap", drawing.ptap - drawing.ptap_licon);
+    put("ntap", drawing.ntap - drawing.ntap_licon);
+    put("ptapc", drawing.ptap_licon);
+    put("ntapc", drawing.ntap_licon);
+    put("poly", all_poly - nmos - pmos - drawing.poly_licon);
+    put("polycont", drawing.poly_licon);
+    put("li", all_li - contacts - drawing.mcon);
+    put("mcon", drawing.mcon);
+    put("met1", all_met1 - drawing.mcon);
+    put("nwell", set_of(Rect{-tmpl.nwell_extend, tmpl.nwell_bottom, width + tmpl.nwell_extend, tmpl.nwell_top}));
+    put("pwell", set_of(Rect{0, 0, width, std::min(tmpl.n_top_max(), tmpl.nwell_bottom)}));
+}
 
-    // labels in port order
-    const Cell& cell = *p.cell;
+// Port labels in port order
+void add_labels(const Placement& placement, CellLayout& out) {
+    const Template& tmpl = *placement.tmpl;
+    const LayerRules& rules = tmpl.rules;
+    const Cell& cell = *placement.cell;
+    Coord width = placement.width, height = tmpl.height;
     std::vector<std::string> ports = cell.ports();
     auto port_of = [&](const std::string& net) {
         return static_cast<int>(std::find(ports.begin(), ports.end(), net) - ports.begin()) + 1;
     };
-    for (const PinStub& stub : p.pins) {
-        Coord x = p.x(stub.column);
-        Rect area{x - r.li_width / 2, t.track_y(stub.tracks.front()) - r.li_width / 2, x + r.li_width / 2,
-                  t.track_y(stub.tracks.back()) + r.li_width / 2};
-        out.labels.push_back(Label{t.layer("li"), stub.net, "signal", stub.direction, area, port_of(stub.net), true});
+    for (const PinStub& stub : placement.pins) {
+        Coord x = placement.x(stub.column);
+        Rect area{x - rules.li_width / 2, tmpl.track_y(stub.tracks.front()) - rules.li_width / 2, x + rules.li_width / 2,
+                  tmpl.track_y(stub.tracks.back()) + rules.li_width / 2};
+        out.labels.push_back(Label{tmpl.layer("li"), stub.net, "signal", stub.direction, area, port_of(stub.net), true});
     }
-    Coord rail_half = t.rail_met1_width / 2;
-    out.labels.push_back(Label{t.layer("met1"), "VGND", "ground", "bidirectional", Rect{0, -rail_half, W, rail_half},
+    Coord rail_half = tmpl.rail_met1_width / 2;
+    out.labels.push_back(Label{tmpl.layer("met1"), "VGND", "ground", "bidirectional", Rect{0, -rail_half, width, rail_half},
                                port_of("VGND"), false});
-    Coord site = t.site_width;
+    Coord site = tmpl.site_width;
     // a tap ties the wells to the rails, so it has no well ports of its own
     if (std::find(ports.begin(), ports.end(), "VNB") != ports.end()) {
-        out.labels.push_back(Label{t.layer("pwell"), "VNB", "ground", "bidirectional",
-                                   centred(site / 2, 0, r.mcon, r.mcon), port_of("VNB"), true});
-        out.labels.push_back(Label{t.layer("nwell"), "VPB", "power", "bidirectional",
-                                   centred(site / 2, H, r.mcon, r.mcon), port_of("VPB"), true});
+        out.labels.push_back(Label{tmpl.layer("pwell"), "VNB", "ground", "bidirectional",
+                                   centred(site / 2, 0, rules.mcon, rules.mcon), port_of("VNB"), true});
+        out.labels.push_back(Label{tmpl.layer("nwell"), "VPB", "power", "bidirectional",
+                                   centred(site / 2, height, rules.mcon, rules.mcon), port_of("VPB"), true});
     }
-    out.labels.push_back(Label{t.layer("met1"), "VPWR", "power", "bidirectional",
-                               Rect{0, H - rail_half, W, H + rail_half}, port_of("VPWR"), false});
+    out.labels.push_back(Label{tmpl.layer("met1"), "VPWR", "power", "bidirectional",
+                               Rect{0, height - rail_half, width, height + rail_half}, port_of("VPWR"), false});
     std::sort(out.labels.begin(), out.labels.end(), [](const Label& a, const Label& b) { return a.port < b.port; });
+}
+
+}  // namespace
+
+CellLayout draw(const Grid& grid, const std::vector<NetSpec>& nets, const Routing& routing, const std::string& name) {
+    const Placement& placement = *grid.placement;
+    const Template& tmpl = *placement.tmpl;
+    const LayerRules& rules = tmpl.rules;
+    CellLayout out;
+    out.name = name;
+    out.width = placement.width;
+    out.height = tmpl.height;
+
+    Drawing drawing;
+    drawing.li.resize(nets.size());
+    drawing.met1.resize(nets.size());
+    drawing.poly.resize(nets.size());
+    draw_routing(grid, nets, routing, drawing);
+    draw_rails(tmpl, nets, placement.width, drawing);
+    draw_devices(grid, nets, routing, drawing);
+
+    // same-net gaps closed before the checks
+    for (size_t net = 0; net < nets.size(); ++net) {
+        drawing.li[net] = closed(drawing.li[net], rules.li_space);
+        drawing.met1[net] = closed(drawing.met1[net], rules.met1_space);
+        drawing.poly[net] = closed(drawing.poly[net], rules.poly_space);
+    }
+    enclose_licons(nets, rules, placement.width, name, drawing);
+    check_widths(nets, rules, name, drawing);
+    check_areas(nets, rules, name, drawing);
+    write_types(tmpl, placement.width, drawing, out);
+    add_labels(placement, out);
     return out;
 }
 
+int met1_tracks_blocked(const Grid& grid, const Routing& routing) {
+    std::set<int> tracks;
+    for (VertexId v = 0; v < routing.owner.size(); ++v) {
+        const Node& node = grid.graph[v];
+        if (routing.owner[v] >= 0 && (node.layer == Layer::Met1 || node.layer == Layer::Mcon)) tracks.insert(node.track);
+    }
+    return static_cast<int>(tracks.size());
+}
+
 ClockReport clock_report(const Grid& grid, const std::vector<NetSpec>& nets, const Routing& routing) {
-    const Placement& p = *grid.placement;
-    const Cell& cell = *p.cell;
-    const Graph& g = grid.graph;
+    const Cell& cell = *grid.placement->cell;
+    const Graph& graph = grid.graph;
     ClockReport report;
     report.net = cell.clock;
     if (cell.clock.empty()) return report;
@@ -389,15 +409,18 @@ ClockReport clock_report(const Grid& grid, const std::vector<NetSpec>& nets, con
         if (nets[i].name == cell.clock) n = static_cast<int>(i);
     Coord li = 0, met1 = 0;
     for (const auto& [a, b] : routing.edges[n]) {
-        const Node& u = g[a];
-        const Node& v = g[b];
-        if (u.layer != v.layer) continue;
-        Coord length = std::llabs(u.x - v.x) + std::llabs(u.y - v.y);
-        if (u.layer == Layer::Li) li += length;
-        if (u.layer == Layer::Met1) met1 += length;
+        const Node& one = graph[a];
+        const Node& two = graph[b];
+        Coord length = std::llabs(one.x - two.x) + std::llabs(one.y - two.y);
+        if (one.layer == Layer::Li && two.layer == Layer::Li) li += length;
+        if (one.layer == Layer::Met1 && two.layer == Layer::Met1) met1 += length;
+        // the li1 from a poly contact to its track
+        if ((one.layer == Layer::PolyContact && two.layer == Layer::Li) ||
+            (one.layer == Layer::Li && two.layer == Layer::PolyContact))
+            li += length;
     }
     for (VertexId v = 0; v < routing.owner.size(); ++v)
-        if (routing.owner[v] == n && g[v].layer == Layer::PolyContact) ++report.poly_contacts;
+        if (routing.owner[v] == n && graph[v].layer == Layer::PolyContact) ++report.poly_contacts;
     report.li_um = to_um(li);
     report.met1_um = to_um(met1);
     report.wire_um = to_um(li + met1);
@@ -414,7 +437,8 @@ double clock_gate_area(const Cell& cell) {
 }
 
 void build(const Template& tmpl, const Cell& cell, Built& built) {
-    built.placement = place(tmpl, cell);
+    built.cell = cell.for_template(tmpl.name);
+    built.placement = place(tmpl, built.cell);
     built.grid = build_grid(built.placement);
     std::vector<VertexId> blocked;
     built.nets = net_specs(built.grid, &blocked);
@@ -427,6 +451,7 @@ void build(const Template& tmpl, const Cell& cell, Built& built) {
     std::string name = full_name(tmpl, cell);
     built.layout = draw(built.grid, built.nets, built.routing, name);
     built.clock = clock_report(built.grid, built.nets, built.routing);
+    built.met1_tracks_blocked = met1_tracks_blocked(built.grid, built.routing);
 }
 
 }  // namespace kudu
@@ -434,30 +459,30 @@ void build(const Template& tmpl, const Cell& cell, Built& built) {
 namespace kudu {
 
 std::string debug_map(const Grid& grid, const std::vector<NetSpec>& nets, const Routing& routing) {
-    const Placement& p = *grid.placement;
-    const Template& t = *p.tmpl;
+    const Placement& placement = *grid.placement;
+    const Template& tmpl = *placement.tmpl;
     std::ostringstream out;
-    auto symbol = [&](int n) -> std::string {
-        if (n < 0) return " .";
-        std::string name = nets[n].name;
+    auto symbol = [&](int net) -> std::string {
+        if (net < 0) return " .";
+        std::string name = nets[net].name;
         return name.size() >= 2 ? name.substr(name.size() - 2) : " " + name;
     };
     for (Layer layer : {Layer::Li, Layer::Met1}) {
         out << (layer == Layer::Li ? "li1\n" : "met1\n");
-        for (int k = t.track_count - 1; k >= 0; --k) {
-            for (int c = 1; c < p.half_columns; ++c)
-                out << (grid.has(layer, c, k) ? symbol(routing.owner[grid.at(layer, c, k)]) : "  ") << " ";
+        for (int track = tmpl.track_count - 1; track >= 0; --track) {
+            for (int column = 1; column < placement.half_columns; ++column)
+                out << (grid.has(layer, column, track) ? symbol(routing.owner[grid.at(layer, column, track)]) : "  ")
+                    << " ";
             out << "\n";
         }
     }
-    out << "poly\n";
-    for (int c = 1; c < p.half_columns; ++c) {
-        int k = t.poly_contact_track;
-        std::string s = grid.has(Layer::Poly, c, k) ? symbol(routing.owner[grid.at(Layer::Poly, c, k)]) : "  ";
-        bool contact = grid.has(Layer::PolyContact, c, k) && routing.owner[grid.at(Layer::PolyContact, c, k)] >= 0;
-        out << s << (contact ? "*" : " ");
-    }
-    out << "\n";
+    out << "poly contacts\n";
+    for (VertexId v = 0; v < routing.owner.size(); ++v)
+        if (routing.owner[v] >= 0 && grid.graph[v].layer == Layer::PolyContact) {
+            const Node& node = grid.graph[v];
+            out << "  " << nets[routing.owner[v]].name << " column " << node.column << " at " << um(node.y)
+                << " to track " << node.track << "\n";
+        }
     return out.str();
 }
 

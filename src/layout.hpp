@@ -35,12 +35,14 @@ struct Built {
     Built() = default;
     Built(const Built&) = delete;
     Built& operator=(const Built&) = delete;
+    Cell cell;  // the cell with its order for the template
     Placement placement;
     Grid grid;
     std::vector<NetSpec> nets;
     Routing routing;
     CellLayout layout;
     ClockReport clock;
+    int met1_tracks_blocked = 0;
 };
 
 std::string full_name(const Template& tmpl, const Cell& cell);
@@ -48,6 +50,7 @@ std::vector<NetSpec> net_specs(const Grid& grid, std::vector<VertexId>* blocked)
 CellLayout draw(const Grid& grid, const std::vector<NetSpec>& nets, const Routing& routing, const std::string& name);
 double clock_gate_area(const Cell& cell);  // um2, W x L x fingers over the clock net
 ClockReport clock_report(const Grid& grid, const std::vector<NetSpec>& nets, const Routing& routing);
+int met1_tracks_blocked(const Grid& grid, const Routing& routing);  // horizontal tracks that any met1 of the cell touches
 void build(const Template& tmpl, const Cell& cell, Built& built);
 
 std::string write_mag(const CellLayout& layout, const Template& tmpl, const Placement& placement);

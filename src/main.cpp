@@ -39,8 +39,8 @@ int main(int argc, char** argv) {
                              {name + ".report.json", kudu::write_report_json(tmpl, cell, built)},
                              {name + ".clock.rst", kudu::write_report_row(tmpl, cell, built)}});
         std::cout << name << ": " << kudu::to_um(built.layout.width) << " x " << kudu::to_um(built.layout.height)
-                  << " um, clock wire " << built.clock.wire_um << " um, " << built.routing.passes_used
-                  << " route pass(es)\n";
+                  << " um, clock wire " << built.clock.wire_um << " um, " << built.met1_tracks_blocked
+                  << " met1 track(s) blocked, " << built.routing.passes_used << " route pass(es)\n";
     } catch (const kudu::RouteError& error) {
         std::cerr << cell_path << ": " << error.what() << "\n";
         return 1;

@@ -2,9 +2,32 @@
 
 #include <algorithm>
 #include <array>
+#include <limits>
+#include <set>
 #include <sstream>
 
 namespace kudu {
+
+Coord distance_squared(const Rect& a, const Rect& b) {
+    Coord dx = std::max<Coord>({0, a.x1 - b.x2, b.x1 - a.x2});
+    Coord dy = std::max<Coord>({0, a.y1 - b.y2, b.y1 - a.y2});
+    return dx * dx + dy * dy;
+}
+
+bool closer_than(const Rect& a, const Rect& b, Coord space) { return distance_squared(a, b) < space * space; }
+
+bool closer_than(const std::vector<Rect>& a, const std::vector<Rect>& b, Coord space) {
+    for (const Rect& one : a)
+        for (const Rect& two : b)
+            if (closer_than(one, two, space)) return true;
+    return false;
+}
+
+bool contacts_clash(const LayerRules& rules, const ContactOption& a, const ContactOption& b, bool same_net) {
+    if (closer_than(a.shape.licon, b.shape.licon, rules.licon_space)) return true;
+    if (same_net) return false;
+    return closer_than(a.shape.poly, b.shape.poly, rules.poly_space) || closer_than(a.shape.li, b.shape.li, rules.li_space);
+}
 
 namespace {
 
@@ -42,6 +65,289 @@ std::vector<std::string> orient(const Cell& cell, const std::vector<const Device
     std::vector<std::string> nets{left(0, orientation[0])};
     for (size_t i = 0; i < count; ++i) nets.push_back(right(i, orientation[i]));
     return nets;
+}
+
+int token_of(const Template& tmpl, int column) { return (column - 1) / 2 - tmpl.edge_sites; }
+
+// Poly contacts
+// Every option is checked here against what is drawn whatever the routing: diffusion, the poly of the
+// other parts and the rails. Clashes between options are left to the grid's halos.
+class ContactMaker {
+public:
+    ContactMaker(const Placement& placement) : p_(placement), t_(*placement.tmpl), r_(placement.tmpl->rules) {}
+
+    std::vector<ContactOption> options(const GatePart& part, size_t index, int column) const {
+        std::vector<ContactOption> found;
+        Coord pitch_room = t_.gate_pitch - t_.poly_pad_width() - r_.poly_space;
+        for (bool turned : {false, true}) {
+            Coord pad_w = turned ? t_.poly_pad_height() : t_.poly_pad_width();
+            Coord pad_h = turned ? t_.poly_pad_width() : t_.poly_pad_height();
+            // pads side by side clash on a narrow pitch, so they may move off the gate as far as poly.2 allows
+            std::vector<Coord> offsets{0};
+            if (pitch_room < 0) {
+                Coord room = t_.gate_pitch - pad_w / 2 - gate_width(part) / 2 - r_.poly_space;
+                if (room >= 2) offsets = {0, -room, room};
+            }
+            for (Coord offset : offsets) {
+                std::vector<Coord> heights;
+                for (Coord y = t_.n_bottom; y <= t_.p_top; ++y)
+                    if (pad_fits(part, index, column, y, pad_w, pad_h, offset)) heights.push_back(y);
+                if (heights.empty()) continue;
+                std::vector<Coord> kept;
+                for (Coord y : heights)
+                    if (y == heights.front() || y == heights.back() || y % t_.contact_step == 0) kept.push_back(y);
+                for (Coord y : kept) add_options(part, column, y, turned, offset, found);
+            }
+        }
+        return found;
+    }
+
+private:
+    Coord gate_width(const GatePart& part) const {
+        for (const Gate& gate : p_.gates)
+            if (gate.column == part.column) return std::max({gate.n_length, gate.p_length, r_.poly_width});
+        return r_.poly_width;
+    }
+
+    const Strip* own_strip(const GatePart& part) const {
+        for (const Gate& gate : p_.gates)
+            if (gate.column == part.column) return part.row == DeviceType::Nfet ? gate.n_strip : gate.p_strip;
+        return nullptr;
+    }
+
+    // Poly from the gate's own poly to the pad; the first piece touches the part's own strip
+    std::vector<Rect> joining_poly(const GatePart& part, int column, Coord y) const {
+        const Strip* strip = own_strip(part);
+        Coord x = p_.x(part.column), half = gate_width(part) / 2, wire = r_.poly_width / 2;
+        std::vector<Rect> pieces;
+        if (part.whole || !strip) return pieces;
+        bool n_row = part.row == DeviceType::Nfet;
+        if (column == part.column) {
+            Coord edge = n_row ? strip->top : strip->bottom;
+            pieces.push_back(Rect{x - half, std::min(edge, y), x + half, std::max(edge, y)});
+            return pieces;
+        }
+        // jog: along the strip edge at poly.4, across to the free column, then to the pad
+        Coord bend = n_row ? strip->top + r_.poly_diff_space + wire : strip->bottom - r_.poly_diff_space - wire;
+        Coord other = p_.x(column);
+        pieces.push_back(n_row ? Rect{x - half, strip->top, x + half, bend + wire}
+                               : Rect{x - half, bend - wire, x + half, strip->bottom});
+        pieces.push_back(Rect{std::min(x, other) - wire, bend - wire, std::max(x, other) + wire, bend + wire});
+        pieces.push_back(Rect{other - wire, std::min(y, bend) - wire, other + wire, std::max(y, bend) + wire});
+        return pieces;
+    }
+
+    bool pad_fits(const GatePart& part, size_t index, int column, Coord y, Coord pad_w, Coord pad_h,
+                  Coord offset) const {
+        Coord x = p_.x(column) + offset;
+        Rect licon = centred(x, y, r_.licon, r_.licon);
+        Rect pad = centred(x, y, pad_w, pad_h);
+        if (pad.x1 < (r_.poly_space + 1) / 2 || pad.x2 > p_.width - (r_.poly_space + 1) / 2) return false;
+        Coord li_reach = r_.licon / 2 + r_.li_licon_enclosure_one;
+        if (x - li_reach < (r_.li_space + 1) / 2 || x + li_reach > p_.width - (r_.li_space + 1) / 2) return false;
+        Coord rail = t_.rail_li_width / 2 + r_.li_space;
+        if (y - li_reach < rail || y + li_reach > t_.height - rail) return false;
+
+        std::vector<Rect> pieces = joining_poly(part, column, y);
+        const Strip* own = own_strip(part);
+        for (const Strip& strip : p_.strips) {
+            bool n_row = strip.row == DeviceType::Nfet;
+            Coord licon_space = n_row ? r_.poly_contact_diff_space
+                                      : std::max(r_.poly_contact_diff_space, r_.poly_contact_pdiff_space);
+            if (closer_than(licon, strip.area, licon_space)) return false;
+            if (closer_than(pad, strip.area, r_.poly_diff_space)) return false;
+            for (size_t i = 0; i < pieces.size(); ++i)
+                if (!(i == 0 && &strip == own) && closer_than(pieces[i], strip.area, r_.poly_diff_space)) return false;
+        }
+        pieces.push_back(pad);
+        for (size_t other = 0; other < p_.parts.size(); ++other)
+            if (other != index && closer_than(pieces, p_.parts[other].poly, r_.poly_space)) return false;
+        return true;
+    }
+
+    void add_options(const GatePart& part, int column, Coord y, bool turned, Coord offset,
+                     std::vector<ContactOption>& found) const {
+        Coord x = p_.x(column), pad_x = x + offset;
+        Coord pad_w = turned ? t_.poly_pad_height() : t_.poly_pad_width();
+        Coord pad_h = turned ? t_.poly_pad_width() : t_.poly_pad_height();
+        std::vector<int> tracks;
+        int below = -1, above = -1;
+        for (int track = 1; track + 1 < t_.track_count; ++track) {
+            if (t_.track_y(track) <= y) below = track;
+            if (t_.track_y(track) >= y && above < 0) above = track;
+        }
+        for (int track : {below, above})
+            if (track >= 0 && std::find(tracks.begin(), tracks.end(), track) == tracks.end()) tracks.push_back(track);
+        Coord half = r_.li_width / 2, reach = r_.licon + 2 * r_.li_licon_enclosure_one;
+        for (int track : tracks)
+            for (bool across : {false, true}) {
+                ContactOption option{column, pad_x, y, track, turned, across, {}};
+                option.shape.licon = centred(pad_x, y, r_.licon, r_.licon);
+                option.shape.poly = joining_poly(part, column, y);
+                option.shape.poly.push_back(centred(pad_x, y, pad_w, pad_h));
+                Coord track_y = t_.track_y(track);
+                option.shape.li.push_back(Rect{x - half, std::min(y, track_y) - half, x + half, std::max(y, track_y) + half});
+                option.shape.li.push_back(across ? centred(pad_x, y, reach, r_.licon) : centred(pad_x, y, r_.licon, reach));
+                if (offset != 0 || across) {
+                    // li1 must stay inside the cell with half a space to spare
+                    Coord left = std::min(x - half, pad_x - (across ? reach : r_.licon) / 2);
+                    Coord right = std::max(x + half, pad_x + (across ? reach : r_.licon) / 2);
+                    if (left < (r_.li_space + 1) / 2 || right > p_.width - (r_.li_space + 1) / 2) continue;
+                }
+                found.push_back(option);
+            }
+    }
+
+    const Placement& p_;
+    const Template& t_;
+    const LayerRules& r_;
+};
+
+bool any_compatible(const LayerRules& rules, const std::vector<ContactOption>& one,
+                    const std::vector<ContactOption>& two) {
+    for (const ContactOption& a : one)
+        for (const ContactOption& b : two)
+            if (!contacts_clash(rules, a, b, false)) return true;
+    return false;
+}
+
+std::vector<ContactOption> extreme(const std::vector<ContactOption>& options, bool high) {
+    std::vector<ContactOption> found;
+    Coord best = high ? std::numeric_limits<Coord>::min() : std::numeric_limits<Coord>::max();
+    for (const ContactOption& option : options) best = high ? std::max(best, option.y) : std::min(best, option.y);
+    for (const ContactOption& option : options)
+        if (option.y == best) found.push_back(option);
+    return found;
+}
+std::vector<ContactOption> lowest(const std::vector<ContactOption>& options) { return extreme(options, false); }
+std::vector<ContactOption> highest(const std::vector<ContactOption>& options) { return extreme(options, true); }
+
+void make_parts(Placement& placement) {
+    const Template& tmpl = *placement.tmpl;
+    const LayerRules& rules = tmpl.rules;
+    const Cell& cell = *placement.cell;
+
+    // fixed poly of every part
+    for (const Gate& gate : placement.gates) {
+        Coord x = placement.x(gate.column);
+        Coord half = std::max({gate.n_length, gate.p_length, rules.poly_width}) / 2;
+        auto over = [&](const Strip* strip) {
+            return Rect{x - half, strip->bottom - rules.poly_endcap, x + half, strip->top + rules.poly_endcap};
+        };
+        if (gate.n_strip && gate.p_strip && !gate.split()) {
+            GatePart part{gate.column, DeviceType::Nfet, true, gate.n_net, {}, {}, -1, Level::Any};
+            part.poly.push_back(Rect{x - half, gate.n_strip->bottom - rules.poly_endcap, x + half,
+                                     gate.p_strip->top + rules.poly_endcap});
+            placement.parts.push_back(part);
+            continue;
+        }
+        if (gate.n_strip)
+            placement.parts.push_back(GatePart{gate.column, DeviceType::Nfet, false, gate.n_net, {over(gate.n_strip)}, {}, -1, Level::Any});
+        if (gate.p_strip)
+            placement.parts.push_back(GatePart{gate.column, DeviceType::Pfet, false, gate.p_net, {over(gate.p_strip)}, {}, -1, Level::Any});
+    }
+
+    ContactMaker maker(placement);
+    for (size_t i = 0; i < placement.parts.size(); ++i)
+        placement.parts[i].options = maker.options(placement.parts[i], i, placement.parts[i].column);
+
+    // split columns stack both contacts, or one of them jogs into a free gate column beside
+    std::set<int> taken;
+    for (const Gate& gate : placement.gates) taken.insert(gate.column);
+    for (const Gate& gate : placement.gates) {
+        if (!gate.split()) continue;
+        size_t n = 0, p = 0;
+        for (size_t i = 0; i < placement.parts.size(); ++i)
+            if (placement.parts[i].column == gate.column) (placement.parts[i].row == DeviceType::Nfet ? n : p) = i;
+        if (any_compatible(rules, placement.parts[n].options, placement.parts[p].options)) continue;
+        bool done = false;
+        for (size_t moving : {p, n}) {
+            size_t staying = moving == p ? n : p;
+            for (int column : {gate.column + 2, gate.column - 2}) {
+                if (column < 1 || column >= placement.half_columns || taken.count(column)) continue;
+                std::vector<ContactOption> jogs = maker.options(placement.parts[moving], moving, column);
+                if (!any_compatible(rules, placement.parts[staying].options, jogs)) continue;
+                placement.parts[moving].options = jogs;
+                placement.parts[moving].jog_column = column;
+                taken.insert(column);
+                done = true;
+                break;
+            }
+            if (done) break;
+        }
+        if (!done)
+            fail(cell, cell.rows_line, "columns",
+                 "gate column " + std::to_string(token_of(tmpl, gate.column)) + ": the contacts of " + gate.n_net +
+                     " and " + gate.p_net + " do not stack between the rows, and no free gate column beside it takes a jog");
+    }
+    for (const GatePart& part : placement.parts)
+        if (part.options.empty())
+            fail(cell, cell.rows_line, "columns",
+                 "gate column " + std::to_string(token_of(tmpl, part.column)) + ": no legal poly contact for " + part.net);
+
+    // The N half of a split column takes the low contact and the P half the high one. Each keeps only
+    // heights that leave the other its extreme height, so neither can take the other's last height.
+    for (const Gate& gate : placement.gates) {
+        if (!gate.split()) continue;
+        GatePart* n = nullptr;
+        GatePart* p = nullptr;
+        for (GatePart& part : placement.parts)
+            if (part.column == gate.column) (part.row == DeviceType::Nfet ? n : p) = &part;
+        n->level = Level::Low;
+        p->level = Level::High;
+        std::vector<ContactOption> lows = lowest(n->options), highs = highest(p->options);
+        std::vector<ContactOption> n_kept, p_kept;
+        for (const ContactOption& option : n->options)
+            if (any_compatible(rules, {option}, highs)) n_kept.push_back(option);
+        for (const ContactOption& option : p->options)
+            if (any_compatible(rules, {option}, lows)) p_kept.push_back(option);
+        if (!n_kept.empty() && !p_kept.empty()) {
+            n->options = n_kept;
+            p->options = p_kept;
+        }
+    }
+
+    // Neighbouring contacted columns take alternating low and high heights where their pads clash side
+    // by side, kept in the same way, so whichever is routed first leaves the other a height.
+    if (tmpl.gate_pitch >= tmpl.poly_pad_width() + rules.poly_space) return;
+    std::map<int, std::vector<size_t>> by_column;
+    for (size_t i = 0; i < placement.parts.size(); ++i) by_column[placement.parts[i].column].push_back(i);
+    auto single = [&](int column) -> long {
+        auto found = by_column.find(column);
+        return found != by_column.end() && found->second.size() == 1 ? static_cast<long>(found->second[0]) : -1;
+    };
+    for (auto& [column, list] : by_column) {
+        long here = single(column), left = single(column - 2);
+        if (here < 0) continue;
+        GatePart& part = placement.parts[here];
+        bool paired = left >= 0 && placement.parts[left].net != part.net && placement.parts[left].level != Level::Any;
+        if (paired) part.level = placement.parts[left].level == Level::Low ? Level::High : Level::Low;
+        else {
+            long right = single(column + 2);
+            if (right >= 0 && placement.parts[right].net != part.net) part.level = Level::Low;
+        }
+    }
+    std::vector<std::vector<ContactOption>> original;
+    for (const GatePart& part : placement.parts) original.push_back(part.options);
+    for (auto& [column, list] : by_column) {
+        long here = single(column);
+        if (here < 0 || placement.parts[here].level == Level::Any) continue;
+        GatePart& part = placement.parts[here];
+        std::vector<ContactOption> kept;
+        for (const ContactOption& option : original[here]) {
+            bool keep = true;
+            for (long side : {single(column - 2), single(column + 2)}) {
+                if (side < 0 || placement.parts[side].level == Level::Any || placement.parts[side].net == part.net)
+                    continue;
+                bool low = part.level == Level::Low;
+                std::vector<ContactOption> ends = low ? highest(original[side]) : lowest(original[side]);
+                keep = keep && any_compatible(rules, {option}, ends);
+            }
+            if (keep) kept.push_back(option);
+        }
+        if (kept.empty()) part.level = Level::Any;
+        else part.options = kept;
+    }
 }
 
 }  // namespace
@@ -115,6 +421,8 @@ Placement place(const Template& tmpl, const Cell& cell) {
                 strip.bottom = tmpl.p_top - width;
             }
             strip.nets = orient(cell, fingers);
+            strip.area = Rect{placement.x(strip.first_gate - 1) - tmpl.strip_end(), strip.bottom,
+                              placement.x(strip.last_gate + 1) + tmpl.strip_end(), strip.top};
             placement.strips.push_back(strip);
         }
     }
@@ -148,15 +456,11 @@ Placement place(const Template& tmpl, const Cell& cell) {
             (strip.row == DeviceType::Nfet ? gate.n_strip : gate.p_strip) = &strip;
         }
     for (auto& [column, gate] : gates) {
-        if (!gate.n_net.empty() && !gate.p_net.empty() && gate.n_net != gate.p_net)
-            fail(cell, cell.rows_line, "columns",
-                 "gate column " + std::to_string((column - 1) / 2 - tmpl.edge_sites) + " has N gate " + gate.n_net +
-                     " and P gate " + gate.p_net + "; template " + tmpl.name + " has one poly contact row");
         if (gate.n_length && gate.p_length && gate.n_length != gate.p_length)
-            fail(cell, cell.rows_line, "columns",
-                 "gate column " + std::to_string((column - 1) / 2 - tmpl.edge_sites) + " mixes gate lengths");
+            fail(cell, cell.rows_line, "columns", "gate column " + std::to_string(token_of(tmpl, column)) + " mixes gate lengths");
         placement.gates.push_back(gate);
     }
+    make_parts(placement);
 
     // taps
     for (const Tap& tap : cell.taps) {
@@ -185,11 +489,16 @@ Placement place(const Template& tmpl, const Cell& cell) {
 
     // pin stubs
     for (const Pin& pin : cell.pins) {
-        int column = gate_column(pin.column);
+        int column = 2 * tmpl.edge_sites + 1 + pin.half_column;
         if (column < 1 || column >= placement.half_columns)
             fail(cell, pin.line, "pin " + pin.name, "column outside the cell");
+        int first = pin.track >= 0 ? pin.track : tmpl.pin_first_track;
+        if (first + tmpl.pin_tracks > tmpl.track_count - 1)
+            fail(cell, pin.line, "pin " + pin.name,
+                 "track " + std::to_string(first) + " leaves no room for " + std::to_string(tmpl.pin_tracks) +
+                     " stub tracks below the top rail");
         PinStub stub{pin.name, pin.direction, column, {}};
-        for (int i = 0; i < tmpl.pin_tracks; ++i) stub.tracks.push_back(tmpl.pin_first_track + i);
+        for (int i = 0; i < tmpl.pin_tracks; ++i) stub.tracks.push_back(first + i);
         placement.pins.push_back(stub);
     }
     return placement;

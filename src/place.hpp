@@ -1,4 +1,4 @@
-// Placement: diffusion strips, gate columns, terminals and pin stubs on the half-column grid
+// Placement: diffusion strips, gate columns, poly contact options, terminals and pin stubs
 #pragma once
 
 #include "rules.hpp"
@@ -16,6 +16,7 @@ struct Strip {
     DeviceType row;
     int first_gate, last_gate;  // half columns of the first and last gate
     Coord bottom, top;
+    Rect area;                  // diffusion as drawn, strip ends included
     std::vector<const Device*> fingers;
     std::vector<std::string> nets;  // one for each diffusion column, left to right
 };
@@ -35,7 +36,37 @@ struct Gate {
     Coord n_length = 0, p_length = 0;
     const Strip* n_strip = nullptr;
     const Strip* p_strip = nullptr;
-    std::string net() const { return n_net.empty() ? p_net : n_net; }
+    bool split() const { return !n_net.empty() && !p_net.empty() && n_net != p_net; }
+};
+
+// Shapes that one poly contact adds: its pad and the poly that joins it to the gate, its licon, and
+// the li1 from the licon to a track with the licon's li.5 enclosure
+struct ContactShape {
+    std::vector<Rect> poly, li;
+    Rect licon;
+};
+
+struct ContactOption {
+    int column;         // half column of the licon, the gate's own or a jog column
+    Coord x, y;         // licon centre
+    int track;          // li1 track that the pad joins
+    bool turned;        // pad 0.33 wide and 0.27 tall instead of 0.27 by 0.33
+    bool across;        // li.5 enclosure left and right instead of above and below
+    ContactShape shape;
+};
+
+enum class Level { Any, Low, High };
+
+// The poly of one gate column on one net: the whole column, or the N or P half of a split column
+struct GatePart {
+    int column;                    // half column of the gate
+    DeviceType row;                // the row nearest the contacts; Nfet for a whole column
+    bool whole = false;            // poly runs from the N strip to the P strip
+    std::string net;
+    std::vector<Rect> poly;        // drawn whatever the contact
+    std::vector<ContactOption> options;
+    int jog_column = -1;           // free gate column that the contact may move into
+    Level level = Level::Any;
 };
 
 struct PinStub {
@@ -53,6 +84,7 @@ struct Placement {
     std::vector<Strip> strips;
     std::vector<DiffTerminal> terminals;
     std::vector<Gate> gates;
+    std::vector<GatePart> parts;
     std::vector<PinStub> pins;
 
     Coord x(int half_column) const { return half_column * tmpl->half_pitch(); }
@@ -60,5 +92,13 @@ struct Placement {
 };
 
 Placement place(const Template& tmpl, const Cell& cell);
+
+// Distance between rectangles as the kit's decks measure it, corner to corner, squared to stay exact
+Coord distance_squared(const Rect& a, const Rect& b);
+bool closer_than(const Rect& a, const Rect& b, Coord space);
+bool closer_than(const std::vector<Rect>& a, const std::vector<Rect>& b, Coord space);
+
+// Two contact options that cannot both be drawn, for parts on different nets or on the same one
+bool contacts_clash(const LayerRules& rules, const ContactOption& a, const ContactOption& b, bool same_net);
 
 }  // namespace kudu

@@ -19,6 +19,8 @@ struct Found {
 };
 
 using Pair = std::pair<VertexId, VertexId>;
+
+constexpr Coord kThrough = Coord{1} << 40;
 Pair ordered(VertexId a, VertexId b) { return {std::min(a, b), std::max(a, b)}; }
 
 // Negotiated routing: every pass rips up and reroutes every net, letting nets share nodes at a price that
@@ -34,20 +36,28 @@ public:
         blocked_.assign(count_, false);
         history_.assign(count_, 0);
         licon_owner_.assign(count_, -1);
-        stand_zone_.assign(count_, {});
-        for (VertexId v = 0; v < count_; ++v) {
-            const Node& node = grid.graph[v];
-            if (node.layer != Layer::Li) continue;
-            for (int k : {node.track - 1, node.track + 1})
-                for (int c : {node.column - 1, node.column, node.column + 1})
-                    if (grid.has(Layer::Li, c, k)) stand_zone_[v].push_back(grid.at(Layer::Li, c, k));
-        }
+        halo_load_.assign(count_, 0);
+        halo_nets_.assign(count_, {});
+        exclusive_load_.assign(count_, 0);
+        fixed_halo_.assign(count_, -1);
+        near_licons_.assign(count_, {});
+        for (VertexId v = 0; v < count_; ++v)
+            for (VertexId u : above_below(v)) near_licons_[u].push_back(v);
         edges_.assign(nets.size(), {});
         nodes_.assign(nets.size(), {});
         for (VertexId v : blocked) blocked_[v] = true;
         for (size_t n = 0; n < nets.size(); ++n) {
             for (VertexId v : nets[n].fixed) fixed_owner_[v] = static_cast<int>(n);
             for (VertexId v : nets[n].reserved) reserved_[v] = static_cast<int>(n);
+        }
+        // -1: no fixed node of any net in the halo, -2: of two or more nets, else the one net
+        for (VertexId v = 0; v < count_; ++v) {
+            if (fixed_owner_[v] < 0) continue;
+            for (VertexId h : grid.halo[v]) {
+                int& mark = fixed_halo_[h];
+                if (mark == -1) mark = fixed_owner_[v];
+                else if (mark != fixed_owner_[v]) mark = -2;
+            }
         }
         for (size_t n = 0; n < nets.size(); ++n) clear(static_cast<int>(n));
     }
@@ -108,35 +118,22 @@ public:
         return found;
     }
 
-    // li.5 wants 0.08 of li1 on two opposite sides of every licon. Above and below needs the li1 nodes
-    // there and beside them free of other nets; left and right fails only against another net's licon two
-    // columns away that cannot stand either.
+    // li.5 wants 0.08 of li1 on two opposite sides of every diffusion licon: above and below, or left and
+    // right. Left and right also fails against another net's licon two columns away that cannot stand
+    // above and below either.
     void licon_conflicts(std::vector<VertexId>& found) const {
-        const Graph& g = grid_.graph;
-        int last_column = grid_.placement->half_columns - 1;
-        std::vector<char> can_stand(count_, false);
+        std::vector<char> upright(count_, false);
         for (VertexId v = 0; v < count_; ++v)
-            if (licon_owner_[v] >= 0) can_stand[v] = crowding(licon_owner_[v], v) == 0;
+            if (licon_owner_[v] >= 0) upright[v] = others_in(above_below(v), licon_owner_[v]).empty();
         for (VertexId v = 0; v < count_; ++v) {
             int net = licon_owner_[v];
-            if (net < 0 || can_stand[v]) continue;
-            const Node& node = g[v];
-            bool flat = node.column > 1 && node.column < last_column;
-            std::vector<VertexId> blockers;
-            for (VertexId h : stand_zone_[v])
-                for (int other : users_[h])
-                    if (other != net) blockers.push_back(h);
-            for (int c : {node.column - 2, node.column + 2})
-                if (grid_.has(Layer::Li, c, node.track)) {
-                    VertexId u = grid_.at(Layer::Li, c, node.track);
-                    if (licon_owner_[u] >= 0 && licon_owner_[u] != net && !can_stand[u]) {
-                        flat = false;
-                        blockers.push_back(u);
-                    }
-                }
-            if (!flat) {
+            if (net < 0 || upright[v]) continue;
+            std::vector<VertexId> blockers = others_in(above_below(v), net);
+            std::vector<VertexId> flat = flat_blockers(v, net, &upright);
+            if (!flat.empty()) {
                 found.push_back(v);
                 found.insert(found.end(), blockers.begin(), blockers.end());
+                found.insert(found.end(), flat.begin(), flat.end());
             }
         }
     }
@@ -159,18 +156,62 @@ public:
 private:
     void use(int net, VertexId v) {
         auto& list = users_[v];
-        if (std::find(list.begin(), list.end(), net) == list.end()) {
-            list.push_back(net);
-            nodes_[net].push_back(v);
+        if (std::find(list.begin(), list.end(), net) != list.end()) return;
+        list.push_back(net);
+        nodes_[net].push_back(v);
+        count_use(net, v, 1);
+    }
+
+    // li.5 room lists, empty for nodes that a hand-made graph leaves out
+    const std::vector<VertexId>& above_below(VertexId v) const {
+        static const std::vector<VertexId> none;
+        return v < grid_.blocks_above_below.size() ? grid_.blocks_above_below[v] : none;
+    }
+    const std::vector<VertexId>& left_right(VertexId v) const {
+        static const std::vector<VertexId> none;
+        return v < grid_.blocks_left_right.size() ? grid_.blocks_left_right[v] : none;
+    }
+
+    void count_use(int net, VertexId v, int step) {
+        for (VertexId h : grid_.halo[v]) {
+            halo_load_[h] += step;
+            auto& nets = halo_nets_[h];
+            auto found = std::find_if(nets.begin(), nets.end(), [&](const auto& entry) { return entry.first == net; });
+            if (found == nets.end()) nets.push_back({net, step});
+            else found->second += step;
         }
+        for (VertexId h : grid_.exclusive[v]) exclusive_load_[h] += step;
+    }
+
+    // nodes of the list that a net other than this one uses
+    std::vector<VertexId> others_in(const std::vector<VertexId>& list, int net) const {
+        std::vector<VertexId> found;
+        for (VertexId h : list)
+            for (int other : users_[h])
+                if (other != net) found.push_back(h);
+        return found;
+    }
+
+    // What keeps the licon under v from its left and right enclosure; empty when it can have it
+    std::vector<VertexId> flat_blockers(VertexId v, int net, const std::vector<char>* upright) const {
+        const Node& node = grid_.graph[v];
+        int last_column = grid_.placement->half_columns - 1;
+        std::vector<VertexId> found = others_in(left_right(v), net);
+        if (node.column <= 1 || node.column >= last_column) found.push_back(v);
+        for (int c : {node.column - 2, node.column + 2})
+            if (grid_.has(Layer::Li, c, node.track)) {
+                VertexId u = grid_.at(Layer::Li, c, node.track);
+                if (licon_owner_[u] >= 0 && licon_owner_[u] != net && !(upright && (*upright)[u])) found.push_back(u);
+            }
+        return found;
     }
 
     // the li1 end of a licon edge, or the source when the edge is no licon
     VertexId licon_of(VertexId a, VertexId b) const {
         const Graph& g = grid_.graph;
         Layer la = g[a].layer, lb = g[b].layer;
-        if ((la == Layer::Diff || la == Layer::PolyContact) && lb == Layer::Li) return b;
-        if ((lb == Layer::Diff || lb == Layer::PolyContact) && la == Layer::Li) return a;
+        if (la == Layer::Diff && lb == Layer::Li) return b;
+        if (lb == Layer::Diff && la == Layer::Li) return a;
         return grid_.source;
     }
 
@@ -180,6 +221,7 @@ private:
         for (VertexId v : nodes_[net]) {
             auto& list = users_[v];
             list.erase(std::remove(list.begin(), list.end(), net), list.end());
+            count_use(net, v, -1);
         }
         nodes_[net].clear();
         edges_[net].clear();
@@ -192,9 +234,7 @@ private:
         if (v == grid_.source || blocked_[v]) return true;
         if (reserved_[v] != -1 && reserved_[v] != net) return true;
         if (fixed_owner_[v] != -1 && fixed_owner_[v] != net) return true;
-        for (VertexId h : grid_.halo[v])
-            if (fixed_owner_[h] != -1 && fixed_owner_[h] != net) return true;
-        return false;
+        return fixed_halo_[v] == -2 || (fixed_halo_[v] >= 0 && fixed_halo_[v] != net);
     }
 
     // how many other uses this node would clash with
@@ -202,42 +242,52 @@ private:
         int count = 0;
         for (int other : users_[v])
             if (other != net) ++count;
-        for (VertexId h : grid_.halo[v])
-            for (int other : users_[h])
-                if (other != net) ++count;
-        for (VertexId h : grid_.exclusive[v]) count += static_cast<int>(users_[h].size());
-        // li1 over the enclosure that another net's licon may need above or below it
-        for (VertexId h : stand_zone_[v])
-            if (licon_owner_[h] >= 0 && licon_owner_[h] != net) ++count;
+        int own = 0;
+        for (const auto& [other, uses] : halo_nets_[v])
+            if (other == net) own = uses;
+        count += halo_load_[v] - own + exclusive_load_[v];
+        // li1 over the only enclosure that another net's licon has left
+        for (VertexId h : near_licons_[v])
+            if (licon_owner_[h] >= 0 && licon_owner_[h] != net && !flat_blockers(h, licon_owner_[h], nullptr).empty())
+                ++count;
         return count;
     }
 
     // other nets in the room a licon here would need above and below
-    int crowding(int net, VertexId v) const {
-        int count = 0;
-        for (VertexId h : stand_zone_[v])
-            for (int other : users_[h])
-                if (other != net) ++count;
-        return count;
-    }
+    int crowding(int net, VertexId v) const { return static_cast<int>(others_in(above_below(v), net).size()); }
 
     std::vector<VertexId> search(int net, Coord present, const std::vector<char>& in_tree,
                                  const std::vector<char>& goal, const std::vector<VertexId>& goals) {
         const Graph& g = grid_.graph;
-        std::vector<char> open(count_);
-        std::vector<Coord> penalty(count_, 0);
-        std::vector<Coord> licon_penalty(count_, 0);
-        for (VertexId v = 0; v < count_; ++v) {
-            open[v] = !hard_blocked(net, v);
-            if (open[v]) penalty[v] = present * clashes(net, v) + history_[v];
-            if (open[v] && g[v].layer == Layer::Li) licon_penalty[v] = present * crowding(net, v) / 2;
-        }
+        // open, penalty and licon penalty are worked out for the nodes that the search reaches
+        std::vector<char> state(count_, 0);
+        std::vector<Coord> penalty(count_, 0), licon_penalty(count_, 0);
+        auto open = [&](VertexId v) {
+            if (state[v] == 0) {
+                state[v] = hard_blocked(net, v) ? 2 : 1;
+                if (state[v] == 1) {
+                    penalty[v] = present * clashes(net, v) + history_[v];
+                    if (g[v].layer == Layer::Li) licon_penalty[v] = present * crowding(net, v) / 2;
+                }
+            }
+            return state[v] == 1;
+        };
         VertexId source = grid_.source;
+        // a gate takes one poly contact, so a gate that has one is no start of a search
+        auto start = [&](VertexId v) {
+            if (!in_tree[v] || !open(v)) return false;
+            if (g[v].layer != Layer::Poly) return true;
+            for (auto [edge, end] = boost::out_edges(v, g); edge != end; ++edge) {
+                VertexId w = boost::target(*edge, g);
+                if (w != source && in_tree[w]) return false;
+            }
+            return true;
+        };
         auto keep = [&, source](EdgeId e) {
             VertexId a = boost::source(e, g), b = boost::target(e, g);
-            if (a == source) return static_cast<bool>(in_tree[b]) && static_cast<bool>(open[b]);
-            if (b == source) return static_cast<bool>(in_tree[a]) && static_cast<bool>(open[a]);
-            return static_cast<bool>(open[a]) && static_cast<bool>(open[b]);
+            if (a == source) return start(b);
+            if (b == source) return start(a);
+            return open(a) && open(b);
         };
         using Filter = std::function<bool(EdgeId)>;
         using View = boost::filtered_graph<Graph, Filter>;
@@ -249,6 +299,10 @@ private:
         auto weight = boost::make_function_property_map<EdgeId, Coord>([&, source, clock](EdgeId e) {
             VertexId a = boost::source(e, g), b = boost::target(e, g);
             if (a == source || b == source) return Coord{0};
+            // nor does a path run through a gate from one of its contacts to another
+            if (g[a].layer == Layer::Poly && g[b].layer == Layer::PolyContact && predecessor[a] != a &&
+                g[predecessor[a]].layer == Layer::PolyContact)
+                return kThrough;
             const Link& link = g[e];
             Coord cost = link.length;
             Layer la = g[a].layer, lb = g[b].layer;
@@ -260,13 +314,16 @@ private:
                 else if (la != Layer::PolyContact && lb != Layer::PolyContact)
                     cost += costs_.via;
             }
+            if (la == Layer::Met1 && lb == Layer::Met1) cost = cost * costs_.met1_percent / 100;
+            open(a);
+            open(b);
             if (VertexId li = licon_of(a, b); li != source) cost += licon_penalty[li];
             // a via too close to another via earlier on this same path
             if (g[b].layer == Layer::Mcon || g[b].layer == Layer::PolyContact) {
                 VertexId step = a;
                 for (int i = 0; i < 6 && step != source; ++i, step = predecessor[step]) {
                     const auto& near = grid_.exclusive[b];
-                    if (std::find(near.begin(), near.end(), step) != near.end()) {
+                    if (std::binary_search(near.begin(), near.end(), step)) {
                         cost += std::max<Coord>(present, costs_.present) * 4;
                         break;
                     }
@@ -284,7 +341,8 @@ private:
                 Coord best = std::numeric_limits<Coord>::max();
                 for (VertexId t : *goals) {
                     const Node& there = (*graph)[t];
-                    if (there.layer == Layer::Diff || here.layer == Layer::Diff) return 0;
+                    // diffusion and gate goals are reached through vias whose place the search does not know
+                    if (there.layer == Layer::Diff || there.layer == Layer::Poly || here.layer == Layer::Diff) return 0;
                     best = std::min<Coord>(best, std::llabs(here.x - there.x) + std::llabs(here.y - there.y));
                 }
                 return best;
@@ -330,8 +388,12 @@ private:
     std::vector<int> reserved_;
     std::vector<char> blocked_;
     std::vector<Coord> history_;
-    std::vector<int> licon_owner_;                      // net whose licon lands on this li1 node
-    std::vector<std::vector<VertexId>> stand_zone_;     // li1 nodes a licon here needs free above and below
+    std::vector<int> licon_owner_;                      // net whose diffusion licon lands on this li1 node
+    std::vector<int> halo_load_;                        // uses of the nodes in this node's halo
+    std::vector<std::vector<std::pair<int, int>>> halo_nets_;  // the same, by net
+    std::vector<int> exclusive_load_;                   // uses of the nodes it excludes
+    std::vector<int> fixed_halo_;                       // fixed nodes in its halo: -1 none, -2 of several nets, or the net
+    std::vector<std::vector<VertexId>> near_licons_;    // licons whose enclosure above and below this node would take
     std::vector<std::set<Pair>> edges_;
     std::vector<std::vector<VertexId>> nodes_;
 };

@@ -25,11 +25,12 @@ struct RouteCosts {
     Coord poly_contact = 40;  // a poly contact on any net
     Coord clock_poly_contact = 2000;
     Coord poly_wire = 4;      // each unit of poly wire costs this many units of length
-    Coord present = 200;      // price of sharing a node in the first pass
-    Coord present_growth_percent = 130;
+    Coord met1_percent = 150; // met1 wire against li1 of the same length, so met1 is kept for what li1 cannot do
+    Coord present = 300;      // price of sharing a node in the first pass
+    Coord present_growth_percent = 110;
     Coord present_limit = 100000;
     Coord history = 100;      // added to a node each pass it stays shared
-    Coord history_share_percent = 50;
+    Coord history_share_percent = 30;
 };
 
 struct Routing {

@@ -21,6 +21,16 @@ std::vector<int> Template::contact_tracks(Coord bottom, Coord top) const {
     return found;
 }
 
+Coord Template::contact_low() const {
+    return n_top_max() + std::max(rules.poly_contact_diff_space + rules.licon / 2,
+                                  rules.poly_diff_space + poly_pad_width() / 2);
+}
+
+Coord Template::contact_high() const {
+    return p_bottom_min() - std::max(std::max(rules.poly_contact_diff_space, rules.poly_contact_pdiff_space) + rules.licon / 2,
+                                     rules.poly_diff_space + poly_pad_width() / 2);
+}
+
 const std::string& Template::layer(const std::string& role) const {
     auto found = magic.find(role);
     if (found == magic.end()) throw InputError(file + ": magic." + role + ": missing");
@@ -52,15 +62,10 @@ void validate(const Template& t) {
     require(t.edge_sites * t.gate_pitch - t.strip_end() >= (r.diff_space + 1) / 2, f,
             "edge_sites leaves diffusion closer to the cell side than half of the diffusion spacing");
 
-    Coord y_pc = t.track_y(t.poly_contact_track);
-    require(y_pc - r.licon / 2 - t.n_top_max() >= r.poly_contact_diff_space, f,
-            "poly contact row is closer than licon.14 to the widest N strip");
-    require(t.p_bottom_min() - (y_pc + r.licon / 2) >= std::max(r.poly_contact_diff_space, r.poly_contact_pdiff_space),
-            f, "poly contact row is closer than licon.14, or licon.9 with psdm.5a, to the widest P strip");
-    require(y_pc - t.poly_pad_height() / 2 - t.n_top_max() >= r.poly_diff_space, f,
-            "poly pad is closer than poly.4 to the widest N strip");
-    require(t.p_bottom_min() - (y_pc + t.poly_pad_height() / 2) >= r.poly_diff_space, f,
-            "poly pad is closer than poly.4 to the widest P strip");
+    // the turned pad is the shorter one, so it sets the least room
+    require(t.contact_low() <= t.contact_high(), f,
+            "no poly contact fits between the widest N and P strips (licon.14, licon.9 with psdm.5a, poly.4)");
+    require(t.contact_step > 0 && t.contact_step < t.track_pitch, f, "contact_step must be below the track pitch");
     require(t.nwell_bottom - t.n_top_max() >= r.nwell_ndiff_space, f, "widest N strip is too close to the nwell");
     require(t.p_bottom_min() - t.nwell_bottom >= r.nwell_pdiff_enclosure, f,
             "widest P strip is not enclosed by the nwell");
@@ -85,8 +90,6 @@ void validate(const Template& t) {
             "the hvtp band must be at least 0.38 tall and clear of the P row");
     require(t.pin_first_track >= 1 && t.pin_first_track + t.pin_tracks <= t.track_count - 1, f,
             "pin tracks leave the row");
-    require(t.poly_contact_track >= 1 && t.poly_contact_track < t.track_count - 1, f,
-            "the poly contact track leaves the row");
 }
 
 // The shared rule file, resolved beside the template. It holds [rules], [models] and [magic] and nothing
@@ -195,7 +198,7 @@ Template load_template(const std::string& path) {
     t.track_offset = tracks.length("offset");
     t.track_pitch = tracks.length("pitch");
     t.track_count = tracks.at_least("count", 3);
-    t.poly_contact_track = tracks.integer("poly_contact");
+    t.contact_step = tracks.length("contact_step");
     t.pin_first_track = tracks.integer("pin_first");
     t.pin_tracks = tracks.at_least("pin_count", 1);
 

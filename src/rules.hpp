@@ -35,7 +35,8 @@ struct Template {
 
     Coord track_offset, track_pitch;
     int track_count;
-    int poly_contact_track, pin_first_track, pin_tracks;
+    int pin_first_track, pin_tracks;
+    Coord contact_step;  // vertical grid of poly contact heights, finer than the tracks
 
     Coord n_bottom, n_width_max, p_top, p_width_max;
     Coord nwell_bottom, nwell_top, nwell_extend;
@@ -55,6 +56,9 @@ struct Template {
     Coord p_bottom_min() const { return p_top - p_width_max; }
     Coord poly_pad_width() const { return rules.licon + 2 * rules.poly_licon_enclosure; }
     Coord poly_pad_height() const { return rules.licon + 2 * rules.poly_licon_enclosure_one; }
+    // lowest and highest licon centre of a poly contact between the widest strips
+    Coord contact_low() const;
+    Coord contact_high() const;
     // strip-end contacts take licon.5c along the strip, because the row side may only give licon.5a
     Coord strip_end() const { return rules.licon / 2 + rules.diff_licon_enclosure_one; }
     // Contact rows that fit a strip from bottom to top

@@ -2,6 +2,7 @@
 #include "toml_read.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cctype>
 #include <map>
 
@@ -13,6 +14,28 @@ const Device* Cell::device(const std::string& name) const {
     for (const Device& device : devices)
         if (device.name == name) return &device;
     return nullptr;
+}
+
+Cell Cell::for_template(const std::string& template_name) const {
+    Cell chosen = *this;
+    auto found = orders.find(template_name);
+    if (found == orders.end()) return chosen;
+    const ColumnOrder& order = found->second;
+    chosen.p_row = order.p_row;
+    chosen.n_row = order.n_row;
+    chosen.rows_line = order.line;
+    for (Pin& pin : chosen.pins) {
+        auto place = order.pins.find(pin.name);
+        if (place == order.pins.end()) continue;
+        pin.half_column = place->second.first;
+        pin.track = place->second.second;
+    }
+    for (const Pin& pin : chosen.pins)
+        for (const Pin& other : chosen.pins)
+            if (&pin != &other && pin.half_column == other.half_column)
+                throw InputError(file + ":" + std::to_string(order.line) + ": columns." + template_name + ": pins " +
+                                 pin.name + " and " + other.name + " share a column");
+    return chosen;
 }
 
 bool Cell::is_pin(const std::string& net) const {
@@ -65,6 +88,13 @@ const std::set<std::string> kVerilogWords = {
     "tri", "tri0", "tri1", "triand", "trior", "trireg", "unsigned", "use", "uwire", "vectored", "wait", "wand",
     "weak0", "weak1", "while", "wire", "wor", "xnor", "xor"};
 
+// A pin column: whole on a gate column, ending in .5 on the diffusion column to its right
+int half_column_of(const std::string& path, const toml::node* node, const std::string& item, double column) {
+    if (std::fabs(2 * column - std::round(2 * column)) > 1e-9 || std::fabs(column) > 10000)
+        fail_at(path, node, item, "column must be a whole number (gate) or end in .5 (diffusion)");
+    return static_cast<int>(std::lround(2 * column));
+}
+
 std::string lower(std::string text) {
     for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
@@ -104,17 +134,19 @@ Cell load_cell(const std::string& path) {
             const toml::table* table = node.as_table();
             if (!table) fail_at(path, &node, "pin", "not a table");
             TableReader reader(path, *table, "pin.");
-            Pin pin{reader.text("name"), reader.text("direction"), reader.integer("column"),
-                    static_cast<int>(node.source().begin.line)};
+            Pin pin{reader.text("name"), reader.text("direction"), 0, -1, static_cast<int>(node.source().begin.line)};
+            double column = reader.number("column");
+            pin.half_column = half_column_of(path, &reader.need("column"), "pin " + pin.name, column);
+            if (reader.node("track")) pin.track = reader.at_least("track", 1);
             if (pin.direction != "input" && pin.direction != "output")
                 fail_at(path, &node, "pin " + pin.name, "direction must be input or output");
             claim(pin.name, &node, "pin " + pin.name);
             if (kVerilogWords.count(pin.name))
                 fail_at(path, &node, "pin " + pin.name, "'" + pin.name + "' is a Verilog reserved word");
             for (const Pin& other : cell.pins)
-                if (other.column == pin.column)
+                if (other.half_column == pin.half_column)
                     fail_at(path, &node, "pin " + pin.name,
-                            "column " + std::to_string(pin.column) + " already holds pin " + other.name + " (line " +
+                            "column " + decimal(column) + " already holds pin " + other.name + " (line " +
                                 std::to_string(other.line) + ")");
             reader.refuse_unread();
             cell.pins.push_back(pin);
@@ -187,43 +219,83 @@ Cell load_cell(const std::string& path) {
 
     const toml::node* columns_node = top.node("columns");
     top.refuse_unread();
+    auto read_rows = [&](const TableReader& reader, const toml::node* node, const std::string& label,
+                         std::vector<std::string>& p_row, std::vector<std::string>& n_row) {
+        p_row = strings(path, *array_of(reader, "p", true), label + ".p");
+        n_row = strings(path, *array_of(reader, "n", true), label + ".n");
+        if (p_row.size() != n_row.size())
+            fail_at(path, node, label,
+                    "p has " + std::to_string(p_row.size()) + " entries and n has " + std::to_string(n_row.size()) +
+                        "; both rows need one entry a column, \"-\" where empty");
+        // every finger in its own row, as often as it has fingers
+        std::map<std::string, int> seen;
+        for (auto [row, type, side] : {std::tuple{&p_row, DeviceType::Pfet, ".p"}, std::tuple{&n_row, DeviceType::Nfet, ".n"}})
+            for (const std::string& token : *row) {
+                if (token == "-") continue;
+                const Device* device = cell.device(token);
+                if (!device) fail_at(path, node, label + side, "unknown device '" + token + "'");
+                if (device->type != type) fail_at(path, node, label + side, "device " + token + " is in the wrong row");
+                ++seen[token];
+            }
+        for (const Device& device : cell.devices) {
+            if (seen[device.name] == 0) fail_at(path, node, "device " + device.name, "missing from " + label);
+            if (seen[device.name] != device.fingers)
+                fail_at(path, node, "device " + device.name,
+                        std::to_string(seen[device.name]) + " fingers in " + label + ", " +
+                            std::to_string(device.fingers) + " declared");
+        }
+    };
     if (columns_node) {
         const toml::table* columns = columns_node->as_table();
         if (!columns) fail_at(path, columns_node, "columns", "not a table");
         TableReader reader(path, *columns, "columns.");
         cell.rows_line = static_cast<int>(columns_node->source().begin.line);
-        cell.p_row = strings(path, *array_of(reader, "p", true), "columns.p");
-        cell.n_row = strings(path, *array_of(reader, "n", true), "columns.n");
+        read_rows(reader, columns_node, "columns", cell.p_row, cell.n_row);
+
+        // a template's own order: [columns.T] with p, n and the pins that move
+        for (const auto& [key, value] : *columns) {
+            std::string name(key.str());
+            const toml::table* table = value.as_table();
+            if (!table) continue;
+            reader.node(name);
+            std::string label = "columns." + name;
+            std::string problem = name_problem(name);
+            if (!problem.empty()) fail_at(path, &value, label, problem);
+            TableReader order_reader(path, *table, label + ".");
+            ColumnOrder order;
+            order.line = static_cast<int>(value.source().begin.line);
+            read_rows(order_reader, &value, label, order.p_row, order.n_row);
+            if (const toml::node* pins = order_reader.node("pins")) {
+                const toml::table* list = pins->as_table();
+                if (!list) fail_at(path, pins, label + ".pins", "not a table");
+                for (const auto& [pin_key, place] : *list) {
+                    std::string pin(pin_key.str());
+                    if (!cell.is_pin(pin)) fail_at(path, &place, label + ".pins." + pin, "no such pin");
+                    double column = 0;
+                    int track = -1;
+                    if (const toml::table* detail = place.as_table()) {
+                        TableReader detail_reader(path, *detail, label + ".pins." + pin + ".");
+                        column = detail_reader.number("column");
+                        if (detail_reader.node("track")) track = detail_reader.at_least("track", 1);
+                        detail_reader.refuse_unread();
+                    } else if (auto number = place.value<double>()) {
+                        column = *number;
+                    } else {
+                        fail_at(path, &place, label + ".pins." + pin, "not a column or a table of column and track");
+                    }
+                    int half = half_column_of(path, &place, "pin " + pin, column);
+                    for (const auto& [other, other_place] : order.pins)
+                        if (other_place.first == half)
+                            fail_at(path, &place, "pin " + pin, "column " + decimal(column) + " already holds pin " + other);
+                    order.pins[pin] = {half, track};
+                }
+            }
+            order_reader.refuse_unread();
+            cell.orders[name] = order;
+        }
         reader.refuse_unread();
-        if (cell.p_row.size() != cell.n_row.size())
-            fail_at(path, columns_node, "columns",
-                    "p has " + std::to_string(cell.p_row.size()) + " entries and n has " +
-                        std::to_string(cell.n_row.size()) + "; both rows need one entry a column, \"-\" where empty");
     } else if (!cell.devices.empty()) {
         fail_at(path, &root, "columns", "missing");
-    }
-
-    // every finger in its own row, as often as it has fingers
-    std::map<std::string, int> seen;
-    for (auto [row, type, label] : {std::tuple{&cell.p_row, DeviceType::Pfet, "columns.p"},
-                                    std::tuple{&cell.n_row, DeviceType::Nfet, "columns.n"}}) {
-        for (const std::string& token : *row) {
-            if (token == "-") continue;
-            const Device* device = cell.device(token);
-            const toml::node* node = top.node("columns");
-            if (!device) fail_at(path, node, label, "unknown device '" + token + "'");
-            if (device->type != type) fail_at(path, node, label, "device " + token + " is in the wrong row");
-            ++seen[token];
-        }
-    }
-    for (const Device& device : cell.devices) {
-        const toml::node* node = top.node("columns");
-        if (seen[device.name] == 0)
-            fail_at(path, node, "device " + device.name, "missing from the columns");
-        if (seen[device.name] != device.fingers)
-            fail_at(path, node, "device " + device.name,
-                    std::to_string(seen[device.name]) + " fingers in the columns, " +
-                        std::to_string(device.fingers) + " declared");
     }
 
     // every pin reaches a device terminal

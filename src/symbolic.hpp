@@ -3,6 +3,7 @@
 
 #include "geometry.hpp"
 
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -22,7 +23,8 @@ struct Device {
 
 struct Pin {
     std::string name, direction;
-    int column;  // gate column, counted like the row tokens (-1 is the left edge site)
+    int half_column;  // twice the column in the .sym: odd on a diffusion column, even on a gate column
+    int track;        // first li1 track of the stub, -1 for the template's
     int line;
 };
 
@@ -30,6 +32,13 @@ struct Tap {
     DeviceType well;  // Nfet: substrate tap under VGND, Pfet: well tap under VPWR
     int column;
     int line;
+};
+
+// A template's own column order, for cells that route best in another order on its row
+struct ColumnOrder {
+    std::vector<std::string> p_row, n_row;
+    std::map<std::string, std::pair<int, int>> pins;  // pin -> half column and first track, as in Pin
+    int line = 0;
 };
 
 struct Cell {
@@ -41,6 +50,9 @@ struct Cell {
     std::vector<Tap> taps;
     int sites = 0;                          // fixed width in sites, 0 when the rows set it
     int rows_line = 0;
+    std::map<std::string, ColumnOrder> orders;  // by template name
+
+    Cell for_template(const std::string& template_name) const;  // with that template's order, if it has one
 
     const Device* device(const std::string& name) const;
     bool is_pin(const std::string& net) const;

@@ -42,13 +42,26 @@ message = "t272.toml:31: well.hvtp_band: -0.005 is negative"
 file = "t272.toml"
 key = "p_width_max"
 value = "0.83"
-message = "licon.9 with psdm.5a, to the widest P strip"
+message = "no poly contact fits between the widest N and P strips"
 
 [[case]]
 file = "t272.toml"
 key = "p_width_max"
 value = "0.85"
-message = "licon.9 with psdm.5a, to the widest P strip"
+message = "no poly contact fits between the widest N and P strips"
+
+# contact heights on a grid no finer than the tracks, and one 5 nm step finer
+[[case]]
+file = "t272.toml"
+key = "contact_step"
+value = "0.34"
+message = "contact_step must be below the track pitch"
+
+[[case]]
+file = "t272.toml"
+key = "contact_step"
+value = "0"
+message = "tracks.contact_step: 0 is not positive"
 
 [[case]]
 file = "t272.toml"

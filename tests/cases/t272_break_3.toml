@@ -13,7 +13,7 @@ include = "../../templates/sky130_rules.toml"
 offset = 0.17
 pitch = 0.34
 count = 8
-poly_contact = 3
+contact_step = 0.035            # poly contact heights
 pin_first = 3
 pin_count = 2
 

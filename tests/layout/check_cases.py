@@ -317,7 +317,9 @@ class Checker:
     def check(self, case, template):
         self.require_setup()
         tap = self.build_cell("cells/tap_1.sym", template)
-        cell = self.build_cell(f"tests/cases/{case}.sym", template)
+        sym = case if case.endswith(".sym") else f"tests/cases/{case}.sym"
+        cell = self.build_cell(sym, template)
+        case = Path(sym).stem
         if tap is None or cell is None:
             raise CaseError("an earlier build of the same cell failed")
         row, placements = self.build_row(case, template, cell, tap)
@@ -350,11 +352,21 @@ def main():
     parser = argparse.ArgumentParser(description="Kit DRC and device checks on the layout cases")
     parser.add_argument("--tool", required=True, type=Path, help="kudu-shift executable")
     parser.add_argument("--out", required=True, type=Path, help="output folder")
+    parser.add_argument("only", nargs="*", metavar="CASE:TEMPLATE",
+                        help="check these instead of the listed cases; CASE may be a .sym path")
     arguments = parser.parse_args()
+    cases = CASES
+    if arguments.only:
+        try:
+            cases = [tuple(item.rsplit(":", 1)) for item in arguments.only]
+        except ValueError:
+            parser.error("cases are given as CASE:TEMPLATE")
+        if any(len(case) != 2 for case in cases):
+            parser.error("cases are given as CASE:TEMPLATE")
 
     checker = Checker(arguments.tool.resolve(), arguments.out.resolve())
     passed = failed = 0
-    for case, template in CASES:
+    for case, template in cases:
         try:
             checker.check(case, template)
         except CaseError as error:
