@@ -1,0 +1,63 @@
+# unit_gate_pair with the N and P widths of inv_1, which leave less height between the rows
+name = "unit_gate_pair_wide"
+nets = ["n1"]
+
+[[pin]]
+name = "A"
+direction = "input"
+column = 1
+
+[[pin]]
+name = "B"
+direction = "input"
+column = 2
+
+[[pin]]
+name = "Y"
+direction = "output"
+column = 0
+
+[[device]]
+name = "MNA"
+type = "nfet"
+w = 0.52
+l = 0.15
+fingers = 1
+d = "n1"
+g = "A"
+s = "VGND"
+
+[[device]]
+name = "MNB"
+type = "nfet"
+w = 0.52
+l = 0.15
+fingers = 1
+d = "Y"
+g = "B"
+s = "n1"
+
+[[device]]
+name = "MPA"
+type = "pfet"
+w = 0.79
+l = 0.15
+fingers = 1
+d = "Y"
+g = "A"
+s = "VPWR"
+
+[[device]]
+name = "MPB"
+type = "pfet"
+w = 0.79
+l = 0.15
+fingers = 1
+d = "Y"
+g = "B"
+s = "VPWR"
+
+[columns]
+p = ["-", "MPA", "MPB", "-"]
+n = ["-", "MNA", "MNB", "-"]
+
