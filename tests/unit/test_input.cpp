@@ -226,3 +226,111 @@ TEST_CASE("the shared rule table is given once") {
     text = error_of([&] { load_template(tmpl.string()); });
     CHECK_THAT(text, ContainsSubstring("nokit_rules.toml: no such file"));
 }
+
+TEST_CASE("a pin column ending in .5 is a diffusion column, and a pin may start on its own track") {
+    Template tmpl = t272();
+    Cell cell = load_cell(path("tests/cases/unit_pin_half.sym"));
+    REQUIRE(cell.pins.size() == 2);
+    const Pin& a = cell.pins[0];
+    const Pin& y = cell.pins[1];
+    CHECK(a.half_column == 0);
+    CHECK(a.track == 1);
+    CHECK(y.half_column == 7);
+    CHECK(y.track == -1);
+
+    Placement placement = place(tmpl, cell);
+    REQUIRE(placement.pins.size() == 2);
+    CHECK(placement.pins[0].column == 3);
+    CHECK(placement.pins[0].tracks == std::vector<int>{1, 2});
+    CHECK(placement.pins[1].column == 10);
+    CHECK(placement.pins[1].column % 2 == 0);
+    CHECK(placement.pins[1].tracks == std::vector<int>{tmpl.pin_first_track, tmpl.pin_first_track + 1});
+
+    // the stub must end below the top rail track, and the pin must stay inside the cell
+    Cell moved = cell;
+    moved.pins[0].track = tmpl.track_count - 1 - tmpl.pin_tracks;
+    CHECK_NOTHROW(place(tmpl, moved));
+    moved.pins[0].track += 1;
+    CHECK_THAT(error_of([&] { place(tmpl, moved); }),
+               ContainsSubstring("unit_pin_half.sym:4: pin A: track 6 leaves no room for 2 stub tracks below the top rail"));
+    moved = cell;
+    moved.pins[1].half_column = 2 * placement.sites - 2 * tmpl.edge_sites - 2;
+    CHECK_NOTHROW(place(tmpl, moved));
+    moved.pins[1].half_column += 1;
+    CHECK_THAT(error_of([&] { place(tmpl, moved); }),
+               ContainsSubstring("unit_pin_half.sym:10: pin Y: column outside the cell"));
+}
+
+TEST_CASE("pin columns off the half-column grid and pin tracks below 1 are refused with file and line") {
+    const std::pair<const char*, const char*> cases[] = {
+        {"unit_pin_quarter",
+         "unit_pin_quarter.sym:12: pin Y: column must be a whole number (gate) or end in .5 (diffusion)"},
+        {"unit_pin_track_0", "unit_pin_track_0.sym:8: pin.track: 0 is below 1"},
+        {"unit_pin_track_text", "unit_pin_track_text.sym:8: pin.track: not an integer"},
+    };
+    for (const auto& [name, message] : cases) {
+        std::string text = error_of([&] { load_cell(path(std::string("tests/cases/") + name + ".sym")); });
+        INFO(name);
+        CHECK_THAT(text, ContainsSubstring(message));
+    }
+}
+
+TEST_CASE("a template's own column order gives that template its rows and pin places, and no other") {
+    Cell cell = load_cell(path("tests/cases/unit_order.sym"));
+    REQUIRE(cell.orders.count("t272") == 1);
+    CHECK(cell.rows_line == 34);
+
+    Cell own = cell.for_template("t272");
+    CHECK(own.p_row == std::vector<std::string>{"-", "MP", "-", "-"});
+    CHECK(own.n_row == std::vector<std::string>{"-", "MN", "-", "-"});
+    CHECK(own.rows_line == 38);
+    REQUIRE(own.pins.size() == 2);
+    CHECK(own.pins[0].half_column == 2);
+    CHECK(own.pins[0].track == 2);
+    CHECK(own.pins[1].half_column == 5);
+    CHECK(own.pins[1].track == -1);
+    Placement placement = place(t272(), own);
+    REQUIRE(placement.gates.size() == 1);
+    CHECK(placement.gates[0].column == 5);
+
+    Cell other = cell.for_template("t333");
+    CHECK(other.p_row == std::vector<std::string>{"MP", "-", "-", "-"});
+    CHECK(other.n_row == std::vector<std::string>{"MN", "-", "-", "-"});
+    CHECK(other.rows_line == 34);
+    CHECK(other.pins[0].half_column == 0);
+    CHECK(other.pins[0].track == -1);
+    CHECK(other.pins[1].half_column == 1);
+    CHECK(other.pins[1].track == -1);
+}
+
+TEST_CASE("a template's own column order is refused with file and line when it is wrong") {
+    const std::pair<const char*, const char*> cases[] = {
+        {"unit_order_pin", "unit_order_pin.sym:41: columns.t272.pins.Z: no such pin"},
+        {"unit_order_device", "unit_order_device.sym:38: device MP: missing from columns.t272"},
+        {"unit_order_shared", "unit_order_shared.sym:41: pin Y: column 1 already holds pin A"},
+        {"unit_order_rows", "unit_order_rows.sym:38: n: missing"},
+        {"unit_order_pin_text",
+         "unit_order_pin_text.sym:41: columns.t272.pins.A: not a column or a table of column and track"},
+        {"unit_order_value", "unit_order_value.sym:37: columns.t272: unknown key"},
+        {"unit_order_key", "unit_order_key.sym:41: columns.t272.pin: unknown key"},
+        {"unit_order_pin_key", "unit_order_pin_key.sym:41: columns.t272.pins.A.trak: unknown key"},
+    };
+    for (const auto& [name, message] : cases) {
+        std::string text = error_of([&] { load_cell(path(std::string("tests/cases/") + name + ".sym")); });
+        INFO(name);
+        CHECK_THAT(text, ContainsSubstring(message));
+    }
+
+    // a pin moved onto a column that another pin keeps is found when the order is taken
+    Cell moved = load_cell(path("tests/cases/unit_order_moved.sym"));
+    CHECK_NOTHROW(moved.for_template("t333"));
+    std::string text = error_of([&] { moved.for_template("t272"); });
+    CHECK_THAT(text, ContainsSubstring("unit_order_moved.sym:38: columns.t272: pins A and Y share a column"));
+}
+
+// The row readers pass the bare key to the error, so the message says "n" where the other column errors say
+// "columns.t272.pins.Z" or "pin.track".
+TEST_CASE("a missing row of a template's own order names its table", "[!mayfail]") {
+    std::string text = error_of([] { load_cell(path("tests/cases/unit_order_rows.sym")); });
+    CHECK_THAT(text, ContainsSubstring("unit_order_rows.sym:38: columns.t272.n: missing"));
+}

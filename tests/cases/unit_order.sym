@@ -1,0 +1,41 @@
+# An inverter with its own order and pin places on t272
+name = "unit_order"
+
+[[pin]]
+name = "A"
+direction = "input"
+column = 0
+
+[[pin]]
+name = "Y"
+direction = "output"
+column = 0.5
+
+[[device]]
+name = "MN"
+type = "nfet"
+w = 0.42
+l = 0.15
+fingers = 1
+d = "Y"
+g = "A"
+s = "VGND"
+
+[[device]]
+name = "MP"
+type = "pfet"
+w = 0.42
+l = 0.15
+fingers = 1
+d = "Y"
+g = "A"
+s = "VPWR"
+
+[columns]
+p = ["MP", "-", "-", "-"]
+n = ["MN", "-", "-", "-"]
+
+[columns.t272]
+p = ["-", "MP", "-", "-"]
+n = ["-", "MN", "-", "-"]
+pins = { A = { column = 1, track = 2 }, Y = 2.5 }

@@ -1,0 +1,37 @@
+# A t272 order given as a number instead of a table
+name = "unit_order_value"
+
+[[pin]]
+name = "A"
+direction = "input"
+column = 0
+
+[[pin]]
+name = "Y"
+direction = "output"
+column = 0.5
+
+[[device]]
+name = "MN"
+type = "nfet"
+w = 0.42
+l = 0.15
+fingers = 1
+d = "Y"
+g = "A"
+s = "VGND"
+
+[[device]]
+name = "MP"
+type = "pfet"
+w = 0.42
+l = 0.15
+fingers = 1
+d = "Y"
+g = "A"
+s = "VPWR"
+
+[columns]
+p = ["MP", "-", "-", "-"]
+n = ["MN", "-", "-", "-"]
+t272 = 1
