@@ -104,8 +104,9 @@ std::map<std::string, int> routed_nodes(const std::vector<NetSpec>& nets, const 
     return counts;
 }
 
-// Poly costs the same as metal here, so only the clock's poly contact cost tells the paths apart
-RouteCosts even_costs() {
+// Poly costs less than metal here, so an ordinary net takes the poly path and only the clock's own poly
+// contact cost can send the clock over metal
+RouteCosts cheap_poly() {
     RouteCosts costs;
     costs.poly_wire = 1;
     costs.poly_contact = costs.via;
@@ -116,10 +117,19 @@ RouteCosts even_costs() {
 
 TEST_CASE("the clock net takes the path with fewer poly contacts, in either order") {
     for (bool poly_first : {true, false}) {
+        INFO((poly_first ? "poly path first" : "metal path first"));
         TwoPaths graph(poly_first);
         NetSpec clock{"CLK", {{graph.a}, {graph.b}}, {graph.a, graph.b}, {}, {}, true};
-        Routing routing = route(graph.grid, {clock}, 4, even_costs());
+        Routing routing = route(graph.grid, {clock}, 4, cheap_poly());
         CHECK(graph.poly_contacts(routing) == 0);
+
+        // the poly path stays open, because it runs along a poly wire and not through one gate from contact
+        // to contact
+        NetSpec plain = clock;
+        plain.name = "X";
+        plain.clock = false;
+        routing = route(graph.grid, {plain}, 4, cheap_poly());
+        CHECK(graph.poly_contacts(routing) == 2);
     }
 }
 
@@ -222,4 +232,34 @@ TEST_CASE("nets left sharing nodes after the first pass get routed") {
     for (const NetSpec& net : built.nets)
         if (net.terminals.size() >= 2) CHECK(nodes[net.name] > 0);
     std::cout << "tgdff_1 on t272: " << built.routing.passes_used << " passes\n";
+}
+
+// The drawing puts a licon under every li1 node that a net owns on its own diffusion's contact rows, while the
+// router counts only the licons where its path steps from the diffusion to li1. A net that runs over its own
+// diffusion column on a second row gets a licon the router never planned, and that licon's li.5 enclosure can
+// take the room of another net's licon (Y beside VPWR here, on both templates).
+TEST_CASE("every diffusion licon that the drawing adds is one that the router planned", "[!mayfail]") {
+    for (const char* name : {"t272", "t333"}) {
+        Template tmpl = load_template(path(std::string("templates/") + name + ".toml"));
+        Cell cell = load_cell(path("tests/cases/unit_gate_pair_wide.sym"));
+        Placement placement = place(tmpl, cell);
+        Grid grid = build_grid(placement);
+        std::vector<VertexId> blocked;
+        std::vector<NetSpec> nets = net_specs(grid, &blocked);
+        Routing routing = route(grid, nets, tmpl.route_passes, RouteCosts{}, blocked);
+        INFO(name);
+        for (size_t i = 0; i < placement.terminals.size(); ++i) {
+            const DiffTerminal& terminal = placement.terminals[i];
+            for (int track : terminal.tracks) {
+                if (!grid.has(Layer::Li, terminal.column, track)) continue;
+                VertexId li = grid.at(Layer::Li, terminal.column, track);
+                int net = routing.owner[li];
+                if (net < 0 || nets[net].name != terminal.net) continue;
+                INFO(terminal.net << " column " << terminal.column << " track " << track);
+                CHECK(routing.edges[net].count({std::min(li, grid.diff[i]), std::max(li, grid.diff[i])}) == 1);
+            }
+        }
+        Built built;
+        CHECK_NOTHROW(build(tmpl, cell, built));
+    }
 }
