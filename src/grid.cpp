@@ -173,8 +173,9 @@ Grid build_grid(const Placement& placement) {
             const Node& p = graph[a];
             const Node& q = graph[b];
             bool same_part = p.layer == Layer::PolyContact && q.layer == Layer::PolyContact && p.part == q.part;
+            if (same_part) continue;
             // same-net pads closer than poly.2 would be joined by a sliver, so they never pair up
-            bool exclusive = same_part || closer_than(one.mcon, two.mcon, rules.mcon_space) ||
+            bool exclusive = closer_than(one.mcon, two.mcon, rules.mcon_space) ||
                              closer_than(one.licon, two.licon, rules.licon_space) ||
                              (closer_than(one.poly, two.poly, rules.poly_space) && !overlap(one.poly, two.poly));
             bool conflict = closer_than(one.li, two.li, rules.li_space) ||
@@ -189,8 +190,19 @@ Grid build_grid(const Placement& placement) {
             }
         }
     }
+    // a gate takes one contact, however far apart its options stand
+    std::vector<std::vector<VertexId>> options(placement.parts.size());
+    for (VertexId v = 0; v < count; ++v)
+        if (graph[v].layer == Layer::PolyContact) options[graph[v].part].push_back(v);
+    for (const auto& list : options)
+        for (VertexId a : list)
+            for (VertexId b : list)
+                if (a != b) grid.exclusive[a].push_back(b);
     for (auto* lists : {&grid.halo, &grid.exclusive})
-        for (auto& list : *lists) std::sort(list.begin(), list.end());
+        for (auto& list : *lists) {
+            std::sort(list.begin(), list.end());
+            list.erase(std::unique(list.begin(), list.end()), list.end());
+        }
 
     // li.5 room of every diffusion licon
     grid.blocks_above_below.assign(count, {});

@@ -210,8 +210,10 @@ void draw_devices(const Grid& grid, const std::vector<NetSpec>& nets, const Rout
         bool n_row = terminal.row == DeviceType::Nfet;
         for (int track : terminal.tracks) {
             if (!grid.has(Layer::Li, terminal.column, track)) continue;
-            VertexId v = grid.at(Layer::Li, terminal.column, track);
-            if (routing.owner[v] != net) continue;
+            // a licon only where the route steps from the diffusion to li1, as the router planned it
+            VertexId v = grid.at(Layer::Li, terminal.column, track), diffusion = grid.diff[i];
+            if (routing.owner[v] != net || !routing.edges[net].count({std::min(v, diffusion), std::max(v, diffusion)}))
+                continue;
             Rect cut = centred(x, tmpl.track_y(track), rules.licon, rules.licon);
             if (terminal.tap) (n_row ? drawing.ptap_licon : drawing.ntap_licon).insert(box(cut));
             else (n_row ? drawing.ndiff_licon : drawing.pdiff_licon).insert(box(cut));
@@ -442,11 +444,21 @@ void build(const Template& tmpl, const Cell& cell, Built& built) {
     built.grid = build_grid(built.placement);
     std::vector<VertexId> blocked;
     built.nets = net_specs(built.grid, &blocked);
-    try {
-        built.routing = route(built.grid, built.nets, tmpl.route_passes, RouteCosts{}, blocked);
-    } catch (const RouteError& error) {
-        if (std::getenv("KUDU_DEBUG")) std::cerr << debug_map(built.grid, built.nets, error.partial());
-        throw;
+    // Negotiation can settle in a corner that a slower or faster price growth avoids, so a cell that
+    // fails with the first schedule tries the others in turn. The order is fixed, so the result is too.
+    std::vector<RouteCosts> schedules = route_schedules();
+    for (size_t i = 0; i < schedules.size(); ++i) {
+        try {
+            built.routing = route(built.grid, built.nets, tmpl.route_passes, schedules[i], blocked);
+            built.schedule = static_cast<int>(i) + 1;
+            break;
+        } catch (const RouteError& error) {
+            if (std::getenv("KUDU_DEBUG")) std::cerr << debug_map(built.grid, built.nets, error.partial());
+            if (i + 1 == schedules.size())
+                throw RouteError(error.net(), std::string(error.what()) + " in the last of " +
+                                                  std::to_string(schedules.size()) + " cost schedules",
+                                 error.partial());
+        }
     }
     std::string name = full_name(tmpl, cell);
     built.layout = draw(built.grid, built.nets, built.routing, name);

@@ -43,6 +43,7 @@ struct Built {
     CellLayout layout;
     ClockReport clock;
     int met1_tracks_blocked = 0;
+    int schedule = 0;  // the cost schedule that routed it, from 1
 };
 
 std::string full_name(const Template& tmpl, const Cell& cell);

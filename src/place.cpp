@@ -307,9 +307,10 @@ void make_parts(Placement& placement) {
         }
     }
 
-    // Neighbouring contacted columns take alternating low and high heights where their pads clash side
-    // by side, kept in the same way, so whichever is routed first leaves the other a height.
-    if (tmpl.gate_pitch >= tmpl.poly_pad_width() + rules.poly_space) return;
+    // Neighbouring contacted columns take alternating low and high heights where their pads can clash
+    // side by side (a turned pad is the wider one), kept in the same way, so whichever is routed first
+    // leaves the other a height.
+    if (tmpl.gate_pitch >= std::max(tmpl.poly_pad_width(), tmpl.poly_pad_height()) + rules.poly_space) return;
     std::map<int, std::vector<size_t>> by_column;
     for (size_t i = 0; i < placement.parts.size(); ++i) by_column[placement.parts[i].column].push_back(i);
     auto single = [&](int column) -> long {

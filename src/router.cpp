@@ -151,6 +151,8 @@ public:
         return routing;
     }
 
+    const std::vector<int>& users(VertexId v) const { return users_[v]; }
+
     std::string net_at(VertexId v) const { return users_[v].empty() ? "" : nets_[users_[v].front()].name; }
 
 private:
@@ -400,6 +402,28 @@ private:
 
 }  // namespace
 
+std::vector<RouteCosts> route_schedules() {
+    std::vector<RouteCosts> list;
+    auto add = [&](Coord present, Coord growth, Coord history, Coord share, Coord met1, bool only, bool rotate) {
+        RouteCosts costs;
+        costs.present = present;
+        costs.present_growth_percent = growth;
+        costs.history = history;
+        costs.history_share_percent = share;
+        costs.met1_percent = met1;
+        costs.conflicted_only = only;
+        costs.rotate = rotate;
+        list.push_back(costs);
+    };
+    add(300, 110, 100, 30, 150, false, false);
+    add(200, 130, 100, 50, 150, false, false);
+    add(300, 110, 50, 30, 150, false, true);
+    add(300, 110, 100, 30, 120, true, false);
+    add(300, 110, 100, 30, 150, false, true);
+    add(300, 110, 50, 30, 150, true, true);
+    return list;
+}
+
 Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, const RouteCosts& costs,
               const std::vector<VertexId>& blocked) {
     Negotiation negotiation(grid, nets, costs, blocked);
@@ -409,12 +433,25 @@ Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, co
     for (size_t n = 0; n < nets.size(); ++n)
         if (!nets[n].clock) order.push_back(static_cast<int>(n));
 
+    size_t clocks = 0;
+    while (clocks < order.size() && nets[order[clocks]].clock) ++clocks;
+
     Coord present = costs.present;
+    std::vector<char> again(nets.size(), 1);
     for (int pass = 1; pass <= passes; ++pass) {
-        for (int net : order)
+        std::vector<int> this_pass = order;
+        if (costs.rotate && this_pass.size() > clocks)
+            std::rotate(this_pass.begin() + clocks,
+                        this_pass.begin() + clocks + (pass - 1) % (this_pass.size() - clocks), this_pass.end());
+        for (int net : this_pass) {
+            if (costs.conflicted_only && !again[net]) continue;
             if (!negotiation.reroute(net, present))
                 throw RouteError(nets[net].name, "net " + nets[net].name + " has no path at all");
+        }
         std::vector<VertexId> conflicts = negotiation.conflicts();
+        std::fill(again.begin(), again.end(), 0);
+        for (VertexId v : conflicts)
+            for (int net : negotiation.users(v)) again[net] = 1;
         if (std::getenv("KUDU_TRACE")) std::cerr << "pass " << pass << ": " << conflicts.size() << " conflicts\n";
         if (conflicts.empty()) {
             Routing routing = negotiation.result();

@@ -31,6 +31,8 @@ struct RouteCosts {
     Coord present_limit = 100000;
     Coord history = 100;      // added to a node each pass it stays shared
     Coord history_share_percent = 30;
+    bool conflicted_only = false;  // after the first pass, reroute only the nets in conflict
+    bool rotate = false;           // start each pass with another net after the clock
 };
 
 struct Routing {
@@ -50,6 +52,9 @@ private:
     std::string net_;
     Routing partial_;
 };
+
+// The cost schedules that build() tries in turn
+std::vector<RouteCosts> route_schedules();
 
 // Nets in routing order: the clock net first, then the others as given. Passes rip up and reroute every net.
 Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, const RouteCosts& costs = {},

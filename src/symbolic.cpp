@@ -55,11 +55,11 @@ namespace {
 const toml::array* array_of(const TableReader& reader, const std::string& key, bool required) {
     const toml::node* node = reader.node(key);
     if (!node) {
-        if (required) fail_at(reader.file(), &reader.table(), key, "missing");
+        if (required) fail_at(reader.file(), &reader.table(), reader.item(key), "missing");
         return nullptr;
     }
     const toml::array* array = node->as_array();
-    if (!array) fail_at(reader.file(), node, key, "not an array");
+    if (!array) fail_at(reader.file(), node, reader.item(key), "not an array");
     return array;
 }
 

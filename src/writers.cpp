@@ -110,6 +110,7 @@ std::string write_report_json(const Template& tmpl, const Cell& cell, const Buil
         return count;
     }() << ",\n";
     out << "  \"route_passes\": " << built.routing.passes_used << ",\n";
+    out << "  \"route_schedule\": " << built.schedule << ",\n";
     out << "  \"met1_tracks_blocked\": " << built.met1_tracks_blocked << ",\n";
     out << "  \"clock_net\": \"" << c.net << "\",\n";
     out << "  \"clock_wire_um\": " << number(c.wire_um) << ",\n";

@@ -308,7 +308,7 @@ TEST_CASE("a template's own column order is refused with file and line when it i
         {"unit_order_pin", "unit_order_pin.sym:41: columns.t272.pins.Z: no such pin"},
         {"unit_order_device", "unit_order_device.sym:38: device MP: missing from columns.t272"},
         {"unit_order_shared", "unit_order_shared.sym:41: pin Y: column 1 already holds pin A"},
-        {"unit_order_rows", "unit_order_rows.sym:38: n: missing"},
+        {"unit_order_rows", "unit_order_rows.sym:38: columns.t272.n: missing"},
         {"unit_order_pin_text",
          "unit_order_pin_text.sym:41: columns.t272.pins.A: not a column or a table of column and track"},
         {"unit_order_value", "unit_order_value.sym:37: columns.t272: unknown key"},
@@ -328,9 +328,7 @@ TEST_CASE("a template's own column order is refused with file and line when it i
     CHECK_THAT(text, ContainsSubstring("unit_order_moved.sym:38: columns.t272: pins A and Y share a column"));
 }
 
-// The row readers pass the bare key to the error, so the message says "n" where the other column errors say
-// "columns.t272.pins.Z" or "pin.track".
-TEST_CASE("a missing row of a template's own order names its table", "[!mayfail]") {
+TEST_CASE("a missing row of a template's own order names its table") {
     std::string text = error_of([] { load_cell(path("tests/cases/unit_order_rows.sym")); });
     CHECK_THAT(text, ContainsSubstring("unit_order_rows.sym:38: columns.t272.n: missing"));
 }

@@ -265,10 +265,9 @@ TEST_CASE("neighbouring gates of different nets in real cells on t272 leave each
     }
 }
 
-// t333 skips the low and high heights because its pitch is pad width plus poly.2, but a turned pad is 0.33 wide.
-// Between wide strips a turned pad at mid height then leaves the neighbouring gate no height (s1 and s2 of
-// tgdff_1, columns 3 and 5).
-TEST_CASE("neighbouring gates of different nets on t333 leave each other a height", "[!mayfail]") {
+// A turned pad is 0.33 wide, so on t333 too a pad at mid height between wide strips can leave its neighbour no
+// height (s1 and s2 of tgdff_1, columns 3 and 5), and t333 takes low and high heights as t272 does.
+TEST_CASE("neighbouring gates of different nets on t333 leave each other a height") {
     Template tmpl = load("t333");
     for (const char* file : {"cells/tgdff_1.sym", "tests/cases/unit_gate_pair_wide.sym", "tests/cases/unit_gate_pair.sym"}) {
         Placement placement = place(tmpl, load_cell(path(file)).for_template("t333"));

@@ -234,32 +234,26 @@ TEST_CASE("nets left sharing nodes after the first pass get routed") {
     std::cout << "tgdff_1 on t272: " << built.routing.passes_used << " passes\n";
 }
 
-// The drawing puts a licon under every li1 node that a net owns on its own diffusion's contact rows, while the
-// router counts only the licons where its path steps from the diffusion to li1. A net that runs over its own
-// diffusion column on a second row gets a licon the router never planned, and that licon's li.5 enclosure can
-// take the room of another net's licon (Y beside VPWR here, on both templates).
-TEST_CASE("every diffusion licon that the drawing adds is one that the router planned", "[!mayfail]") {
+// A net may run over its own diffusion column on a second contact row without stepping down to it there. The
+// drawing puts a licon only where the route steps from the diffusion to li1, so no licon's li.5 enclosure takes
+// the room that the router kept for another net's licon (Y beside VPWR here, on both templates).
+TEST_CASE("every diffusion licon that the drawing adds is one that the router planned") {
     for (const char* name : {"t272", "t333"}) {
         Template tmpl = load_template(path(std::string("templates/") + name + ".toml"));
         Cell cell = load_cell(path("tests/cases/unit_gate_pair_wide.sym"));
-        Placement placement = place(tmpl, cell);
-        Grid grid = build_grid(placement);
-        std::vector<VertexId> blocked;
-        std::vector<NetSpec> nets = net_specs(grid, &blocked);
-        Routing routing = route(grid, nets, tmpl.route_passes, RouteCosts{}, blocked);
-        INFO(name);
-        for (size_t i = 0; i < placement.terminals.size(); ++i) {
-            const DiffTerminal& terminal = placement.terminals[i];
-            for (int track : terminal.tracks) {
-                if (!grid.has(Layer::Li, terminal.column, track)) continue;
-                VertexId li = grid.at(Layer::Li, terminal.column, track);
-                int net = routing.owner[li];
-                if (net < 0 || nets[net].name != terminal.net) continue;
-                INFO(terminal.net << " column " << terminal.column << " track " << track);
-                CHECK(routing.edges[net].count({std::min(li, grid.diff[i]), std::max(li, grid.diff[i])}) == 1);
-            }
-        }
         Built built;
-        CHECK_NOTHROW(build(tmpl, cell, built));
+        INFO(name);
+        REQUIRE_NOTHROW(build(tmpl, cell, built));
+        size_t planned = 0;
+        for (size_t net = 0; net < built.nets.size(); ++net)
+            for (const auto& [a, b] : built.routing.edges[net])
+                planned += (built.grid.graph[a].layer == Layer::Diff) != (built.grid.graph[b].layer == Layer::Diff);
+        size_t drawn = 0;
+        for (const char* role : {"ndiffc", "pdiffc"}) {
+            auto found = built.layout.rects.find(tmpl.layer(role));
+            if (found != built.layout.rects.end()) drawn += found->second.size();
+        }
+        CHECK(drawn == planned);
+        CHECK(planned > 0);
     }
 }
