@@ -20,8 +20,8 @@ Values are in um, with y measured from the bottom edge of the row (the centre of
    "Rails", "met1 0.48 centred on the row edge, li1 0.17 under it, mcon at every site centre", "same", "as hd, so rails join kit cells"
    "Tracks", "offset 0.17, pitch 0.34, 8 (y 0.17 to 2.55)", "offset 0.185, pitch 0.37, 9 (y 0.185 to 3.145)", "t272 as the hd platform, t333 symmetric about the row"
    "Tracks with met1", "1 to 6", "1 to 7", "the end tracks lie under the met1 rail and take li1 only"
-   "Poly contact track", "3, y 1.19", "3, y 1.295", "one contact height between the rows"
-   "Pin stubs (li1 on a gate column)", "tracks 3 and 4, y 1.19 and 1.53", "tracks 3 to 5, y 1.295, 1.665 and 2.035", "each pin reachable from two (t272) or three (t333) met1 tracks"
+   "Poly contact heights", "licon centre on a 0.035 grid between the rows, and the two ends of each column's range", "same", "finer than the tracks, so neighbouring contacts can stagger"
+   "Pin stubs (li1)", "tracks 3 and 4 unless the pin names its lowest track", "tracks 3 to 5 unless the pin names its lowest track", "each pin reachable from two (t272) or three (t333) met1 tracks"
    "Nwell", "1.305 to 2.91", "1.57 to 3.52", "t272 as hd so wells merge, t333 from difftap.8, both 0.19 past the cell sides and top"
    "Implants of logic cells", "nsdm -0.19 to 1.04, psdm 1.385 to 2.91", "nsdm -0.19 to 1.145, psdm 1.625 to 3.52", "nsd.5a and psd.5a over the widest fingers, full cell width, the rail bands as hd"
    "Implants of tap_1", "nsdm -0.19 to 0.19 and 1.62 to 2.53, psdm 0.19 to 0.76 and 2.53 to 2.91", "nsdm -0.19 to 0.19 and 1.785 to 3.14, psdm 0.19 to 0.805 and 3.14 to 3.52", "same rail bands as every cell, and nsd.2 and psd.2 (0.38) to the implants of a logic cell beside it"
@@ -35,30 +35,38 @@ Values are in um, with y measured from the bottom edge of the row (the centre of
    "P contact rows", "track 6 (y 2.21), track 5 (y 1.87) from 0.59 wide", "track 7 (y 2.775), track 6 (y 2.405) from 0.62 wide, track 5 (y 2.035) from 0.99 wide", "licon.5a and licon.5c as for N"
    "Diffusion break", "2 sites (gap 0.63)", "2 sites (gap 0.67)", "difftap.3, one site leaves 0.17 and 0.19"
    "Edge sites", "1 (strip end 0.315 from the side)", "1 (strip end 0.335 from the side)", "half of difftap.3 (0.135) to each side"
-   "Neighbouring poly contacts", "not both in their own columns", "allowed", "pad width 0.27 (licon.1, licon.8) plus poly.2 is 0.48"
+   "Neighbouring poly contacts", "0.42 apart in height, or pads moved 0.04 off their gates", "allowed side by side", "pad width 0.27 (licon.1, licon.8) plus poly.2 is 0.48"
+   "Split gate", "stacks where Wn + Wp is 0.875 or less, else jogs", "stacks where Wn + Wp is 1.395 or less, else jogs", "the two contacts need 1.075 between the strips"
    "tap_1", "2 sites, ptap at track 1, ntap at tracks 5 and 6", "2 sites, ptap at track 1, ntap at tracks 5 to 7", "tap diffusion 0.41 wide on the middle site edge takes licon.7 across, and psd.10b's 0.07011 um2"
    "Tap spacing", "14 or less, placed by the block flow", "14 or less, placed by the block flow", "LU.2 and LU.3 allow 15 from diffusion to its tap"
-   "Router passes", "120", "120", "tgdff_1 took 70 on t272 and 58 on t333 (route_passes in build/T/kudu_T__tgdff_1.report.json, written by make)"
+   "Router passes", "200", "200", "tgdff_1 took 106 on t272 and 30 on t333 (route_passes in build/T/kudu_T__tgdff_1.report.json, written by make at 24b6e42)"
 
 A strip ends 0.145 past its outer diffusion column (half of licon.1 plus licon.5c). The outer contact has only licon.5a (0.04) across the strip on its row side, so licon.5c must be met along the strip. A break of one site therefore leaves the gate pitch less 0.29, which is short of difftap.3's 0.27 on both templates.
 
 The implants are written as Magic mask hints (MASKHINTS_NSDM, MASKHINTS_PSDM and, on t272, MASKHINTS_HVTP). Every cell carries nsdm 0.19 past the VGND edge and psdm 0.19 past the VPWR edge, as hd does, so a flipped row meets the same implant across the rail. In tap_1 the tap implants lie between those bands and keep 0.38 from the nsdm and psdm of the logic cell beside them, so the implants of abutted cells meet along edges and never only at a corner. signoff's drc places the tap on both sides of a cell.
 
-On t272 two neighbouring gates of different nets cannot both take a poly contact in their own column, because poly-contact grid nodes closer than 0.48 exclude each other. The router jogs one of them in poly to a diffusion column and contacts it there. On t333 the gate pitch equals 0.48 and every gate can be contacted in place.
+Poly contacts
+-------------
+
+A poly contact is a licon in a poly pad, with li1 from the licon to the nearest track above or below it in the same column. The pad is 0.27 wide and 0.33 tall (licon.1, licon.8, licon.8a), or turned to 0.33 by 0.27, and the li1 encloses the licon by 0.08 above and below, or left and right (li.5). For every gate the placer lists each height, pad and li1 choice that keeps the licon 0.19 from N diffusion (licon.14) and 0.235 from P diffusion (licon.9 with psdm.5a), the pad 0.075 from any diffusion (poly.4) and 0.21 from the poly of other gates (poly.2). The router picks one of them while it routes the gate's net, and the grid's halos keep two chosen contacts apart by the same rules, measured corner to corner as the kit's decks do.
+
+The gate pitch of t333 equals pad width plus poly.2, so neighbouring contacts may stand side by side. On t272 (0.46) two pads at one height are 0.19 apart, so neighbours of different nets either stand 0.42 apart in height (0.33 plus the 0.09 that poly.2 asks corner to corner) or move their pads 0.04 off their gates, away from each other. Where they would clash the placer gives neighbours alternating low and high heights before routing. The low one keeps only heights that leave the high one its highest, and the other way round, so whichever is routed first (the clock, as a rule) leaves its neighbour a height.
+
+A column whose N and P gates are on different nets is split. Its N half is contacted low and its P half high, each with the heights that leave the other its extreme one. With turned pads the two need 0.275 above the N strip (licon.14), 0.48 between them (0.27 plus poly.2) and 0.32 below the P strip (licon.9 with psdm.5a), 1.075 in all. On t272 the rows leave 1.95 between the bottom of N and the top of P, so a split gate stacks where Wn + Wp is 0.875 or less. Otherwise one half runs its poly along its strip at poly.4 into a free gate column beside and is contacted there. A split column with neither fails with its column named.
 
 How the rows are sized
 ----------------------
 
-Each diffusion row starts at its outer contact track and grows toward the poly contact until a rule stops it. On t272 the track 1 contact sits at 0.51, so the N row starts at 0.51 - 0.085 - 0.04 = 0.385 (licon.5a). The widest N finger must keep the poly contact licon at 1.19 clear by licon.14 (0.19), which gives 0.385 + 0.53 + 0.19 + 0.085 = 1.19. The P row hangs from track 6 in the same way (2.21 + 0.085 + 0.04 = 2.335). On the P side Magic's full rules ask more of the poly contact than licon.14 does, because licon.9 with psdm.5a keeps it 0.235 from P diffusion. The poly contact licon's top edge is at 1.19 + 0.085 = 1.275, so the widest P strip can come down to 1.275 + 0.235 = 1.51, which gives a finger of 2.335 - 1.51 = 0.825. The nwell stays where hd has it (bottom 1.305) and encloses that strip by 0.205, which clears difftap.8's 0.18.
+Each diffusion row starts at its outer contact track and grows toward the middle of the row until a rule stops it. On t272 the track 1 contact sits at 0.51, so the N row starts at 0.51 - 0.085 - 0.04 = 0.385 (licon.5a). The P row hangs from track 6 in the same way (2.21 + 0.085 + 0.04 = 2.335). The widest fingers must still leave one poly contact between them. We put that contact at 1.19, as hd cells have it. Its licon must clear N diffusion by licon.14 (0.19), which gives 0.385 + 0.53 + 0.19 + 0.085 = 1.19. On the P side Magic's full rules ask more than licon.14 does, because licon.9 with psdm.5a keeps the contact 0.235 from P diffusion. The licon's top edge is at 1.19 + 0.085 = 1.275, so the widest P strip can come down to 1.275 + 0.235 = 1.51, which gives a finger of 2.335 - 1.51 = 0.825. The nwell stays where hd has it (bottom 1.305) and encloses that strip by 0.205, which clears difftap.8's 0.18. Narrower fingers leave a range of heights, which is what lets contacts stagger.
 
-The same steps on t333 give 0.555 - 0.125 = 0.43 for the N row, 0.43 + 0.59 + 0.19 + 0.085 = 1.295 for the widest N finger, and 2.775 + 0.125 = 2.9 for the P row top. There is no kit cell to match there, so the nwell bottom follows from difftap.8 and the widest P finger (2.9 - 1.15 - 0.18 = 1.57). On t333 the poly contact licon's top edge is at 1.38, well clear of the widest P strip, so licon.9 does not bind.
+The same steps on t333 give 0.555 - 0.125 = 0.43 for the N row, 0.43 + 0.59 + 0.19 + 0.085 = 1.295 for the lowest contact above the widest N finger, and 2.775 + 0.125 = 2.9 for the P row top. There is no kit cell to match there, so the nwell bottom follows from difftap.8 and the widest P finger (2.9 - 1.15 - 0.18 = 1.57). Between the widest strips a contact can then stand from 1.295 to 1.43, so licon.9 does not bind.
 
 The t333 numbers are first choices. They pass the tool's own checks below and are judged by the kit's DRC deck in signoff.
 
 Checks at load
 --------------
 
-load_template refuses a template that fails any derived check (validate in src/rules.cpp). The table gives the margins of the two templates as they stand. The tool also requires rail implant bands of at least 0.38 (nsd.1) across the rail, an hvtp band of at least 0.38 clear of the P row, one gate column a site, tracks symmetric about the row, pin tracks inside tracks 1 to count - 2, and a contact row in the narrowest N and P strips.
+load_template refuses a template that fails any derived check (validate in src/rules.cpp). The table gives the margins of the two templates as they stand. The tool also requires rail implant bands of at least 0.38 (nsd.1) across the rail, an hvtp band of at least 0.38 clear of the P row, one gate column a site, tracks symmetric about the row, pin tracks inside tracks 1 to count - 2, a contact row in the narrowest N and P strips, and a contact_step below the track pitch.
 
 Every length and number in a template and in the rules file must be positive, except hvtp_band, which is 0 for none. edge_sites, break_sites, route_passes and pin_count must be at least 1 and the track count at least 3, and a key that the tool does not know is refused. The tool names the file, line and key of each value it refuses.
 
@@ -70,9 +78,7 @@ Every length and number in a template and in the rules file must be positive, ex
    "Break gap at break_sites", "0.27 or more (difftap.3)", "0.63", "0.67"
    "Break gap one site shorter", "below 0.27", "0.17", "0.19"
    "Strip end to cell side", "0.135 or more", "0.315", "0.335"
-   "Poly contact licon to widest N", "0.19 or more (licon.14)", "0.19", "0.19"
-   "Poly contact licon to widest P", "0.235 or more (licon.9 with psdm.5a)", "0.235", "0.37"
-   "Poly pad (0.27 x 0.33) to widest N, widest P", "0.075 or more (poly.4)", "0.11, 0.155", "0.11, 0.29"
+   "Room for a poly contact between the widest N and P strips (licon.14, licon.9 with psdm.5a, poly.4 for the turned pad)", "0 or more", "0 (1.19 to 1.19)", "0.135 (1.295 to 1.43)"
    "Nwell to widest N", "0.34 or more (difftap.9)", "0.39", "0.55"
    "Nwell over widest P", "0.18 or more (difftap.8)", "0.205", "0.18"
    "Track pitch", "0.34 or more (li.1 + li.3)", "0.34", "0.37"

@@ -36,9 +36,9 @@ module kudu_t272__tgdff_1 (
     not (QN, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.270, 0.294);
-        (posedge CLK => (QN -: D)) = (0.383, 0.379);
-        $setuphold(posedge CLK, D, 0.553, 0.189, notifier);
+        (posedge CLK => (Q +: D)) = (0.264, 0.276);
+        (posedge CLK => (QN -: D)) = (0.360, 0.368);
+        $setuphold(posedge CLK, D, 0.515, 0.187, notifier);
     endspecify
 endmodule
 

@@ -31,8 +31,13 @@ are written under temporary names and put in place together, so a write that fai
 outputs as they were and no temporary file behind.
 
 When a cell does not route, `KUDU_TRACE=1` prints the count of shared nodes after each negotiation pass, and the
-shared nodes themselves after the last pass only. `KUDU_DEBUG=1` prints a map of li1, met1 and poly as the last
-pass left them.
+shared nodes themselves after the last pass only. `KUDU_DEBUG=1` prints a map of li1 and met1 and a list of the
+poly contacts as the last pass left them.
+
+Each cell's report (build/T/kudu_T__NAME.report.json) gives its width, route passes, clock wire and clock gate
+area, and met1_tracks_blocked: the horizontal met1 tracks that any met1 or via of the cell touches. Pins stay on
+li1 and the met1 over and beside each pin stub is kept free, so the block's router reaches every pin, and a cell
+with fewer blocked tracks leaves it more room to pass over.
 
 ## Cell format
 
@@ -44,14 +49,30 @@ full flop.
 | name | the cell name; outputs are named kudu_T__NAME |
 | clock | the clock pin, for the clock report (flops only) |
 | nets | internal nets, each on two device terminals or more |
-| [[pin]] | name, direction (input or output) and the gate column that carries its li1 stub |
+| [[pin]] | name, direction (input or output), the column of its li1 stub, and optionally track, its lowest li1 track |
 | [[device]] | name, type (nfet or pfet), w and l in um, fingers, and the nets on d, g and s |
 | [columns] | p and n: the P and N rows from left to right, one device name a finger or "-" for an empty column |
+| [columns.T] | optional, a template's own p and n, and pins = { NAME = column, or { column, track } } for the pins that move |
 | [[tap]] | type (ptap or ntap) and column, for tap cells; sites gives their width |
 
 The two row lists must have the same length, one entry a gate column, so that a column means the same place in
 both rows; write "-" where a row has no finger. A run of fingers without "-" is one diffusion strip, and
-neighbouring fingers must share a diffusion net. Two pins may not use one column.
+neighbouring fingers must share a diffusion net.
+
+The N and P gates of one column may be on different nets. The tool then cuts the poly between the rows and gives
+each half its own poly contact near its own row (a split gate). A transmission gate written with its nfet and
+pfet in one column is the usual case, because the two rows can then share one device order and one strip runs
+through the whole latch. Split gates need room between the rows. On t272 they stack where the two fingers add up
+to 0.875 um or less, and otherwise one contact moves into a free gate column beside (a column with no finger in
+either row), which the row lists must provide. The tool names the column when neither fits.
+
+A pin's column counts like the row entries from 0. A whole number puts the stub on that gate column and a number
+ending in .5 on the diffusion column to its right (-0.5 is the left cell edge). The stub covers the template's pin
+tracks (2 on t272, 3 on t333) from track 3 up, or from the track the pin names. A stub blocks the li1 beside it,
+so a stub next to a contacted gate is best put low in the N row (track = 1). Two pins may not use one column.
+
+A cell that routes best in another order on one template gives it [columns.T]. tgdff_1 does so for t272, whose
+row is too low for its split transmission gates.
 
 Names of cells, pins, nets and devices hold only letters, digits and underscores and start with a letter or
 underscore, because they become Magic labels, SPICE nodes, LEF pins, Verilog ports and file names. Two names may
@@ -132,7 +153,7 @@ The unit test that sets every rule of the shared table to zero counts them, so i
 
 | Folder | Holds |
 |---|---|
-| src/ | the tool: symbolic reader, rule table, placer, grid, router, writers |
+| src/ | the tool: symbolic reader, rule table, placer with the poly contact options, grid, router, writers |
 | templates/ | t272.toml, t333.toml (row geometry), sky130_rules.toml (layer rules, models, Magic names) |
 | cells/ | the symbolic cells |
 | magic/ | Magic Tcl that writes GDS and LEF |
