@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our table of every case the design review of the plan found, plus the cases a second review and a later issue sent in, each with the fix we chose and the test or run that shows it holds. Rows 1 to 13 come from the design review, rows 14 and 15 from the second review, which worked from the plan alone and simulated nothing, and row 16 from an issue.
+This is our table of every case the design review of the plan found, plus the cases a second review and a later issue sent in, each with the fix we chose and the test or run that shows it holds. Rows 1 to 13 come from the design review, rows 14 and 15 from the second review, which worked from the plan alone and simulated nothing, and rows 16 to 18 from the review of the dense-cell change (split gates, poly contacts at any legal height, met1 both ways).
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ This is our table of every case the design review of the plan found, plus the ca
    * - 3
      - On t272 the poly contacts of two neighbouring gates are 0.19 um apart (0.27 um pads at a 0.46 um pitch) against poly.2's 0.21 um. A second contact height would need about 1.02 um between N and P diffusion, where the hd-compatible rows leave about 0.60 um, and in tgdff_1 almost every pair of neighbouring gates is on different nets.
      - high
-     - Built with the generator. The rule table carries the pad size (licon.1, licon.8, licon.8a) and poly.2. Poly-contact grid nodes exclude each other when closer than pad width plus poly.2 (0.48 um), so on t272 two neighbouring gates of different nets cannot both be contacted in their own columns and one of them jogs in poly to a diffusion column. On t333 (0.48 um pitch) both can be contacted.
-     - tests/cases/three_gates.sym (a three-input NAND) placed between taps and run through the kit's KLayout deck and Magic's full rules on both templates (ctest layout_cases), and drc on every cell in both signoff runs, tgdff_1 included.
+     - Built with the generator, and changed with the dense cells. The rule table carries the pad size (licon.1, licon.8, licon.8a) and poly.2. Each gate lists its legal contact heights on a 0.035 grid, and the grid's halos keep two chosen pads 0.21 apart corner to corner. On t272 neighbouring contacts of different nets stand 0.42 apart in height or move their pads 0.04 off their gates, and the placer gives them alternating low and high heights (row 18). On t333 (0.48 pitch) upright pads may stand side by side.
+     - tests/cases/three_gates.sym (a three-input NAND) placed between taps and run through the kit's KLayout deck and Magic's full rules on both templates (ctest layout_cases), the unit tests on neighbouring gates listed under row 18, and drc on every cell in both signoff runs, tgdff_1 included.
    * - 4
      - In the plan's geometry a diffusion break of one site leaves 0.21 to 0.25 um between strip ends on t272 and 0.23 um on t333, against difftap.3's 0.27 um. Every flop needs breaks, because a net that is touched once ends a strip.
      - high
@@ -92,3 +92,13 @@ This is our table of every case the design review of the plan found, plus the ca
      - high
      - The rules carry poly_contact_pdiff_space = 0.235 (licon.9 with psdm.5a), and the template check at load requires it between the poly contact licon and the widest P strip. t272's widest P finger becomes 0.825, which puts the P strip bottom at 1.51.
      - tests/cases/p_at_limit.sym (an inverter whose P finger is at the template's limit, with its gate contacted beside it) through the kit's KLayout deck and Magic's full rules on both templates (ctest layout_cases), and the unit test that a template whose widest P finger is one 5 nm step past that limit (0.83 on t272) is refused at load.
+   * - 17
+     - A split transmission-gate column on t272 (N 0.42, P 0.42, 1.11 between the strips). Two stacked pads 0.27 wide by 0.33 tall need 1.135, and drawn at the range ends they leave a poly.2 gap of 0.185. Turned pads (0.33 wide by 0.27 tall) are clean, with 0.245 between the pads and 0.185 between their li1.
+     - medium
+     - Each contact option carries its pad orientation, and the placer keeps only N and P options that stack (1.075 between the strips with turned pads, so on t272 Wn + Wp of 0.875 or less). A split column that cannot stack moves one half into a free gate column beside, and the placer names the column when there is none.
+     - Unit tests "a split column of two 0.42 gates stacks its contacts on t272 with a turned pad" (every compatible pair uses a turned pad), "a split column too tight to stack on t272 jogs into the free gate column beside it" (N 0.42, P 0.52), "a split column that neither stacks nor finds a free gate column is refused by column", and "split columns stack on t333, where the rows stand further apart". SPLIT_CASES
+   * - 18
+     - The clock is routed first. On t272 CLK's gate column and the ckb column beside it both range from 1.02 to 1.595. CLK at 1.19 leaves ckb no legal height (it needs 0.77 or less, or 1.61 or more), and CLK at 1.53 leaves ckb 1.02 to 1.11. Both cost the clock the same, so the tie decides.
+     - medium
+     - The placer gives neighbouring contacted columns alternating low and high heights before routing. The low one keeps only options that leave the high one its highest height, and the other way round. A turned pad is 0.33 wide, so t333 does the same, and the N and P halves of a split column are kept in the same way.
+     - Unit tests "neighbouring gates of different nets on t272 take low and high heights that always leave each other one" (a pair where, unfiltered, a contact at 1.19 leaves the other no height), "neighbouring gates of different nets in real cells on t272 leave each other a height" (tgdff_1, three_gates, inv_pair) and the same on t333. tgdff_1 on t272 routes with CLK and ckb contacted in their own columns and passes drc and lvs in the t272 signoff run.

@@ -453,7 +453,9 @@ void build(const Template& tmpl, const Cell& cell, Built& built) {
             built.schedule = static_cast<int>(i) + 1;
             break;
         } catch (const RouteError& error) {
-            if (std::getenv("KUDU_DEBUG")) std::cerr << debug_map(built.grid, built.nets, error.partial());
+            // a net with no path at all leaves no partial routing to show
+            if (std::getenv("KUDU_DEBUG") && !error.partial().owner.empty())
+                std::cerr << debug_map(built.grid, built.nets, error.partial());
             if (i + 1 == schedules.size())
                 throw RouteError(error.net(), std::string(error.what()) + " in the last of " +
                                                   std::to_string(schedules.size()) + " cost schedules",

@@ -36,9 +36,9 @@ module kudu_t333__tgdff_1 (
     not (QN, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.269, 0.279);
-        (posedge CLK => (QN -: D)) = (0.380, 0.390);
-        $setuphold(posedge CLK, D, 0.520, 0.193, notifier);
+        (posedge CLK => (Q +: D)) = (0.282, 0.273);
+        (posedge CLK => (QN -: D)) = (0.372, 0.403);
+        $setuphold(posedge CLK, D, 0.534, 0.192, notifier);
     endspecify
 endmodule
 

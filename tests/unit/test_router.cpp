@@ -6,6 +6,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <cstdlib>
 #include <iostream>
 #include <map>
 #include <string>
@@ -255,5 +256,23 @@ TEST_CASE("every diffusion licon that the drawing adds is one that the router pl
         }
         CHECK(drawn == planned);
         CHECK(planned > 0);
+    }
+}
+
+// The debug map draws the last pass, and a net with no path at all throws before there is one
+TEST_CASE("a net with no path at all fails by name, with KUDU_DEBUG set as well") {
+    Template tmpl = load_template(path("templates/t272.toml"));
+    Cell cell = load_cell(path("tests/cases/no_path.sym"));
+    for (bool debug : {false, true}) {
+        if (debug) setenv("KUDU_DEBUG", "1", 1);
+        Built built;
+        try {
+            build(tmpl, cell, built);
+            FAIL("routing should fail");
+        } catch (const RouteError& error) {
+            CHECK(error.net() == "A");
+            CHECK_THAT(std::string(error.what()), ContainsSubstring("net A has no path at all"));
+        }
+        unsetenv("KUDU_DEBUG");
     }
 }
