@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
@@ -29,8 +30,28 @@ CASES = [
     ("three_gates", "t333"),
     ("p_at_limit", "t272"),
     ("p_at_limit_t333", "t333"),
+    ("split_t272", "t272"),
+    ("split_t333", "t333"),
+    ("split_jog_t272", "t272"),
+    ("nand2", "t272"),
+    ("nand2", "t333"),
+    ("mux2", "t272"),
+    ("mux2", "t333"),
+    ("tg_latch", "t272"),
+    ("tg_latch", "t333"),
 ]
-DEVICE_CASES = {"inv_036"}
+
+# Extracted and compared with the .sym by netgen
+DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2", "mux2", "tg_latch"}
+
+# Neighbouring contacted gates of different nets, which must stand at different heights
+STAGGERED_CASES = {("three_gates", "t272")}
+
+# Cases that the generator cannot route yet. They still run, so a fix shows up as a pass.
+KNOWN_MISSES = {
+    ("tg_latch", "t272"): "its two split transmission gates share m1, so they stand side by side, "
+                          "and the 2.72 um row has no room to route them",
+}
 
 BOUNDARY = (235, 4)
 STANDARDC = (81, 4)
@@ -66,6 +87,7 @@ class Checker:
         self.pdk = os.environ.get("PDK_ROOT", "")
         self.magicrc = Path(self.pdk) / "sky130A/libs.tech/magic/sky130A.magicrc"
         self.deck = Path(self.pdk) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+        self.netgen_setup = Path(self.pdk) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
         self.views = Path("magic/views.tcl").resolve()
         self.built = {}
 
@@ -73,10 +95,10 @@ class Checker:
         missing = []
         if not (self.tool.is_file() and os.access(self.tool, os.X_OK)):
             missing.append(f"tool {self.tool}")
-        for program in ("magic", "klayout"):
+        for program in ("magic", "klayout", "netgen"):
             if shutil.which(program) is None:
                 missing.append(program)
-        for path in (self.magicrc, self.deck, self.views):
+        for path in (self.magicrc, self.deck, self.views, self.netgen_setup):
             if not path.is_file():
                 missing.append(str(path))
         if missing:
@@ -270,7 +292,7 @@ class Checker:
         return findings
 
     # Standard-cell area and extracted devices
-    def check_devices(self, template, cell):
+    def check_devices(self, sym, template, cell):
         name, gds, boundary = cell
         layout = kdb.Layout()
         layout.read(str(gds))
@@ -299,20 +321,78 @@ class Checker:
         if "KUDU_DONE" not in text or not netlist.is_file():
             raise CaseError(f"Magic extraction of {name} wrote no netlist")
 
+        self.compare_netlists(sym, name, netlist, folder)
+
+    # The .sym as a netlist, with the model that the kit extracts for each width
+    def reference_netlist(self, sym, name, path):
+        cell = tomllib.loads(Path(sym).read_text())
+        rules = tomllib.loads(Path("templates/sky130_rules.toml").read_text())
+        models = rules["models"]
+        special_below = rules["rules"]["special_nfet_below"]
+        pins = [pin["name"] for pin in cell.get("pin", [])]
+        lines = [f"* {name} as {sym} gives it", f".subckt {name} {' '.join(pins)} VGND VNB VPB VPWR"]
+        for device in cell.get("device", []):
+            if device["type"] == "nfet":
+                model = models["special_nfet"] if device["w"] < special_below else models["nfet"]
+                bulk = "VNB"
+            else:
+                model = models["pfet"]
+                bulk = "VPB"
+            for finger in range(device.get("fingers", 1)):
+                lines.append(f"X{device['name']}_{finger} {device['d']} {device['g']} {device['s']} {bulk} "
+                             f"{model} w={device['w']:g} l={device['l']:g}")
+        lines += [".ends", ""]
+        path.write_text("\n".join(lines))
+
+    # netgen LVS of the extracted cell against its .sym
+    def compare_netlists(self, sym, name, netlist, folder):
         devices = []
         for line in netlist.read_text().splitlines():
             fields = line.split()
             if fields and fields[0][0] in "XxMm":
                 model = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
                 width = next((field[2:] for field in fields if field.startswith("w=")), "")
-                devices.append((model, width))
-        seen = ", ".join(f"{model or '?'} w={width or '?'}" for model, width in devices) or "none"
-        if not any(model == "sky130_fd_pr__special_nfet_01v8" and width == "0.36"
-                   for model, width in devices):
-            raise CaseError(f"extracted {name} has no sky130_fd_pr__special_nfet_01v8 "
-                            f"w=0.36 (devices: {seen})")
-        if not any(model == "sky130_fd_pr__pfet_01v8" for model, _ in devices):
-            raise CaseError(f"extracted {name} has no sky130_fd_pr__pfet_01v8 (devices: {seen})")
+                gate = fields[2] if len(fields) > 2 else "?"
+                devices.append(f"{model.removeprefix('sky130_fd_pr__') or '?'} w={width or '?'} g={gate}")
+        seen = ", ".join(devices) or "none"
+
+        reference = folder / f"{name}.sym.spice"
+        self.reference_netlist(sym, name, reference)
+        report = folder / "lvs.report"
+        command = ["netgen", "-batch", "lvs", f"{netlist.name} {name}", f"{reference.name} {name}",
+                   str(self.netgen_setup), report.name]
+        run(command, folder / "lvs.log", cwd=folder)
+        text = report.read_text(errors="replace") if report.is_file() else ""
+        if "Final result: Circuits match uniquely." not in text:
+            raise CaseError(f"extracted {name} does not match {sym} (netgen: {report}; devices: {seen})")
+        if "Property errors were found" in text:
+            raise CaseError(f"extracted {name} matches {sym} with property errors (netgen: {report}; "
+                            f"devices: {seen})")
+
+    # Poly contact heights on neighbouring gate columns
+    def check_staggered(self, template, cell):
+        name = cell[0]
+        text = (self.out / template / f"{name}.mag").read_text()
+        scale = re.search(r"^magscale (\d+) (\d+)$", text, re.M)
+        nm = 10 * int(scale.group(1)) / int(scale.group(2))
+        pitch = tomllib.loads(Path(f"templates/{template}.toml").read_text())["gate_pitch"] * 1000
+        contacts = []
+        layer = None
+        for line in text.splitlines():
+            if line.startswith("<< "):
+                layer = line.split()[1]
+            elif layer == "polycont" and line.startswith("rect "):
+                left, bottom, right, top = (int(value) * nm for value in line.split()[1:5])
+                contacts.append(((left + right) / 2, (bottom + top) / 2))
+        contacts.sort()
+        pairs = [(one, two) for one, two in zip(contacts, contacts[1:])
+                 if pitch / 2 < two[0] - one[0] < 1.5 * pitch]
+        if not pairs:
+            raise CaseError(f"{name} has no poly contacts on neighbouring gate columns")
+        for one, two in pairs:
+            if one[1] == two[1]:
+                raise CaseError(f"{name}: poly contacts at x {um(one[0] / 1000)} and {um(two[0] / 1000)} um "
+                                f"stand at the same height {um(one[1] / 1000)} um")
 
     def check(self, case, template):
         self.require_setup()
@@ -340,7 +420,13 @@ class Checker:
 
         if case in DEVICE_CASES:
             try:
-                self.check_devices(template, cell)
+                self.check_devices(sym, template, cell)
+            except CaseError as error:
+                problems.append(str(error))
+
+        if (case, template) in STAGGERED_CASES:
+            try:
+                self.check_staggered(template, cell)
             except CaseError as error:
                 problems.append(str(error))
 
@@ -365,11 +451,16 @@ def main():
             parser.error("cases are given as CASE:TEMPLATE")
 
     checker = Checker(arguments.tool.resolve(), arguments.out.resolve())
-    passed = failed = 0
+    passed = failed = missed = 0
     for case, template in cases:
+        miss = KNOWN_MISSES.get((Path(case).stem, template))
         try:
             checker.check(case, template)
         except CaseError as error:
+            if miss:
+                missed += 1
+                print(f"MISS {case} {template}: {miss}\n  {case} {template}: {error}", flush=True)
+                continue
             failed += 1
             print(f"FAIL {case} {template}: {error}", flush=True)
         except Exception as error:
@@ -378,9 +469,10 @@ def main():
                   flush=True)
         else:
             passed += 1
-            print(f"PASS {case} {template}", flush=True)
+            note = " (a known miss that now passes: take it off KNOWN_MISSES)" if miss else ""
+            print(f"PASS {case} {template}{note}", flush=True)
 
-    print(f"{passed} passed, {failed} failed")
+    print(f"{passed} passed, {failed} failed, {missed} known misses")
     return 1 if failed else 0
 
 

@@ -70,9 +70,10 @@ tgdff_1 must capture D on seven rising edges of CLK, at tt and at ss, on the ext
 faults (tests/faults/) are run by signoff's faults check in kudu_t333: router_shares_node must fail lvs and
 tgdff_falling_edge must fail the function bench. `make check` also runs the unit tests and the layout cases
 (tests/layout/check_cases.py: small generated cells between taps through the kit's KLayout deck and Magic's
-full rules, and the extraction of a 0.36 um nfet) under ctest, and the characterisation tests under pytest
-(tests/char/), among them separate ngspice runs that check a delay point, the power model and a leakage state
-of the committed Liberty.
+full rules, and for some of them Magic's extraction compared with the .sym by netgen) under ctest, and the
+characterisation tests under pytest (tests/char/), among them separate ngspice runs that check a delay point,
+the power model and a leakage state of the committed Liberty. A layout case that the generator cannot route yet
+is listed in KNOWN_MISSES with its reason. It still runs and prints MISS, but does not fail the test.
 
 ## Timing views
 
