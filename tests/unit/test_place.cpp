@@ -340,6 +340,12 @@ TEST_CASE("a split column that neither stacks nor finds a free gate column is re
     CHECK_THAT(text, ContainsSubstring("unit_split_boxed.sym:89: columns: gate column 1: the contacts of A and B "
                                        "do not stack"));
     CHECK_THAT(text, ContainsSubstring("no free gate column"));
+
+    // a tri-state inverter whose split enable column has gates on both sides
+    Cell tristate = load_cell(path("tests/cases/split_no_room.sym"));
+    text = error_of([&] { place(tmpl, tristate); });
+    CHECK_THAT(text, ContainsSubstring("split_no_room.sym:131: columns: gate column 1: the contacts of sb and S do "
+                                       "not stack between the rows, and no free gate column beside it takes a jog"));
 }
 
 TEST_CASE("split columns stack on t333, where the rows stand further apart") {

@@ -34,6 +34,10 @@ When a cell does not route, `KUDU_TRACE=1` prints the count of shared nodes afte
 shared nodes themselves after the last pass only. `KUDU_DEBUG=1` prints a map of li1 and met1 and a list of the
 poly contacts as the last pass left them.
 
+The router negotiates in passes, up to route_passes of the template. Negotiation can settle where a slower or
+faster growth of the price of sharing would not, so a cell that fails tries a fixed list of six cost schedules in
+turn, and the report names the one that routed it (route_schedule).
+
 Each cell's report (build/T/kudu_T__NAME.report.json) gives its width, route passes, clock wire and clock gate
 area, and met1_tracks_blocked: the horizontal met1 tracks that any met1 or via of the cell touches. Pins stay on
 li1 and the met1 over and beside each pin stub is kept free, so the block's router reaches every pin, and a cell
