@@ -39,7 +39,7 @@ Values are in um, with y measured from the bottom edge of the row (the centre of
    "Split gate", "stacks where Wn + Wp is 0.875 or less, else jogs", "stacks where Wn + Wp is 1.395 or less, else jogs", "the two contacts need 1.075 between the strips"
    "tap_1", "2 sites, ptap at track 1, ntap at tracks 5 and 6", "2 sites, ptap at track 1, ntap at tracks 5 to 7", "tap diffusion 0.41 wide on the middle site edge takes licon.7 across, and psd.10b's 0.07011 um2"
    "Tap spacing", "14 or less, placed by the block flow", "14 or less, placed by the block flow", "LU.2 and LU.3 allow 15 from diffusion to its tap"
-   "Router passes", "200", "200", "tgdff_1 took 106 on t272 and 30 on t333 (route_passes in build/T/kudu_T__tgdff_1.report.json, written by make at 24b6e42)"
+   "Router passes", "200", "200", "a cost schedule a cell may take; tgdff_1 took 106 on t272 and 166 on t333, both in the first schedule (route_passes in build/T/kudu_T__tgdff_1.report.json, written by make with the tool of 1ed3178)"
 
 A strip ends 0.145 past its outer diffusion column (half of licon.1 plus licon.5c). The outer contact has only licon.5a (0.04) across the strip on its row side, so licon.5c must be met along the strip. A break of one site therefore leaves the gate pitch less 0.29, which is short of difftap.3's 0.27 on both templates.
 

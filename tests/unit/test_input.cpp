@@ -19,15 +19,6 @@ using namespace kudu;
 
 namespace {
 
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    return "";
-}
-
 Template t272() { return load_template(path("templates/t272.toml")); }
 
 // A copy of templates/t272.toml and sky130_rules.toml in a scratch folder, with one value replaced

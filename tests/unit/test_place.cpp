@@ -23,15 +23,6 @@ Template load(const std::string& name) { return load_template(path("templates/" 
 
 Cell unit_cell(const std::string& name) { return load_cell(path("tests/cases/" + name + ".sym")); }
 
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    return "";
-}
-
 bool compatible(const Template& tmpl, const ContactOption& a, const std::vector<ContactOption>& others) {
     return std::any_of(others.begin(), others.end(),
                        [&](const ContactOption& b) { return !contacts_clash(tmpl.rules, a, b, false); });
