@@ -1,11 +1,13 @@
 // Database units and small geometry helpers
 #pragma once
 
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace kudu {
 
@@ -41,6 +43,22 @@ struct Rect {
 
 inline Rect centred(Coord x, Coord y, Coord width, Coord height) {
     return Rect{x - width / 2, y - height / 2, x + (width - width / 2), y + (height - height / 2)};
+}
+
+// Distance between rectangles as the kit's decks measure it, corner to corner, squared to stay exact
+inline Coord distance_squared(const Rect& a, const Rect& b) {
+    Coord dx = std::max<Coord>({0, a.x1 - b.x2, b.x1 - a.x2});
+    Coord dy = std::max<Coord>({0, a.y1 - b.y2, b.y1 - a.y2});
+    return dx * dx + dy * dy;
+}
+
+inline bool closer_than(const Rect& a, const Rect& b, Coord space) { return distance_squared(a, b) < space * space; }
+
+inline bool closer_than(const std::vector<Rect>& a, const std::vector<Rect>& b, Coord space) {
+    for (const Rect& one : a)
+        for (const Rect& two : b)
+            if (closer_than(one, two, space)) return true;
+    return false;
 }
 
 // Input error with the place it came from: "file:line: item: text"

@@ -8,21 +8,6 @@
 
 namespace kudu {
 
-Coord distance_squared(const Rect& a, const Rect& b) {
-    Coord dx = std::max<Coord>({0, a.x1 - b.x2, b.x1 - a.x2});
-    Coord dy = std::max<Coord>({0, a.y1 - b.y2, b.y1 - a.y2});
-    return dx * dx + dy * dy;
-}
-
-bool closer_than(const Rect& a, const Rect& b, Coord space) { return distance_squared(a, b) < space * space; }
-
-bool closer_than(const std::vector<Rect>& a, const std::vector<Rect>& b, Coord space) {
-    for (const Rect& one : a)
-        for (const Rect& two : b)
-            if (closer_than(one, two, space)) return true;
-    return false;
-}
-
 bool contacts_clash(const LayerRules& rules, const ContactOption& a, const ContactOption& b, bool same_net) {
     if (closer_than(a.shape.licon, b.shape.licon, rules.licon_space)) return true;
     if (same_net) return false;
@@ -222,6 +207,15 @@ std::vector<ContactOption> extreme(const std::vector<ContactOption>& options, bo
 std::vector<ContactOption> lowest(const std::vector<ContactOption>& options) { return extreme(options, false); }
 std::vector<ContactOption> highest(const std::vector<ContactOption>& options) { return extreme(options, true); }
 
+// the options that leave the other part at least one of the given heights
+std::vector<ContactOption> leaving(const LayerRules& rules, const std::vector<ContactOption>& options,
+                                   const std::vector<ContactOption>& other) {
+    std::vector<ContactOption> kept;
+    for (const ContactOption& option : options)
+        if (any_compatible(rules, {option}, other)) kept.push_back(option);
+    return kept;
+}
+
 void make_parts(Placement& placement) {
     const Template& tmpl = *placement.tmpl;
     const LayerRules& rules = tmpl.rules;
@@ -295,12 +289,8 @@ void make_parts(Placement& placement) {
             if (part.column == gate.column) (part.row == DeviceType::Nfet ? n : p) = &part;
         n->level = Level::Low;
         p->level = Level::High;
-        std::vector<ContactOption> lows = lowest(n->options), highs = highest(p->options);
-        std::vector<ContactOption> n_kept, p_kept;
-        for (const ContactOption& option : n->options)
-            if (any_compatible(rules, {option}, highs)) n_kept.push_back(option);
-        for (const ContactOption& option : p->options)
-            if (any_compatible(rules, {option}, lows)) p_kept.push_back(option);
+        std::vector<ContactOption> n_kept = leaving(rules, n->options, highest(p->options));
+        std::vector<ContactOption> p_kept = leaving(rules, p->options, lowest(n->options));
         if (!n_kept.empty() && !p_kept.empty()) {
             n->options = n_kept;
             p->options = p_kept;
@@ -334,17 +324,12 @@ void make_parts(Placement& placement) {
         long here = single(column);
         if (here < 0 || placement.parts[here].level == Level::Any) continue;
         GatePart& part = placement.parts[here];
-        std::vector<ContactOption> kept;
-        for (const ContactOption& option : original[here]) {
-            bool keep = true;
-            for (long side : {single(column - 2), single(column + 2)}) {
-                if (side < 0 || placement.parts[side].level == Level::Any || placement.parts[side].net == part.net)
-                    continue;
-                bool low = part.level == Level::Low;
-                std::vector<ContactOption> ends = low ? highest(original[side]) : lowest(original[side]);
-                keep = keep && any_compatible(rules, {option}, ends);
-            }
-            if (keep) kept.push_back(option);
+        std::vector<ContactOption> kept = original[here];
+        for (long side : {single(column - 2), single(column + 2)}) {
+            if (side < 0 || placement.parts[side].level == Level::Any || placement.parts[side].net == part.net)
+                continue;
+            bool low = part.level == Level::Low;
+            kept = leaving(rules, kept, low ? highest(original[side]) : lowest(original[side]));
         }
         if (kept.empty()) part.level = Level::Any;
         else part.options = kept;

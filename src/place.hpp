@@ -93,11 +93,6 @@ struct Placement {
 
 Placement place(const Template& tmpl, const Cell& cell);
 
-// Distance between rectangles as the kit's decks measure it, corner to corner, squared to stay exact
-Coord distance_squared(const Rect& a, const Rect& b);
-bool closer_than(const Rect& a, const Rect& b, Coord space);
-bool closer_than(const std::vector<Rect>& a, const std::vector<Rect>& b, Coord space);
-
 // Two contact options that cannot both be drawn, for parts on different nets or on the same one
 bool contacts_clash(const LayerRules& rules, const ContactOption& a, const ContactOption& b, bool same_net);
 

@@ -23,8 +23,9 @@ using Pair = std::pair<VertexId, VertexId>;
 constexpr Coord kThrough = Coord{1} << 40;
 Pair ordered(VertexId a, VertexId b) { return {std::min(a, b), std::max(a, b)}; }
 
-// Negotiated routing: every pass rips up and reroutes every net, letting nets share nodes at a price that
-// grows with each pass and with the history of each node, until no node is shared.
+// Negotiated routing: every pass rips up and reroutes every net (or, in some cost schedules, every net left in
+// conflict), letting nets share nodes at a price that grows with each pass and with the history of each node,
+// until no node is shared.
 class Negotiation {
 public:
     Negotiation(const Grid& grid, const std::vector<NetSpec>& nets, const RouteCosts& costs,
@@ -317,8 +318,6 @@ private:
                     cost += costs_.via;
             }
             if (la == Layer::Met1 && lb == Layer::Met1) cost = cost * costs_.met1_percent / 100;
-            open(a);
-            open(b);
             if (VertexId li = licon_of(a, b); li != source) cost += licon_penalty[li];
             // a via too close to another via earlier on this same path
             if (g[b].layer == Layer::Mcon || g[b].layer == Layer::PolyContact) {
