@@ -162,7 +162,7 @@ build/doc/clock_report.rst: $(CLOCK_ROWS)
 
 # Checks
 unit-tests: $(TESTS)
-	ctest --test-dir build/tool --output-on-failure --no-tests=error 2>&1 | tee build/tool/ctest.log
+	ctest --test-dir build/tool --output-on-failure --no-tests=error -j "$$(nproc)" 2>&1 | tee build/tool/ctest.log
 	mkdir -p build/char
 	$(PYTHON) -m pytest tests/char -q -p no:cacheprovider 2>&1 | tee build/char/pytest.log
 

@@ -40,6 +40,7 @@ Values are in um, with y measured from the bottom edge of the row (the centre of
    "tap_1", "2 sites, ptap at track 1, ntap at tracks 5 and 6", "2 sites, ptap at track 1, ntap at tracks 5 to 7", "tap diffusion 0.41 wide on the middle site edge takes licon.7 across, and psd.10b's 0.07011 um2"
    "Tap spacing", "14 or less, placed by the block flow", "14 or less, placed by the block flow", "LU.2 and LU.3 allow 15 from diffusion to its tap"
    "Router passes", "200", "200", "a cost schedule a cell may take; tgdff_1 took 106 on t272 and 166 on t333, both in the first schedule (route_passes in build/T/kudu_T__tgdff_1.report.json, written by make with the tool of 1ed3178)"
+   "Widening", "up to 4 sites", "up to 4 sites", "free columns added one at a time to a cell that no cost schedule routes; at most 5 widths of 6 schedules of 200 passes, 6000 passes a cell"
 
 A strip ends 0.145 past its outer diffusion column (half of licon.1 plus licon.5c). The outer contact has only licon.5a (0.04) across the strip on its row side, so licon.5c must be met along the strip. A break of one site therefore leaves the gate pitch less 0.29, which is short of difftap.3's 0.27 on both templates.
 
@@ -53,6 +54,26 @@ A poly contact is a licon in a poly pad, with li1 from the licon to the nearest 
 The gate pitch of t333 equals pad width plus poly.2, so neighbouring contacts may stand side by side. On t272 (0.46) two pads at one height are 0.19 apart, so neighbours of different nets either stand 0.42 apart in height (0.33 plus the 0.09 that poly.2 asks corner to corner) or move their pads 0.04 off their gates, away from each other. Where they would clash the placer gives neighbours alternating low and high heights before routing. The low one keeps only heights that leave the high one its highest, and the other way round, so whichever is routed first (the clock, as a rule) leaves its neighbour a height.
 
 A column whose N and P gates are on different nets is split. Its N half is contacted low and its P half high, each with the heights that leave the other its extreme one. With turned pads the two need 0.275 above the N strip (licon.14), 0.48 between them (0.27 plus poly.2) and 0.32 below the P strip (licon.9 with psdm.5a), 1.075 in all. On t272 the rows leave 1.95 between the bottom of N and the top of P, so a split gate stacks where Wn + Wp is 0.875 or less. Otherwise one half runs its poly along its strip at poly.4 into a free gate column beside and is contacted there. A split column with neither fails with its column named.
+
+Drawing and widening
+--------------------
+
+The router's halos keep the nodes of different nets apart. Nodes of one net may still end closer than the
+spacing without touching, most often where the li.5 enclosure of a diffusion licon (0.33 tall) ends 0.06 across
+and 0.09 (t272) or 0.12 (t333) below a wire of the same net on the next track of the neighbouring column. The
+kit's decks measure that gap corner to corner and report li.3. The drawing therefore fills every same-net gap
+under the spacing of li1, met1 and poly, straight or diagonal, with a bridge that reaches into both pieces and is
+at least the layer's width across, and widens any piece left under the width in the same way. A bridge must keep
+the spacing to every other net, and a poly bridge poly.4 to diffusion. A licon takes its enclosure above and
+below where that and the bridges it needs are clear, and else left and right.
+
+Whatever the drawing still cannot draw (a bridge too close to another net, a piece under the width or li.6 or
+m1.6 area, no room for an enclosure) it refuses with the net and the place. The router treats the nodes around
+that place as conflicts and negotiates on, so a refused routing is never written. A cell that no cost schedule
+routes is widened by one site at a time, up to widen_sites: the tool adds a free column in both rows at the
+middle of the run of free columns that has the most final conflicts of the six schedules within two sites of that
+middle, the leftmost of equals. A cell without such a run, or whose schedules ended with no conflict at all (a net with
+no path), is not widened.
 
 How the rows are sized
 ----------------------
@@ -68,7 +89,7 @@ Checks at load
 
 load_template refuses a template that fails any derived check (validate in src/rules.cpp). The table gives the margins of the two templates as they stand. The tool also requires rail implant bands of at least 0.38 (nsd.1) across the rail, an hvtp band of at least 0.38 clear of the P row, one gate column a site, tracks symmetric about the row, pin tracks inside tracks 1 to count - 2, a contact row in the narrowest N and P strips, and a contact_step below the track pitch.
 
-Every length and number in a template and in the rules file must be positive, except hvtp_band, which is 0 for none. edge_sites, break_sites, route_passes and pin_count must be at least 1 and the track count at least 3, and a key that the tool does not know is refused. The tool names the file, line and key of each value it refuses.
+Every length and number in a template and in the rules file must be positive, except hvtp_band, which is 0 for none. edge_sites, break_sites, route_passes and pin_count must be at least 1, widen_sites at least 0 and the track count at least 3, and a key that the tool does not know is refused. The tool names the file, line and key of each value it refuses.
 
 .. csv-table::
    :header: "Check", "Limit", "t272", "t333"

@@ -13,7 +13,7 @@ namespace kudu {
 
 namespace gtl = boost::polygon;
 using namespace boost::polygon::operators;
-using Set = gtl::polygon_90_set_data<int>;
+using Set = Set90;
 using Box = gtl::rectangle_data<int>;
 
 std::string debug_map(const Grid& grid, const std::vector<NetSpec>& nets, const Routing& routing);
@@ -43,22 +43,182 @@ bool touches(const Set& a, const Set& b) {
     return !both.empty();
 }
 
-// Fills same-net gaps narrower than the spacing, which would otherwise be spacing errors. A gap of
-// exactly the spacing is legal and stays open, because filling it can leave a sliver below the width.
-Set closed(Set s, Coord space) {
-    int d = static_cast<int>((space - 1) / 2);
-    s.bloat(d, d, d, d);
-    s.shrink(d, d, d, d);
-    return s;
-}
-
 Set bloated(Set s, Coord by) {
     int d = static_cast<int>(by);
     s.bloat(d, d, d, d);
     return s;
 }
 
+Rect bounding(const Set& shapes) {
+    Box extent;
+    gtl::extents(extent, shapes);
+    return rect(extent);
+}
+
+Rect moved(const Rect& r, Coord dx, Coord dy) { return Rect{r.x1 + dx, r.y1 + dy, r.x2 + dx, r.y2 + dy}; }
+
+Set moved(const Set& s, Coord dx, Coord dy) {
+    Set out;
+    for (const Rect& r : rects_of(s)) out.insert(box(moved(r, dx, dy)));
+    return out;
+}
+
+// One-unit strips inside the edges of the shapes, on each side
+struct Edges {
+    std::vector<Rect> top, bottom, right, left;
+};
+
+Edges edges_of(const Set& shapes) {
+    auto side = [&](Coord dx, Coord dy) { return rects_of(shapes - moved(shapes, dx, dy)); };
+    return Edges{side(0, -1), side(0, 1), side(-1, 0), side(1, 0)};
+}
+
 }  // namespace
+
+// Pairs of edges closer than the width across the inside, corner to corner as the decks measure width: a top
+// edge above a bottom edge, or a right edge right of a left edge. Each edge is a one-unit strip inside it.
+std::vector<Rect> necks(const Set& shapes, Coord width) {
+    std::vector<Rect> found;
+    auto pair_up = [&](const std::vector<Rect>& high, const std::vector<Rect>& low, bool across) {
+        for (const Rect& h : high)
+            for (const Rect& l : low) {
+                // across: h is a top strip and l a bottom strip, else h is a right strip and l a left strip
+                Coord inside = across ? h.y2 - l.y1 : h.x2 - l.x1;
+                if (inside <= 0 || inside >= width) continue;
+                Coord side = across ? std::max<Coord>({0, l.x1 - h.x2, h.x1 - l.x2})
+                                    : std::max<Coord>({0, l.y1 - h.y2, h.y1 - l.y2});
+                if (side * side + inside * inside >= width * width) continue;
+                found.push_back(Rect{std::min(h.x1, l.x1), std::min(h.y1, l.y1), std::max(h.x2, l.x2),
+                                     std::max(h.y2, l.y2)});
+            }
+    };
+    Edges edges = edges_of(shapes);
+    pair_up(edges.top, edges.bottom, true);
+    pair_up(edges.right, edges.left, false);
+    return found;
+}
+
+// Pairs of edges closer than the spacing across the outside, corner to corner as the decks measure space and
+// notch: a bottom edge above a top edge, or a left edge right of a right edge. Each comes as the one-unit strip
+// inside its edge, the lower or left one first.
+std::vector<std::pair<Rect, Rect>> gaps(const Set& shapes, Coord space) {
+    Edges edges = edges_of(shapes);
+    std::vector<std::pair<Rect, Rect>> found;
+    auto pair_up = [&](const std::vector<Rect>& low, const std::vector<Rect>& high, bool across) {
+        for (const Rect& l : low)
+            for (const Rect& h : high) {
+                // across: l is under a top edge and h over a bottom edge, else l is left of a right edge and h
+                // right of a left edge
+                Coord outside = across ? h.y1 - l.y2 : h.x1 - l.x2;
+                if (outside < 0 || outside >= space) continue;
+                Coord side = across ? std::max<Coord>({0, h.x1 - l.x2, l.x1 - h.x2})
+                                    : std::max<Coord>({0, h.y1 - l.y2, l.y1 - h.y2});
+                if (side == 0 && outside == 0) continue;
+                if (side * side + outside * outside >= space * space) continue;
+                found.push_back({l, h});
+            }
+    };
+    pair_up(edges.top, edges.bottom, true);
+    pair_up(edges.right, edges.left, false);
+    return found;
+}
+
+namespace {
+
+// Ways to bridge a gap between a and b, where a lies left of b: the gap alone where the pieces overlap in y, as
+// plain closing does, and bars one width tall across the gap at the height of an edge of either piece. Where a
+// bar reaches past a piece, that piece's last width of columns grows to meet it.
+std::vector<std::vector<Rect>> bridges_across(const Rect& a, const Rect& b, Coord width) {
+    std::vector<std::vector<Rect>> found;
+    Coord low = std::max(a.y1, b.y1), high = std::min(a.y2, b.y2);
+    if (high > low) found.push_back({Rect{a.x2, low, b.x1, high}});
+    std::vector<std::pair<Coord, Coord>> heights{
+        {b.y1, b.y1 + width}, {b.y2 - width, b.y2}, {a.y1, a.y1 + width}, {a.y2 - width, a.y2}};
+    for (auto [y1, y2] : heights) {
+        std::vector<Rect> parts{Rect{a.x2 - 1, y1, b.x1 + 1, y2}};
+        for (auto [column_x1, column_x2, piece] : {std::tuple{a.x2 - width, a.x2, a}, std::tuple{b.x1, b.x1 + width, b}}) {
+            if (y2 > piece.y2) parts.push_back(Rect{column_x1, piece.y2 - 1, column_x2, y2});
+            if (y1 < piece.y1) parts.push_back(Rect{column_x1, y1, column_x2, piece.y1 + 1});
+        }
+        found.push_back(parts);
+    }
+    return found;
+}
+
+Rect transposed(const Rect& r) { return Rect{r.y1, r.x1, r.y2, r.x2}; }
+Rect mirrored(const Rect& r) { return Rect{-r.x2, r.y1, -r.x1, r.y2}; }
+
+// Every way to bridge the gap between two pieces: across it in x where they are apart in x, and in y where
+// they are apart in y (a diagonal gap takes both)
+std::vector<std::vector<Rect>> bridges(const Rect& a, const Rect& b, Coord width) {
+    std::vector<std::vector<Rect>> found;
+    for (bool turn : {false, true}) {
+        Rect one = turn ? transposed(a) : a, two = turn ? transposed(b) : b;
+        bool flip = two.x2 <= one.x1;
+        if (!flip && one.x2 > two.x1) continue;
+        if (flip) one = mirrored(one), two = mirrored(two);
+        for (std::vector<Rect> parts : bridges_across(one, two, width)) {
+            for (Rect& part : parts) {
+                if (flip) part = mirrored(part);
+                if (turn) part = transposed(part);
+            }
+            found.push_back(parts);
+        }
+    }
+    return found;
+}
+
+Coord area_of(const Set& s) {
+    Coord total = 0;
+    for (const Rect& r : rects_of(s)) total += r.width() * r.height();
+    return total;
+}
+
+bool near_any(const Set& added, const std::vector<Obstacle>& obstacles) {
+    std::vector<Rect> mine = rects_of(added);
+    for (const Obstacle& obstacle : obstacles)
+        for (const Rect& theirs : rects_of(*obstacle.shapes))
+            for (const Rect& piece : mine)
+                if (closer_than(piece, theirs, obstacle.space)) return true;
+    return false;
+}
+
+}  // namespace
+
+Set90 mend(Set90& shapes, Coord space, Coord width, const std::vector<Obstacle>& obstacles) {
+    Set original = shapes;
+    std::set<std::pair<Rect, Rect>> unbridged;
+    for (int count = 0; count < 64; ++count) {
+        std::vector<std::pair<Rect, Rect>> open = gaps(shapes, space);
+        auto next = std::find_if(open.begin(), open.end(), [&](const auto& gap) { return !unbridged.count(gap); });
+        if (next == open.end()) break;
+        const auto& [a, b] = *next;
+
+        // the smallest bridge that keeps clear of the obstacles and leaves no neck beside it
+        Set best;
+        Coord best_area = -1;
+        for (const std::vector<Rect>& parts : bridges(a, b, width)) {
+            Set bridge;
+            for (const Rect& part : parts) bridge.insert(box(part));
+            Set added = bridge - shapes;
+            if (added.empty() || near_any(added, obstacles)) continue;
+            Set trial = shapes | bridge;
+            Rect reach = bounding(bridge);
+            reach = Rect{reach.x1 - width, reach.y1 - width, reach.x2 + width, reach.y2 + width};
+            std::vector<Rect> left = necks(trial, width);
+            if (std::any_of(left.begin(), left.end(), [&](const Rect& neck) { return distance_squared(neck, reach) == 0; }))
+                continue;
+            Coord area = area_of(added);
+            if (best_area < 0 || area < best_area) {
+                best = bridge;
+                best_area = area;
+            }
+        }
+        if (best_area < 0) unbridged.insert(*next);
+        else shapes |= best;
+    }
+    return shapes - original;
+}
 
 std::string full_name(const Template& tmpl, const Cell& cell) { return "kudu_" + tmpl.name + "__" + cell.name; }
 
@@ -130,6 +290,7 @@ struct Drawing {
     Set ndiff, pdiff, ngate, pgate, ptap, ntap;
     std::vector<std::pair<Coord, Coord>> licon_centres;  // every licon, for li.5
     std::vector<int> licon_nets;
+    std::vector<Set> li_added, met1_added, poly_added;   // what mending filled in, for the spacing checks
 };
 
 int net_index(const std::vector<NetSpec>& nets, const std::string& name) {
@@ -227,7 +388,26 @@ void draw_devices(const Grid& grid, const std::vector<NetSpec>& nets, const Rout
     }
 }
 
-// li.5: each licon takes its enclosure above and below, or else left and right, where no other net is near
+Rect around(Coord x, Coord y, Coord half) { return Rect{x - half, y - half, x + half, y + half}; }
+
+// Shapes of the other nets that come closer than the spacing to the added ones, corner to corner
+bool crowds(const Set& added, const std::vector<Set>& nets, int net, Coord space, Rect* where) {
+    if (added.empty()) return false;
+    std::vector<Rect> mine = rects_of(added);
+    for (size_t other = 0; other < nets.size(); ++other) {
+        if (static_cast<int>(other) == net) continue;
+        for (const Rect& theirs : rects_of(nets[other]))
+            for (const Rect& piece : mine)
+                if (closer_than(piece, theirs, space)) {
+                    if (where) *where = piece;
+                    return true;
+                }
+    }
+    return false;
+}
+
+// li.5: each licon takes its enclosure above and below, or else left and right, where no other net is near,
+// neither the enclosure nor what mending it into the net's li1 adds
 void enclose_licons(const std::vector<NetSpec>& nets, const LayerRules& rules, Coord width, const std::string& name,
                     Drawing& drawing) {
     Coord half = rules.licon / 2, one = rules.li_licon_enclosure_one;
@@ -247,17 +427,69 @@ void enclose_licons(const std::vector<NetSpec>& nets, const LayerRules& rules, C
             Set grown = set_of(extension);
             bool clear = !touches(grown, keep_out) && extension.x1 >= (rules.li_space + 1) / 2 &&
                          extension.x2 <= width - (rules.li_space + 1) / 2;
-            if (clear) {
-                drawing.li[net] |= grown;
-                drawing.li[net] = closed(drawing.li[net], rules.li_space);
-                done = true;
-                break;
-            }
+            if (!clear) continue;
+            Set trial = drawing.li[net] | grown;
+            Set added = mend(trial, rules.li_space, rules.li_width, {{&others, rules.li_space}});
+            if (crowds(added, drawing.li, static_cast<int>(net), rules.li_space, nullptr)) continue;
+            drawing.li[net] = trial;
+            drawing.li_added[net] |= added;
+            done = true;
+            break;
         }
         if (!done)
-            throw InputError(name + ": no room for the li1 enclosure (li.5) of the licon at " + um(x) + " " + um(y) +
-                             " on net " + nets[net].name);
+            throw DrawError(nets[net].name,
+                            name + ": no room for the li1 enclosure (li.5) of the licon at " + um(x) + " " + um(y) +
+                                " um on net " + nets[net].name,
+                            around(x, y, half));
     }
+}
+
+std::string place_text(const Rect& r) {
+    return "at x " + um(r.x1) + " to " + um(r.x2) + ", y " + um(r.y1) + " to " + um(r.y2) + " um";
+}
+
+// What mending added keeps the spacing to other nets, and added poly keeps poly.4 from diffusion
+void check_added(const std::vector<NetSpec>& nets, const LayerRules& rules, const std::string& name,
+                 const Drawing& drawing) {
+    Set diffusion = drawing.ndiff | drawing.pdiff | drawing.ptap | drawing.ntap;
+    for (size_t net = 0; net < nets.size(); ++net) {
+        for (auto [layer, added, shapes, space] :
+             {std::tuple{"li1", &drawing.li_added[net], &drawing.li, rules.li_space},
+              std::tuple{"met1", &drawing.met1_added[net], &drawing.met1, rules.met1_space},
+              std::tuple{"poly", &drawing.poly_added[net], &drawing.poly, rules.poly_space}}) {
+            Rect where;
+            if (crowds(*added, *shapes, static_cast<int>(net), space, &where))
+                throw DrawError(nets[net].name,
+                                name + ": closing a " + std::string(layer) + " gap of net " + nets[net].name +
+                                    " comes closer than " + um(space) + " um to another net " + place_text(where),
+                                where);
+        }
+        for (const Rect& piece : rects_of(drawing.poly_added[net]))
+            for (const Rect& area : rects_of(diffusion))
+                if (closer_than(piece, area, rules.poly_diff_space))
+                    throw DrawError(nets[net].name,
+                                    name + ": closing a poly gap of net " + nets[net].name + " comes closer than " +
+                                        um(rules.poly_diff_space) + " um to diffusion " + place_text(piece),
+                                    piece);
+    }
+}
+
+// No same-net gap under the spacing is left, corner to corner
+void check_gaps(const std::vector<NetSpec>& nets, const LayerRules& rules, const std::string& name,
+                const Drawing& drawing) {
+    for (size_t net = 0; net < nets.size(); ++net)
+        for (auto [layer, shapes, space] : {std::tuple{"li1", &drawing.li[net], rules.li_space},
+                                            std::tuple{"met1", &drawing.met1[net], rules.met1_space},
+                                            std::tuple{"poly", &drawing.poly[net], rules.poly_space}}) {
+            auto open = gaps(*shapes, space);
+            if (open.empty()) continue;
+            const auto& [a, b] = open.front();
+            Rect both{std::min(a.x1, b.x1), std::min(a.y1, b.y1), std::max(a.x2, b.x2), std::max(a.y2, b.y2)};
+            throw DrawError(nets[net].name,
+                            name + ": a " + std::string(layer) + " gap of net " + nets[net].name + " under " +
+                                um(space) + " um stays open " + place_text(both),
+                            both);
+        }
 }
 
 void check_widths(const std::vector<NetSpec>& nets, const LayerRules& rules, const std::string& name,
@@ -266,14 +498,14 @@ void check_widths(const std::vector<NetSpec>& nets, const LayerRules& rules, con
         for (auto [layer, shapes, width] : {std::tuple{"li1", &drawing.li[net], rules.li_width},
                                             std::tuple{"met1", &drawing.met1[net], rules.met1_width},
                                             std::tuple{"poly", &drawing.poly[net], rules.poly_width}}) {
-            Set opened = *shapes;
-            int shrink = static_cast<int>(width / 2 - 1);
-            opened.shrink(shrink, shrink, shrink, shrink);
-            opened.bloat(shrink, shrink, shrink, shrink);
-            Set narrow = *shapes - opened;
-            if (!narrow.empty())
-                throw InputError(name + ": a " + std::string(layer) + " piece of net " + nets[net].name +
-                                 " is narrower than " + um(width) + " um");
+            std::vector<Rect> narrow = necks(*shapes, width);
+            if (!narrow.empty()) {
+                Rect where = narrow.front();
+                throw DrawError(nets[net].name,
+                                name + ": a " + std::string(layer) + " piece of net " + nets[net].name +
+                                    " is narrower than " + um(width) + " um " + place_text(where),
+                                where);
+            }
         }
 }
 
@@ -286,9 +518,14 @@ void check_areas(const std::vector<NetSpec>& nets, const LayerRules& rules, cons
             shapes->get(pieces);
             for (const auto& piece : pieces) {
                 double area = static_cast<double>(gtl::area(piece)) / (kUnitsPerMicron * kUnitsPerMicron);
-                if (area + 1e-9 < least)
-                    throw InputError(name + ": a " + std::string(layer) + " piece of net " + nets[net].name +
-                                     " is below the minimum area");
+                if (area + 1e-9 < least) {
+                    Box extent;
+                    gtl::extents(extent, piece);
+                    throw DrawError(nets[net].name,
+                                    name + ": a " + std::string(layer) + " piece of net " + nets[net].name +
+                                        " is below the minimum area " + place_text(rect(extent)),
+                                    rect(extent));
+                }
             }
         }
 }
@@ -370,20 +607,32 @@ CellLayout draw(const Grid& grid, const std::vector<NetSpec>& nets, const Routin
     out.height = tmpl.height;
 
     Drawing drawing;
-    drawing.li.resize(nets.size());
-    drawing.met1.resize(nets.size());
-    drawing.poly.resize(nets.size());
+    for (auto* layer : {&drawing.li, &drawing.met1, &drawing.poly, &drawing.li_added, &drawing.met1_added,
+                        &drawing.poly_added})
+        layer->resize(nets.size());
     draw_routing(grid, nets, routing, drawing);
     draw_rails(tmpl, nets, placement.width, drawing);
     draw_devices(grid, nets, routing, drawing);
 
     // same-net gaps closed before the checks
+    Set diffusion = drawing.ndiff | drawing.pdiff | drawing.ptap | drawing.ntap;
     for (size_t net = 0; net < nets.size(); ++net) {
-        drawing.li[net] = closed(drawing.li[net], rules.li_space);
-        drawing.met1[net] = closed(drawing.met1[net], rules.met1_space);
-        drawing.poly[net] = closed(drawing.poly[net], rules.poly_space);
+        Set li_others, met1_others, poly_others;
+        for (size_t other = 0; other < nets.size(); ++other) {
+            if (other == net) continue;
+            li_others |= drawing.li[other];
+            met1_others |= drawing.met1[other];
+            poly_others |= drawing.poly[other];
+        }
+        drawing.li_added[net] = mend(drawing.li[net], rules.li_space, rules.li_width, {{&li_others, rules.li_space}});
+        drawing.met1_added[net] =
+            mend(drawing.met1[net], rules.met1_space, rules.met1_width, {{&met1_others, rules.met1_space}});
+        drawing.poly_added[net] = mend(drawing.poly[net], rules.poly_space, rules.poly_width,
+                                       {{&poly_others, rules.poly_space}, {&diffusion, rules.poly_diff_space}});
     }
     enclose_licons(nets, rules, placement.width, name, drawing);
+    check_added(nets, rules, name, drawing);
+    check_gaps(nets, rules, name, drawing);
     check_widths(nets, rules, name, drawing);
     check_areas(nets, rules, name, drawing);
     write_types(tmpl, placement.width, drawing, out);
@@ -438,31 +687,120 @@ double clock_gate_area(const Cell& cell) {
     return area;
 }
 
-void build(const Template& tmpl, const Cell& cell, Built& built) {
-    built.cell = cell.for_template(tmpl.name);
-    built.placement = place(tmpl, built.cell);
-    built.grid = build_grid(built.placement);
-    std::vector<VertexId> blocked;
-    built.nets = net_specs(built.grid, &blocked);
-    // Negotiation can settle in a corner that a slower or faster price growth avoids, so a cell that
-    // fails with the first schedule tries the others in turn. The order is fixed, so the result is too.
-    std::vector<RouteCosts> schedules = route_schedules();
-    for (size_t i = 0; i < schedules.size(); ++i) {
-        try {
-            built.routing = route(built.grid, built.nets, tmpl.route_passes, schedules[i], blocked);
-            built.schedule = static_cast<int>(i) + 1;
-            break;
-        } catch (const RouteError& error) {
-            // a net with no path at all leaves no partial routing to show
-            if (std::getenv("KUDU_DEBUG") && !error.partial().owner.empty())
-                std::cerr << debug_map(built.grid, built.nets, error.partial());
-            if (i + 1 == schedules.size())
-                throw RouteError(error.net(), std::string(error.what()) + " in the last of " +
-                                                  std::to_string(schedules.size()) + " cost schedules",
-                                 error.partial());
+Cell widen(const Cell& cell, int index) {
+    Cell wider = cell;
+    wider.p_row.insert(wider.p_row.begin() + index, "-");
+    wider.n_row.insert(wider.n_row.begin() + index, "-");
+    for (Pin& pin : wider.pins)
+        if (pin.half_column >= 2 * index) pin.half_column += 2;
+    return wider;
+}
+
+namespace {
+
+// Owned nodes near a place that the drawing refused, for the router to steer away from
+std::vector<VertexId> nodes_near(const Grid& grid, const Routing& routing, const Rect& place) {
+    const Template& tmpl = *grid.placement->tmpl;
+    Coord reach = tmpl.rules.li_space + tmpl.track_pitch;
+    Rect wide{place.x1 - reach, place.y1 - reach, place.x2 + reach, place.y2 + reach};
+    std::vector<VertexId> found;
+    for (VertexId v = 0; v < routing.owner.size(); ++v) {
+        if (routing.owner[v] < 0) continue;
+        const Node& node = grid.graph[v];
+        if (node.layer != Layer::Li && node.layer != Layer::Met1 && node.layer != Layer::Mcon &&
+            node.layer != Layer::PolyContact)
+            continue;
+        if (node.x >= wide.x1 && node.x <= wide.x2 && node.y >= wide.y1 && node.y <= wide.y2) found.push_back(v);
+    }
+    return found;
+}
+
+}  // namespace
+
+std::vector<int> widening_places(const Cell& cell) {
+    std::vector<int> places;
+    size_t count = cell.p_row.size();
+    for (size_t i = 0; i < count;) {
+        if (cell.p_row[i] != "-" || cell.n_row[i] != "-") {
+            ++i;
+            continue;
+        }
+        size_t end = i;
+        while (end < count && cell.p_row[end] == "-" && cell.n_row[end] == "-") ++end;
+        if (i > 0 && end < count) places.push_back(static_cast<int>(i + (end - i) / 2));
+        i = end;
+    }
+    return places;
+}
+
+int widening_place(const Placement& placement, const std::vector<int>& places, const std::vector<Coord>& conflicts) {
+    const Template& tmpl = *placement.tmpl;
+    int best = -1;
+    size_t best_count = 0;
+    for (int index : places) {
+        Coord x = placement.x(2 * (tmpl.edge_sites + index));
+        size_t count = 0;
+        for (Coord at : conflicts)
+            if (std::llabs(at - x) <= 2 * tmpl.gate_pitch) ++count;
+        if (count > best_count) {
+            best = index;
+            best_count = count;
         }
     }
+    return best;
+}
+
+void build(const Template& tmpl, const Cell& cell, Built& built) {
+    Cell order = cell.for_template(tmpl.name);
     std::string name = full_name(tmpl, cell);
+    std::vector<int> added;
+    for (;;) {
+        built.cell = order;
+        built.placement = place(tmpl, built.cell);
+        built.grid = build_grid(built.placement);
+        std::vector<VertexId> blocked;
+        built.nets = net_specs(built.grid, &blocked);
+        Acceptance accept = [&](const Routing& routing) {
+            try {
+                draw(built.grid, built.nets, routing, name);
+            } catch (const DrawError& error) {
+                return Refusal{error.net(), error.what(), nodes_near(built.grid, routing, error.place())};
+            }
+            return Refusal{};
+        };
+
+        // Negotiation can settle in a corner that a slower or faster price growth avoids, so a cell that
+        // fails with the first schedule tries the others in turn. The order is fixed, so the result is too.
+        std::vector<RouteCosts> schedules = route_schedules();
+        std::vector<Coord> conflicts;
+        for (size_t i = 0; i < schedules.size(); ++i) {
+            try {
+                built.routing = route(built.grid, built.nets, tmpl.route_passes, schedules[i], blocked, accept);
+                built.schedule = static_cast<int>(i) + 1;
+                break;
+            } catch (const RouteError& error) {
+                // a net with no path at all leaves no partial routing to show
+                if (std::getenv("KUDU_DEBUG") && !error.partial().owner.empty())
+                    std::cerr << debug_map(built.grid, built.nets, error.partial());
+                for (VertexId v : error.partial().conflicts) conflicts.push_back(built.grid.graph[v].x);
+                if (i + 1 < schedules.size()) continue;
+
+                std::string tried = " in the last of " + std::to_string(schedules.size()) + " cost schedules";
+                if (!added.empty()) tried += ", with " + std::to_string(added.size()) + " site(s) added";
+                int index = -1;
+                if (static_cast<int>(added.size()) < tmpl.widen_sites)
+                    index = widening_place(built.placement, widening_places(built.cell), conflicts);
+                if (index < 0) throw RouteError(error.net(), std::string(error.what()) + tried, error.partial());
+                for (int& column : added)
+                    if (column >= index) ++column;
+                added.push_back(index);
+                order = widen(order, index);
+            }
+        }
+        if (built.schedule > 0) break;
+    }
+    std::sort(added.begin(), added.end());
+    built.added_columns = added;
     built.layout = draw(built.grid, built.nets, built.routing, name);
     built.clock = clock_report(built.grid, built.nets, built.routing);
     built.met1_tracks_blocked = met1_tracks_blocked(built.grid, built.routing);

@@ -40,7 +40,12 @@ int main(int argc, char** argv) {
                              {name + ".clock.rst", kudu::write_report_row(tmpl, cell, built)}});
         std::cout << name << ": " << kudu::to_um(built.layout.width) << " x " << kudu::to_um(built.layout.height)
                   << " um, clock wire " << built.clock.wire_um << " um, " << built.met1_tracks_blocked
-                  << " met1 track(s) blocked, " << built.routing.passes_used << " route pass(es) in cost schedule " << built.schedule << "\n";
+                  << " met1 track(s) blocked, " << built.routing.passes_used << " route pass(es) in cost schedule " << built.schedule;
+        if (!built.added_columns.empty()) {
+            std::cout << ", widened by " << built.added_columns.size() << " site(s) at column";
+            for (int column : built.added_columns) std::cout << " " << column;
+        }
+        std::cout << "\n";
     } catch (const kudu::RouteError& error) {
         std::cerr << cell_path << ": " << error.what() << "\n";
         return 1;

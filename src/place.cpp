@@ -54,6 +54,14 @@ std::vector<std::string> orient(const Cell& cell, const std::vector<const Device
 
 int token_of(const Template& tmpl, int column) { return (column - 1) / 2 - tmpl.edge_sites; }
 
+}  // namespace
+
+std::string column_text(const Template& tmpl, int half_column) {
+    return decimal((half_column - 2 * tmpl.edge_sites - 1) / 2.0);
+}
+
+namespace {
+
 // Poly contacts
 // Every option is checked here against what is drawn whatever the routing: diffusion, the poly of the
 // other parts and the rails. Clashes between options are left to the grid's halos.
@@ -486,6 +494,39 @@ Placement place(const Template& tmpl, const Cell& cell) {
         PinStub stub{pin.name, pin.direction, column, {}};
         for (int i = 0; i < tmpl.pin_tracks; ++i) stub.tracks.push_back(first + i);
         placement.pins.push_back(stub);
+    }
+
+    // A stub of one net must leave every gate of another net a poly contact, and every diffusion terminal a
+    // contact row, or the router finds no path and blames the victim
+    for (size_t i = 0; i < cell.pins.size(); ++i) {
+        const Pin& pin = cell.pins[i];
+        const PinStub& stub = placement.pins[i];
+        Coord x = placement.x(stub.column), half = rules.li_width / 2;
+        Rect li{x - half, tmpl.track_y(stub.tracks.front()) - half, x + half, tmpl.track_y(stub.tracks.back()) + half};
+        std::string where = "its stub on column " + column_text(tmpl, stub.column) + ", tracks " +
+                            std::to_string(stub.tracks.front()) + " to " + std::to_string(stub.tracks.back()) + ", ";
+        for (const GatePart& part : placement.parts) {
+            if (part.net == stub.net) continue;
+            bool free = std::any_of(part.options.begin(), part.options.end(), [&](const ContactOption& option) {
+                return !closer_than(option.shape.li, {li}, rules.li_space);
+            });
+            if (!free)
+                fail(cell, pin.line, "pin " + pin.name,
+                     where + "leaves the gate of " + part.net + " at column " + column_text(tmpl, part.column) +
+                         " with no poly contact; move the pin or put it on another track");
+        }
+        for (const DiffTerminal& terminal : placement.terminals) {
+            if (terminal.net == stub.net || terminal.tap) continue;
+            Coord terminal_x = placement.x(terminal.column);
+            bool free = std::any_of(terminal.tracks.begin(), terminal.tracks.end(), [&](int track) {
+                return !closer_than(centred(terminal_x, tmpl.track_y(track), rules.li_width, rules.li_width), li,
+                                    rules.li_space);
+            });
+            if (!free)
+                fail(cell, pin.line, "pin " + pin.name,
+                     where + "leaves the diffusion of " + terminal.net + " at column " +
+                         column_text(tmpl, terminal.column) + " with no contact; move the pin or put it on another track");
+        }
     }
     return placement;
 }

@@ -93,6 +93,9 @@ struct Placement {
 
 Placement place(const Template& tmpl, const Cell& cell);
 
+// A half column as the .sym numbers it: "3" for a gate column, "2.5" for a diffusion column
+std::string column_text(const Template& tmpl, int half_column);
+
 // Two contact options that cannot both be drawn, for parts on different nets or on the same one
 bool contacts_clash(const LayerRules& rules, const ContactOption& a, const ContactOption& b, bool same_net);
 

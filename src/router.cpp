@@ -81,7 +81,11 @@ public:
                     goals.push_back(v);
                 }
             std::vector<VertexId> path = search(net, present, in_tree, goal, goals);
-            if (path.empty()) return false;
+            if (path.empty()) {
+                unreached_ = left;
+                tree_ = in_tree;
+                return false;
+            }
             for (size_t i = 0; i < path.size(); ++i) {
                 use(net, path[i]);
                 in_tree[path[i]] = true;
@@ -153,6 +157,43 @@ public:
     }
 
     const std::vector<int>& users(VertexId v) const { return users_[v]; }
+
+    // Why the last failed reroute of a net found no path: the fixed nodes of other nets, rails and kept-free
+    // met1 that wall in a terminal it could not reach. Empty when the terminal is not walled in.
+    std::string walls(int net) const {
+        const Graph& g = grid_.graph;
+        const NetSpec& spec = nets_[net];
+        for (size_t i : unreached_) {
+            std::vector<char> seen(count_, false);
+            std::vector<VertexId> stack;
+            std::set<std::string> causes;
+            bool escapes = false;
+            for (VertexId v : spec.terminals[i]) {
+                seen[v] = true;
+                stack.push_back(v);
+            }
+            while (!stack.empty() && !escapes) {
+                VertexId v = stack.back();
+                stack.pop_back();
+                for (auto [edge, end] = boost::out_edges(v, g); edge != end; ++edge) {
+                    VertexId w = boost::target(*edge, g);
+                    if (w == grid_.source || seen[w]) continue;
+                    seen[w] = true;
+                    if (tree_[w]) {
+                        escapes = true;
+                        break;
+                    }
+                    if (hard_blocked(net, w)) causes.insert(blocker(net, w));
+                    else stack.push_back(w);
+                }
+            }
+            if (escapes || causes.empty()) continue;
+            std::string text;
+            for (const std::string& cause : causes) text += (text.empty() ? "" : " and ") + cause;
+            return place_of(spec.terminals[i].front()) + " is walled in by " + text;
+        }
+        return "";
+    }
 
     std::string net_at(VertexId v) const { return users_[v].empty() ? "" : nets_[users_[v].front()].name; }
 
@@ -233,6 +274,41 @@ private:
         for (const auto& edge : spec.fixed_edges) edges_[net].insert(ordered(edge.first, edge.second));
     }
 
+    std::string net_or_pin(int owner, VertexId v) const {
+        const std::string& name = nets_[owner].name;
+        if (grid_.graph[v].layer == Layer::Li && fixed_owner_[v] == owner) return "the stub of pin " + name;
+        return "net " + name;
+    }
+
+    std::string blocker(int net, VertexId v) const {
+        if (blocked_[v]) return "the met1 kept free over a pin";
+        if (reserved_[v] != -1 && reserved_[v] != net) {
+            const std::string& name = nets_[reserved_[v]].name;
+            return name == "VGND" || name == "VPWR" ? "the " + name + " rail" : "the diffusion contacts of net " + name;
+        }
+        if (fixed_owner_[v] != -1 && fixed_owner_[v] != net) return net_or_pin(fixed_owner_[v], v);
+        // in the halo of fixed nodes: name their nets
+        std::set<std::string> owners;
+        for (VertexId h : grid_.halo[v])
+            if (fixed_owner_[h] != -1 && fixed_owner_[h] != net) owners.insert(net_or_pin(fixed_owner_[h], h));
+        std::string text;
+        for (const std::string& owner : owners) text += (text.empty() ? "" : " and ") + owner;
+        return text.empty() ? "fixed nodes of other nets" : text;
+    }
+
+    std::string place_of(VertexId v) const {
+        const Node& node = grid_.graph[v];
+        const Placement* placement = grid_.placement;
+        std::string column = placement && placement->tmpl ? column_text(*placement->tmpl, node.column)
+                                                           : std::to_string(node.column);
+        switch (node.layer) {
+        case Layer::Poly: return "its gate at column " + column;
+        case Layer::Diff: return "its diffusion at column " + column;
+        case Layer::Li: return "its li1 at column " + column + ", track " + std::to_string(node.track);
+        default: return "a terminal at column " + column;
+        }
+    }
+
     bool hard_blocked(int net, VertexId v) const {
         if (v == grid_.source || blocked_[v]) return true;
         if (reserved_[v] != -1 && reserved_[v] != net) return true;
@@ -292,9 +368,14 @@ private:
             if (b == source) return start(a);
             return open(a) && open(b);
         };
-        using Filter = std::function<bool(EdgeId)>;
+        // a plain reference to the filter, because filtered_graph copies it for every edge iterator
+        using Keep = decltype(keep);
+        struct Filter {
+            const Keep* test = nullptr;
+            bool operator()(EdgeId e) const { return (*test)(e); }
+        };
         using View = boost::filtered_graph<Graph, Filter>;
-        View view(g, Filter(keep));
+        View view(g, Filter{&keep});
 
         bool clock = nets_[net].clock;
         std::vector<VertexId> predecessor(count_);
@@ -334,23 +415,30 @@ private:
         });
         struct Heuristic : boost::astar_heuristic<View, Coord> {
             const Graph* graph;
-            const std::vector<VertexId>* goals;
+            const std::vector<std::pair<Coord, Coord>>* points;
+            bool zero;
             VertexId source;
             Coord operator()(VertexId v) const {
                 if (v == source) return 0;
                 const Node& here = (*graph)[v];
+                if (points->empty()) return std::numeric_limits<Coord>::max();
+                if (zero || here.layer == Layer::Diff) return 0;
                 Coord best = std::numeric_limits<Coord>::max();
-                for (VertexId t : *goals) {
-                    const Node& there = (*graph)[t];
-                    // diffusion and gate goals are reached through vias whose place the search does not know
-                    if (there.layer == Layer::Diff || there.layer == Layer::Poly || here.layer == Layer::Diff) return 0;
-                    best = std::min<Coord>(best, std::llabs(here.x - there.x) + std::llabs(here.y - there.y));
-                }
+                for (const auto& [x, y] : *points) best = std::min<Coord>(best, std::llabs(here.x - x) + std::llabs(here.y - y));
                 return best;
             }
         } heuristic;
+        // diffusion and gate goals are reached through vias whose place the search does not know
+        std::vector<std::pair<Coord, Coord>> points;
+        bool zero = false;
+        for (VertexId t : goals) {
+            const Node& there = g[t];
+            zero = zero || there.layer == Layer::Diff || there.layer == Layer::Poly;
+            points.push_back({there.x, there.y});
+        }
         heuristic.graph = &g;
-        heuristic.goals = &goals;
+        heuristic.points = &points;
+        heuristic.zero = zero;
         heuristic.source = source;
         struct Visitor : boost::default_astar_visitor {
             const std::vector<char>* goal;
@@ -397,6 +485,8 @@ private:
     std::vector<std::vector<VertexId>> near_licons_;    // licons whose enclosure above and below this node would take
     std::vector<std::set<Pair>> edges_;
     std::vector<std::vector<VertexId>> nodes_;
+    std::vector<size_t> unreached_;  // terminals that the last failed reroute left
+    std::vector<char> tree_;         // and the nodes it had joined
 };
 
 }  // namespace
@@ -424,7 +514,7 @@ std::vector<RouteCosts> route_schedules() {
 }
 
 Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, const RouteCosts& costs,
-              const std::vector<VertexId>& blocked) {
+              const std::vector<VertexId>& blocked, const Acceptance& accept) {
     Negotiation negotiation(grid, nets, costs, blocked);
     std::vector<int> order;
     for (size_t n = 0; n < nets.size(); ++n)
@@ -437,6 +527,7 @@ Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, co
 
     Coord present = costs.present;
     std::vector<char> again(nets.size(), 1);
+    Refusal refusal;
     for (int pass = 1; pass <= passes; ++pass) {
         std::vector<int> this_pass = order;
         if (costs.rotate && this_pass.size() > clocks)
@@ -444,19 +535,28 @@ Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, co
                         this_pass.begin() + clocks + (pass - 1) % (this_pass.size() - clocks), this_pass.end());
         for (int net : this_pass) {
             if (costs.conflicted_only && !again[net]) continue;
-            if (!negotiation.reroute(net, present))
-                throw RouteError(nets[net].name, "net " + nets[net].name + " has no path at all");
+            if (!negotiation.reroute(net, present)) {
+                std::string walls = negotiation.walls(net);
+                throw RouteError(nets[net].name,
+                                 "net " + nets[net].name + " has no path at all" + (walls.empty() ? "" : ": " + walls));
+            }
         }
         std::vector<VertexId> conflicts = negotiation.conflicts();
-        std::fill(again.begin(), again.end(), 0);
-        for (VertexId v : conflicts)
-            for (int net : negotiation.users(v)) again[net] = 1;
-        if (std::getenv("KUDU_TRACE")) std::cerr << "pass " << pass << ": " << conflicts.size() << " conflicts\n";
+        refusal = Refusal{};
         if (conflicts.empty()) {
             Routing routing = negotiation.result();
             routing.passes_used = pass;
-            return routing;
+            if (accept) refusal = accept(routing);
+            if (refusal.text.empty()) return routing;
+            if (refusal.nodes.empty()) throw RouteError(refusal.net, refusal.text, routing);
+            conflicts = refusal.nodes;
         }
+        std::fill(again.begin(), again.end(), 0);
+        for (VertexId v : conflicts)
+            for (int net : negotiation.users(v)) again[net] = 1;
+        if (std::getenv("KUDU_TRACE"))
+            std::cerr << "pass " << pass << ": " << conflicts.size() << " conflicts"
+                      << (refusal.text.empty() ? "" : ", drawing refused: " + refusal.text) << "\n";
         if (pass == passes) {
             if (std::getenv("KUDU_TRACE"))
                 for (VertexId v : conflicts) {
@@ -464,11 +564,14 @@ Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, co
                     std::cerr << "  conflict layer " << int(node.layer) << " column " << node.column << " track "
                               << node.track << " net " << negotiation.net_at(v) << "\n";
                 }
+            Routing partial = negotiation.result();
+            partial.conflicts = conflicts;
+            if (!refusal.text.empty()) throw RouteError(refusal.net, refusal.text, partial);
             std::string net = negotiation.net_at(conflicts.front());
             throw RouteError(net,
                              "net " + net + " is left unrouted after " + std::to_string(passes) + " passes (" +
                                  std::to_string(conflicts.size()) + " nodes in conflict)",
-                             negotiation.result());
+                             partial);
         }
         negotiation.add_history(conflicts, present);
         present = std::min<Coord>(present * costs.present_growth_percent / 100, costs.present_limit);

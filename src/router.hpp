@@ -3,6 +3,7 @@
 
 #include "grid.hpp"
 
+#include <functional>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -39,7 +40,16 @@ struct Routing {
     std::vector<int> owner;                                   // net index or -1, for each vertex
     std::vector<std::set<std::pair<VertexId, VertexId>>> edges;  // used edges of each net, lower vertex first
     int passes_used = 0;
+    std::vector<VertexId> conflicts;  // of the last pass, in a routing that failed
 };
+
+// What the drawing refuses in a routing that shares no node: the net, the message and the nodes to steer away
+// from. An empty text accepts the routing.
+struct Refusal {
+    std::string net, text;
+    std::vector<VertexId> nodes;
+};
+using Acceptance = std::function<Refusal(const Routing&)>;
 
 class RouteError : public std::runtime_error {
 public:
@@ -57,7 +67,9 @@ private:
 std::vector<RouteCosts> route_schedules();
 
 // Nets in routing order: the clock net first, then the others as given. Passes rip up and reroute every net.
+// A pass that leaves no node shared ends the routing once accept takes it; a refusal counts its nodes as
+// conflicts and negotiation goes on.
 Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, const RouteCosts& costs = {},
-              const std::vector<VertexId>& blocked = {});
+              const std::vector<VertexId>& blocked = {}, const Acceptance& accept = {});
 
 }  // namespace kudu

@@ -193,6 +193,7 @@ Template load_template(const std::string& path) {
     t.edge_sites = top.at_least("edge_sites", 1);
     t.break_sites = top.at_least("break_sites", 1);
     t.route_passes = top.at_least("route_passes", 1);
+    t.widen_sites = top.at_least("widen_sites", 0);
 
     TableReader tracks = top.sub("tracks");
     t.track_offset = tracks.length("offset");

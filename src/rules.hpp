@@ -32,6 +32,7 @@ struct Template {
     std::string name, file, site;
     Coord site_width, height, gate_pitch;
     int edge_sites, break_sites, route_passes;
+    int widen_sites;  // free columns that the tool may add, one at a time, to a cell that does not route
 
     Coord track_offset, track_pitch;
     int track_count;

@@ -29,6 +29,7 @@ Cell Cell::for_template(const std::string& template_name) const {
         if (place == order.pins.end()) continue;
         pin.half_column = place->second.first;
         pin.track = place->second.second;
+        pin.line = order.line;
     }
     for (const Pin& pin : chosen.pins)
         for (const Pin& other : chosen.pins)

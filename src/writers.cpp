@@ -111,6 +111,10 @@ std::string write_report_json(const Template& tmpl, const Cell& cell, const Buil
     }() << ",\n";
     out << "  \"route_passes\": " << built.routing.passes_used << ",\n";
     out << "  \"route_schedule\": " << built.schedule << ",\n";
+    out << "  \"sites_added\": " << built.added_columns.size() << ",\n";
+    out << "  \"added_columns\": [";
+    for (size_t i = 0; i < built.added_columns.size(); ++i) out << (i ? ", " : "") << built.added_columns[i];
+    out << "],\n";
     out << "  \"met1_tracks_blocked\": " << built.met1_tracks_blocked << ",\n";
     out << "  \"clock_net\": \"" << c.net << "\",\n";
     out << "  \"clock_wire_um\": " << number(c.wire_um) << ",\n";

@@ -1,4 +1,4 @@
-# Split gate whose N contact can only stand where the Y stub blocks it, so A has no path at all
+# Split gate cut off by pin stubs: A on its own column leaves B no contact, and Y low beside it covers A's N contacts
 name = "no_path"
 [[pin]]
 name = "A"

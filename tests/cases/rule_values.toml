@@ -33,9 +33,15 @@ message = "t272.toml:9: route_passes: 0 is below 1"
 
 [[case]]
 file = "t272.toml"
+key = "widen_sites"
+value = "-1"
+message = "t272.toml:10: widen_sites: -1 is below 0"
+
+[[case]]
+file = "t272.toml"
 key = "hvtp_band"
 value = "-0.005"
-message = "t272.toml:31: well.hvtp_band: -0.005 is negative"
+message = "t272.toml:32: well.hvtp_band: -0.005 is negative"
 
 # one 5 nm step past the P row limit that licon.9 with psdm.5a sets, and the limit before that rule
 [[case]]

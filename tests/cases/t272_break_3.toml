@@ -7,6 +7,7 @@ gate_pitch = 0.46
 edge_sites = 1
 break_sites = 3
 route_passes = 120
+widen_sites = 4
 include = "../../templates/sky130_rules.toml"
 
 [tracks]

@@ -1,10 +1,10 @@
-# Pin Y on the diffusion column 3.5 and pin A from track 1, the lowest it may take
+# Pin Y on the diffusion column 3.5, and pin A on a free gate column from track 1, the lowest it may take
 name = "unit_pin_half"
 
 [[pin]]
 name = "A"
 direction = "input"
-column = 0
+column = 2
 track = 1
 
 [[pin]]

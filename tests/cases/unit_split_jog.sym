@@ -64,3 +64,9 @@ s = "VPWR"
 [columns]
 p = ["MPL", "MP", "-", "-", "-"]
 n = ["MNL", "MN", "-", "-", "-"]
+
+# t333 stacks the split column, so A's stub on it would leave B no contact
+[columns.t333]
+p = ["MPL", "MP", "-", "-", "-"]
+n = ["MNL", "MN", "-", "-", "-"]
+pins = { A = 2 }

@@ -3,6 +3,7 @@
 # Runs under python3 if it can import klayout.db, else re-runs itself under $PYTHON_EXE.
 
 import argparse
+import concurrent.futures
 import os
 import re
 import shutil
@@ -39,10 +40,22 @@ CASES = [
     ("mux2", "t333"),
     ("tg_latch", "t272"),
     ("tg_latch", "t333"),
+    ("notch_flop", "t333"),
+    ("fresh_icg", "t272"),
+    ("fresh_icg", "t333"),
+    ("fresh_dlat", "t272"),
+    ("fresh_dlat", "t333"),
+    ("fresh_dfrtp", "t272"),
+    ("fresh_dfrtp", "t333"),
+    ("fresh_dfstp", "t272"),
+    ("fresh_dfstp", "t333"),
+    ("fresh_sdff", "t272"),
+    ("fresh_sdff", "t333"),
 ]
 
 # Extracted and compared with the .sym by netgen
-DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2", "mux2", "tg_latch"}
+DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2", "mux2", "tg_latch", "notch_flop",
+                "fresh_icg", "fresh_dlat"}
 
 # Neighbouring contacted gates of different nets, which must stand at different heights
 STAGGERED_CASES = {("three_gates", "t272")}
@@ -50,7 +63,12 @@ STAGGERED_CASES = {("three_gates", "t272")}
 # Cases that the generator cannot route yet. They still run, so a fix shows up as a pass.
 KNOWN_MISSES = {
     ("tg_latch", "t272"): "its two split transmission gates share m1, so they stand side by side, "
-                          "and the 2.72 um row has no room to route them",
+                          "and the 2.72 um row has no room to route them, with 4 sites added as well",
+    ("fresh_dlat", "t333"): "left unrouted by every cost schedule, with 4 sites added as well, although the same "
+                            "latch routes as half of tgdff_1 in tgdff_1's t272 order",
+    # flops of 28 and 30 devices written once, in the paired style of tgdff_1's t272 order
+    **{(flop, template): "left unrouted by every cost schedule on both templates, with 4 sites added as well"
+       for flop in ("fresh_dfrtp", "fresh_dfstp", "fresh_sdff") for template in ("t272", "t333")},
 }
 
 BOUNDARY = (235, 4)
@@ -90,6 +108,7 @@ class Checker:
         self.netgen_setup = Path(self.pdk) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
         self.views = Path("magic/views.tcl").resolve()
         self.built = {}
+        self.notes = []
 
     def require_setup(self):
         missing = []
@@ -412,7 +431,7 @@ class Checker:
                 problems.append(str(error))
                 continue
             for rule, place in findings:
-                print(f"  {case} {template} {tool_name} {rule} at {place}")
+                self.notes.append(f"  {case} {template} {tool_name} {rule} at {place}")
             counts = Counter(rule for rule, _ in findings)
             if counts:
                 problems.append(tool_name + " " + ", ".join(
@@ -434,10 +453,23 @@ class Checker:
             raise CaseError("; ".join(problems))
 
 
+# One case in a worker of its own, with its own folder, so no two workers build into one place
+def check_one(tool, out, case, template):
+    checker = Checker(tool, out / f"{Path(case).stem}-{template}")
+    try:
+        checker.check(case, template)
+    except CaseError as error:
+        return "error", str(error), checker.notes
+    except Exception as error:
+        return "crash", f"checker error {type(error).__name__}: {error}", checker.notes
+    return "pass", "", checker.notes
+
+
 def main():
     parser = argparse.ArgumentParser(description="Kit DRC and device checks on the layout cases")
     parser.add_argument("--tool", required=True, type=Path, help="kudu-shift executable")
     parser.add_argument("--out", required=True, type=Path, help="output folder")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cases checked at once")
     parser.add_argument("only", nargs="*", metavar="CASE:TEMPLATE",
                         help="check these instead of the listed cases; CASE may be a .sym path")
     arguments = parser.parse_args()
@@ -450,27 +482,30 @@ def main():
         if any(len(case) != 2 for case in cases):
             parser.error("cases are given as CASE:TEMPLATE")
 
-    checker = Checker(arguments.tool.resolve(), arguments.out.resolve())
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    tool, out = arguments.tool.resolve(), arguments.out.resolve()
     passed = failed = missed = 0
-    for case, template in cases:
-        miss = KNOWN_MISSES.get((Path(case).stem, template))
-        try:
-            checker.check(case, template)
-        except CaseError as error:
-            if miss:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = [pool.submit(check_one, tool, out, case, template) for case, template in cases]
+        for (case, template), future in zip(cases, futures):
+            miss = KNOWN_MISSES.get((Path(case).stem, template))
+            try:
+                outcome, error, notes = future.result()
+            except Exception as error:
+                outcome, error, notes = "crash", f"worker error {type(error).__name__}: {error}", []
+            for note in notes:
+                print(note)
+            if outcome == "error" and miss:
                 missed += 1
                 print(f"MISS {case} {template}: {miss}\n  {case} {template}: {error}", flush=True)
-                continue
-            failed += 1
-            print(f"FAIL {case} {template}: {error}", flush=True)
-        except Exception as error:
-            failed += 1
-            print(f"FAIL {case} {template}: checker error {type(error).__name__}: {error}",
-                  flush=True)
-        else:
-            passed += 1
-            note = " (a known miss that now passes: take it off KNOWN_MISSES)" if miss else ""
-            print(f"PASS {case} {template}{note}", flush=True)
+            elif outcome != "pass":
+                failed += 1
+                print(f"FAIL {case} {template}: {error}", flush=True)
+            else:
+                passed += 1
+                note = " (a known miss that now passes: take it off KNOWN_MISSES)" if miss else ""
+                print(f"PASS {case} {template}{note}", flush=True)
 
     print(f"{passed} passed, {failed} failed, {missed} known misses")
     return 1 if failed else 0

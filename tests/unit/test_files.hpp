@@ -3,11 +3,14 @@
 
 #include "geometry.hpp"
 
+#include <catch2/catch_test_macros.hpp>
+
 #include <unistd.h>
 
 #include <filesystem>
 #include <functional>
 #include <fstream>
+#include <regex>
 #include <sstream>
 #include <string>
 
@@ -33,4 +36,24 @@ inline std::string error_of(const std::function<void()>& action) {
         return error.what();
     }
     return "";
+}
+
+// A copy of templates/T.toml and sky130_rules.toml in a scratch folder, with one value of one of them replaced
+inline std::filesystem::path edited_template(const std::string& file, const std::string& key, const std::string& value,
+                                             const std::string& name = "t272.toml") {
+    std::filesystem::path dir = scratch("kudu-rule-values");
+    std::filesystem::remove_all(dir);
+    std::filesystem::create_directories(dir);
+    for (const std::string& each : {name, std::string("sky130_rules.toml")}) {
+        std::string text = read_text(path("templates/" + each));
+        if (file == each) {
+            std::regex line("^" + key + " *= *[^#\n]*?( *#|$)", std::regex::multiline);
+            std::string edited = std::regex_replace(text, line, key + " = " + value + "$1",
+                                                    std::regex_constants::format_first_only);
+            REQUIRE(edited != text);
+            text = edited;
+        }
+        std::ofstream(dir / each) << text;
+    }
+    return dir / name;
 }

@@ -21,25 +21,6 @@ namespace {
 
 Template t272() { return load_template(path("templates/t272.toml")); }
 
-// A copy of templates/t272.toml and sky130_rules.toml in a scratch folder, with one value replaced
-std::filesystem::path edited_template(const std::string& file, const std::string& key, const std::string& value) {
-    std::filesystem::path dir = scratch("kudu-rule-values");
-    std::filesystem::remove_all(dir);
-    std::filesystem::create_directories(dir);
-    for (const char* name : {"t272.toml", "sky130_rules.toml"}) {
-        std::string text = read_text(path(std::string("templates/") + name));
-        if (file == name) {
-            std::regex line("^" + key + " *= *[^#\n]*?( *#|$)", std::regex::multiline);
-            std::string edited = std::regex_replace(text, line, key + " = " + value + "$1",
-                                                    std::regex_constants::format_first_only);
-            REQUIRE(edited != text);
-            text = edited;
-        }
-        std::ofstream(dir / name) << text;
-    }
-    return dir / "t272.toml";
-}
-
 }  // namespace
 
 TEST_CASE("both templates load and pass their derived rule checks") {
@@ -224,14 +205,14 @@ TEST_CASE("a pin column ending in .5 is a diffusion column, and a pin may start 
     REQUIRE(cell.pins.size() == 2);
     const Pin& a = cell.pins[0];
     const Pin& y = cell.pins[1];
-    CHECK(a.half_column == 0);
+    CHECK(a.half_column == 4);
     CHECK(a.track == 1);
     CHECK(y.half_column == 7);
     CHECK(y.track == -1);
 
     Placement placement = place(tmpl, cell);
     REQUIRE(placement.pins.size() == 2);
-    CHECK(placement.pins[0].column == 3);
+    CHECK(placement.pins[0].column == 7);
     CHECK(placement.pins[0].tracks == std::vector<int>{1, 2});
     CHECK(placement.pins[1].column == 10);
     CHECK(placement.pins[1].column % 2 == 0);

@@ -341,9 +341,10 @@ TEST_CASE("a split column that neither stacks nor finds a free gate column is re
 
 TEST_CASE("split columns stack on t333, where the rows stand further apart") {
     Template tmpl = load("t333");
-    for (const char* name : {"unit_split_stack", "unit_split_jog", "unit_split_boxed"}) {
+    for (const char* name : {"unit_split_stack", "unit_split_jog"}) {
         INFO(name);
-        Placement placement = place(tmpl, unit_cell(name));
+        Cell cell = unit_cell(name).for_template(tmpl.name);
+        Placement placement = place(tmpl, cell);
         SplitParts split = split_parts(placement);
         CHECK(split.n->jog_column == -1);
         CHECK(split.p->jog_column == -1);
@@ -353,6 +354,13 @@ TEST_CASE("split columns stack on t333, where the rows stand further apart") {
     }
     Built built;
     REQUIRE_NOTHROW(build(tmpl, unit_cell("unit_split_stack"), built));
+
+    // unit_split_boxed has a contacted gate in every column, so once its split column stacks, the stub of A on
+    // it leaves B no contact
+    Cell boxed = unit_cell("unit_split_boxed");
+    CHECK_THAT(error_of([&] { place(tmpl, boxed); }),
+               ContainsSubstring("unit_split_boxed.sym:4: pin A: its stub on column 1, tracks 3 to 5, leaves the gate "
+                                 "of B at column 1 with no poly contact"));
 }
 
 TEST_CASE("the rule checks of poly contact options catch one unit past each limit") {

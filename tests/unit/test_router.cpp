@@ -259,19 +259,59 @@ TEST_CASE("every diffusion licon that the drawing adds is one that the router pl
     }
 }
 
-// The debug map draws the last pass, and a net with no path at all throws before there is one
-TEST_CASE("a net with no path at all fails by name, with KUDU_DEBUG set as well") {
-    Template tmpl = load_template(path("templates/t272.toml"));
-    Cell cell = load_cell(path("tests/cases/no_path.sym"));
+// A stub that covers every place where another net's gate or diffusion can be reached is the pin's fault, so
+// placement names the pin before any routing
+TEST_CASE("a pin stub that leaves a gate or a diffusion with no way in is refused at placement by pin") {
+    for (const char* name : {"t272", "t333"}) {
+        Template tmpl = load_template(path(std::string("templates/") + name + ".toml"));
+        INFO(name);
+        for (auto [file, text] : {std::pair{"pin_on_gate", "pin_on_gate.sym:15: pin Y: its stub on column 1, tracks 3 to "},
+                                  std::pair{"pin_on_diffusion", "pin_on_diffusion.sym:4: pin A: its stub on column 0.5, tracks 1 to "},
+                                  std::pair{"no_path", "no_path.sym:3: pin A: its stub on column 0, tracks 3 to "}}) {
+            Cell cell = load_cell(path(std::string("tests/cases/") + file + ".sym"));
+            Built built;
+            std::string message = error_of([&] { build(tmpl, cell, built); });
+            INFO(file);
+            CHECK_THAT(message, ContainsSubstring(text));
+        }
+        Cell gate = load_cell(path("tests/cases/pin_on_gate.sym"));
+        CHECK_THAT(error_of([&] { place(tmpl, gate); }),
+                   ContainsSubstring("leaves the gate of B at column 1 with no poly contact"));
+        Cell diffusion = load_cell(path("tests/cases/pin_on_diffusion.sym"));
+        CHECK_THAT(error_of([&] { place(tmpl, diffusion); }),
+                   ContainsSubstring("leaves the diffusion of Y at column 0.5 with no contact"));
+    }
+}
+
+// Two li1 terminals of X joined only through the stub of pin Y
+TEST_CASE("a net with no path at all names what walls it in, with KUDU_DEBUG set as well") {
+    Placement placement;
+    placement.half_columns = 4;
+    Grid grid;
+    grid.placement = &placement;
+    Graph& g = grid.graph;
+    VertexId a = boost::add_vertex(Node{Layer::Li, 0, 0, 0, 0, -1}, g);
+    VertexId stub = boost::add_vertex(Node{Layer::Li, 1, 0, 92, 0, -1}, g);
+    VertexId b = boost::add_vertex(Node{Layer::Li, 2, 0, 184, 0, -1}, g);
+    boost::add_edge(a, stub, Link{92, false}, g);
+    boost::add_edge(stub, b, Link{92, false}, g);
+    finish(grid);
+    NetSpec x;
+    x.name = "X";
+    x.terminals = {{a}, {b}};
+    NetSpec y;
+    y.name = "Y";
+    y.terminals = {{stub}};
+    y.fixed = {stub};
     for (bool debug : {false, true}) {
         if (debug) setenv("KUDU_DEBUG", "1", 1);
-        Built built;
         try {
-            build(tmpl, cell, built);
+            route(grid, {y, x}, 5);
             FAIL("routing should fail");
         } catch (const RouteError& error) {
-            CHECK(error.net() == "A");
-            CHECK_THAT(std::string(error.what()), ContainsSubstring("net A has no path at all"));
+            CHECK(error.net() == "X");
+            CHECK(std::string(error.what()) ==
+                  "net X has no path at all: its li1 at column 2, track 0 is walled in by the stub of pin Y");
         }
         unsetenv("KUDU_DEBUG");
     }

@@ -25,8 +25,9 @@ then runs both commands. One cell by hand:
 
     build/tool/kudu-shift --template templates/t272.toml --cell cells/tgdff_1.sym --out build/t272
 
-A cell that fails (bad input, a finger that does not fit, a net left unrouted) gets an error naming the file,
-line and item, and nothing is written for it. The four outputs of a cell (.mag, .spice, .report.json, .clock.rst)
+A cell that fails (bad input, a finger that does not fit, a pin that cuts off a gate, a net left unrouted) gets
+an error naming the file, line and item, or for a routing failure the file, the net and, where it can, the place
+in um or what walls the net in. Nothing is written for it. The four outputs of a cell (.mag, .spice, .report.json, .clock.rst)
 are written under temporary names and put in place together, so a write that fails part way leaves the old
 outputs as they were and no temporary file behind.
 
@@ -37,6 +38,19 @@ poly contacts as the last pass left them.
 The router negotiates in passes, up to route_passes of the template. Negotiation can settle where a slower or
 faster growth of the price of sharing would not, so a cell that fails tries a fixed list of six cost schedules in
 turn, and the report names the one that routed it (route_schedule).
+
+A pass that leaves no node shared is drawn at once. The drawing fills every same-net gap under the spacing of
+li1, met1 and poly, corner to corner as the kit's decks measure it, with a piece at least the layer's width
+across. Where it cannot do that legally, or a piece stays under the width or area, or a licon has no room for its
+li.5 enclosure, it refuses the routing, the nodes around the place count as conflicts, and negotiation goes on. A
+schedule that runs out of passes on a refusal fails with it, so the tool never writes a routing that its drawing
+refuses.
+
+When no schedule routes a cell, the tool widens it by one site: it adds a free column in both rows to the run of
+free columns (a break) nearest most of the conflicts that the schedules ended with, and tries every schedule
+again, up to widen_sites of the template. The report gives sites_added and added_columns (the added columns as
+the .sym would number them in the widened rows), and the tool prints them. A cell that routes at its written width
+is never widened, so its width changes only with its source or the template.
 
 Each cell's report (build/T/kudu_T__NAME.report.json) gives its width, route passes, clock wire and clock gate
 area, and met1_tracks_blocked: the horizontal met1 tracks that any met1 or via of the cell touches. Pins stay on
@@ -72,8 +86,14 @@ either row), which the row lists must provide. The tool names the column when ne
 
 A pin's column counts like the row entries from 0. A whole number puts the stub on that gate column and a number
 ending in .5 on the diffusion column to its right (-0.5 is the left cell edge). The stub covers the template's pin
-tracks (2 on t272, 3 on t333) from track 3 up, or from the track the pin names. A stub blocks the li1 beside it,
-so a stub next to a contacted gate is best put low in the N row (track = 1). Two pins may not use one column.
+tracks (2 on t272, 3 on t333) from track 3 up, or from the track the pin names. Two pins may not use one column.
+
+A stub blocks the li1 beside it, so a pin stands where it leaves every gate and diffusion of another net a way
+in: on its own gate's column, on a diffusion column of its own net, or in a free column. The contacts of a gate
+join the tracks between the rows, so a stub on tracks 3 and up on another net's contacted gate column, or on the
+diffusion column beside one, cuts that gate off, and a stub from track 1 covers the N contact row of the
+diffusion columns beside it. Placement refuses such a pin before any routing, naming the pin, its line and the
+column of the gate or diffusion that it leaves with no contact.
 
 A cell that routes best in another order on one template gives it [columns.T]. tgdff_1 does so for t272, whose
 row is too low for its split transmission gates.
