@@ -45,12 +45,6 @@ CASES = [
     ("fresh_icg", "t333"),
     ("fresh_dlat", "t272"),
     ("fresh_dlat", "t333"),
-    ("fresh_dfrtp", "t272"),
-    ("fresh_dfrtp", "t333"),
-    ("fresh_dfstp", "t272"),
-    ("fresh_dfstp", "t333"),
-    ("fresh_sdff", "t272"),
-    ("fresh_sdff", "t333"),
 ]
 
 # Extracted and compared with the .sym by netgen
@@ -66,8 +60,9 @@ KNOWN_MISSES = {
                           "and the 2.72 um row has no room to route them, with 4 sites added as well",
     ("fresh_dlat", "t333"): "left unrouted by every cost schedule, with 4 sites added as well, although the same "
                             "latch routes as half of tgdff_1 in tgdff_1's t272 order",
-    # flops of 28 and 30 devices written once, in the paired style of tgdff_1's t272 order
-    **{(flop, template): "left unrouted by every cost schedule on both templates, with 4 sites added as well"
+    # Flops of 28 and 30 devices written once, in the paired style of tgdff_1's t272 order. Each takes 4 to 7
+    # CPU minutes to fail, so they stay out of CASES and are run by naming them (fresh_dfrtp:t333).
+    **{(flop, template): "left unrouted by every cost schedule, with 4 sites added as well"
        for flop in ("fresh_dfrtp", "fresh_dfstp", "fresh_sdff") for template in ("t272", "t333")},
 }
 

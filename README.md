@@ -25,14 +25,14 @@ then runs both commands. One cell by hand:
 
     build/tool/kudu-shift --template templates/t272.toml --cell cells/tgdff_1.sym --out build/t272
 
-A cell that fails (bad input, a finger that does not fit, a pin that cuts off a gate, a net left unrouted) gets
-an error naming the file, line and item, or for a routing failure the file, the net and, where it can, the place
-in um or what walls the net in. Nothing is written for it. The four outputs of a cell (.mag, .spice, .report.json, .clock.rst)
-are written under temporary names and put in place together, so a write that fails part way leaves the old
-outputs as they were and no temporary file behind.
+A cell that fails (bad input, a finger that does not fit, a pin that cuts off a gate, a net left unrouted) gets an
+error naming the file, line and item, or for a routing failure the file, the net and, where it can, the place in
+um or what walls the net in. Nothing is written for it. The four outputs of a cell (.mag, .spice, .report.json,
+.clock.rst) are written under temporary names and put in place together, so a write that fails part way leaves the
+old outputs as they were and no temporary file behind.
 
-When a cell does not route, `KUDU_TRACE=1` prints the count of shared nodes after each negotiation pass, and the
-shared nodes themselves after the last pass only. `KUDU_DEBUG=1` prints a map of li1 and met1 and a list of the
+When a cell does not route, `KUDU_TRACE=1` prints the count of shared nodes after each negotiation pass, with the
+drawing's message where it refused the pass, and the shared nodes themselves after the last pass only. `KUDU_DEBUG=1` prints a map of li1 and met1 and a list of the
 poly contacts as the last pass left them.
 
 The router negotiates in passes, up to route_passes of the template. Negotiation can settle where a slower or
@@ -110,15 +110,15 @@ The project needs the `signoff` command, which judges what we build against the 
 means that everything that failed is listed in signoff/pending, which holds every figure not met yet and every
 cell, study, block and fault not built yet, each with its reason. No release is cut while it holds a row.
 
-Beside the locked rows, each configuration holds a function bench of our own (benches/tgdff_function.sp):
-tgdff_1 must capture D on seven rising edges of CLK, at tt and at ss, on the extracted netlist. The planted
-faults (tests/faults/) are run by signoff's faults check in kudu_t333: router_shares_node must fail lvs and
+Beside the locked rows, each configuration holds a function bench of our own (benches/tgdff_function.sp): tgdff_1
+must capture D on seven rising edges of CLK, at tt and at ss, on the extracted netlist. The planted faults
+(tests/faults/) are run by signoff's faults check in kudu_t333: router_shares_node must fail lvs and
 tgdff_falling_edge must fail the function bench. `make check` also runs the unit tests and the layout cases
-(tests/layout/check_cases.py: small generated cells between taps through the kit's KLayout deck and Magic's
-full rules, and for some of them Magic's extraction compared with the .sym by netgen) under ctest, and the
-characterisation tests under pytest (tests/char/), among them separate ngspice runs that check a delay point,
-the power model and a leakage state of the committed Liberty. A layout case that the generator cannot route yet
-is listed in KNOWN_MISSES with its reason. It still runs and prints MISS, but does not fail the test.
+(tests/layout/check_cases.py: generated cells between taps through the kit's KLayout deck and Magic's full rules,
+and for some of them Magic's extraction compared with the .sym by netgen, one case a core at a time) under ctest,
+and the characterisation tests under pytest (tests/char/), among them separate ngspice runs that check a delay
+point, the power model and a leakage state of the committed Liberty. A layout case that the generator cannot route
+yet is listed in KNOWN_MISSES with its reason. It still runs and prints MISS, but does not fail the test.
 
 ## Timing views
 
