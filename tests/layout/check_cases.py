@@ -41,6 +41,8 @@ CASES = [
     ("tg_latch", "t272"),
     ("tg_latch", "t333"),
     ("notch_flop", "t333"),
+    ("narrow_invchain", "t272"),
+    ("narrow_invchain", "t333"),
     ("fresh_icg", "t272"),
     ("fresh_icg", "t333"),
     ("fresh_dlat", "t272"),
@@ -49,7 +51,7 @@ CASES = [
 
 # Extracted and compared with the .sym by netgen
 DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2", "mux2", "tg_latch", "notch_flop",
-                "fresh_icg", "fresh_dlat"}
+                "narrow_invchain", "fresh_icg", "fresh_dlat"}
 
 # Neighbouring contacted gates of different nets, which must stand at different heights
 STAGGERED_CASES = {("three_gates", "t272")}
@@ -58,6 +60,8 @@ STAGGERED_CASES = {("three_gates", "t272")}
 KNOWN_MISSES = {
     ("tg_latch", "t272"): "its two split transmission gates share m1, so they stand side by side, "
                           "and the 2.72 um row has no room to route them, with 4 sites added as well",
+    ("narrow_invchain", "t272"): "left unrouted by every cost schedule, and its only free columns are at its right "
+                                 "end, so it has no break to widen",
     ("fresh_dlat", "t333"): "left unrouted by every cost schedule, with 4 sites added as well, although the same "
                             "latch routes as half of tgdff_1 in tgdff_1's t272 order",
     # Flops of 28 and 30 devices written once, in the paired style of tgdff_1's t272 order. Each takes 4 to 7

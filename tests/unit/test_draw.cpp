@@ -79,6 +79,14 @@ int faults(const Set90& set, Coord space, Coord width) {
     return found;
 }
 
+// Placement, grid and nets of a cell, ready to route
+void prepare(const Template& tmpl, const std::string& file, Built& built, std::vector<VertexId>* blocked) {
+    built.cell = load_cell(path(file)).for_template(tmpl.name);
+    built.placement = place(tmpl, built.cell);
+    built.grid = build_grid(built.placement);
+    built.nets = net_specs(built.grid, blocked);
+}
+
 bool covers(const Set90& set, Coord x, Coord y) { return !Set90(set & shapes_of({Rect{x, y, x + 1, y + 1}})).empty(); }
 
 }  // namespace
@@ -176,16 +184,20 @@ TEST_CASE("notch_flop on t333 comes out with no li1 gap or neck, so the decks se
     CHECK(faults(li1_of(tmpl, built.layout), tmpl.rules.li_space, tmpl.rules.li_width) == 0);
 }
 
+// The old drawing closed this gap with a piece 0.125 tall and stopped the cell
+TEST_CASE("narrow_invchain on t333 draws its straight same-net gap with no piece under the width") {
+    Template tmpl = load("t333");
+    Built built;
+    REQUIRE_NOTHROW(build(tmpl, load_cell(path("tests/cases/narrow_invchain.sym")), built));
+    CHECK(faults(li1_of(tmpl, built.layout), tmpl.rules.li_space, tmpl.rules.li_width) == 0);
+}
+
 // The router must not return a routing that the drawing refuses: a refusal counts as conflicts at its place
 TEST_CASE("a drawing refusal sends negotiation on, and the last one is the cell's error") {
     Template tmpl = load("t272");
-    Cell cell = load_cell(path("cells/inv_1.sym"));
     Built built;
-    built.cell = cell.for_template(tmpl.name);
-    built.placement = place(tmpl, built.cell);
-    built.grid = build_grid(built.placement);
     std::vector<VertexId> blocked;
-    built.nets = net_specs(built.grid, &blocked);
+    prepare(tmpl, "cells/inv_1.sym", built, &blocked);
     Routing first = route(built.grid, built.nets, 20, {}, blocked);
 
     // refuse any routing that keeps the first one's poly contact of A
@@ -217,12 +229,8 @@ TEST_CASE("a drawing refusal sends negotiation on, and the last one is the cell'
 
 TEST_CASE("a routing that the drawing refuses names the net and the place in um") {
     Template tmpl = load("t272");
-    Cell cell = load_cell(path("cells/inv_1.sym"));
     Built built;
-    built.cell = cell.for_template(tmpl.name);
-    built.placement = place(tmpl, built.cell);
-    built.grid = build_grid(built.placement);
-    built.nets = net_specs(built.grid, nullptr);
+    prepare(tmpl, "cells/inv_1.sym", built, nullptr);
     Routing routing = route(built.grid, built.nets, 20);
     REQUIRE_NOTHROW(draw(built.grid, built.nets, routing, "inv_1"));
 
