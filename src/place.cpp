@@ -496,37 +496,50 @@ Placement place(const Template& tmpl, const Cell& cell) {
         placement.pins.push_back(stub);
     }
 
-    // A stub of one net must leave every gate of another net a poly contact, and every diffusion terminal a
-    // contact row, or the router finds no path and blames the victim
-    for (size_t i = 0; i < cell.pins.size(); ++i) {
-        const Pin& pin = cell.pins[i];
-        const PinStub& stub = placement.pins[i];
+    // The stubs of other nets must leave every gate a poly contact and every diffusion terminal a contact row,
+    // or the router finds no path and blames the victim
+    std::vector<Rect> stubs;
+    for (const PinStub& stub : placement.pins) {
         Coord x = placement.x(stub.column), half = rules.li_width / 2;
-        Rect li{x - half, tmpl.track_y(stub.tracks.front()) - half, x + half, tmpl.track_y(stub.tracks.back()) + half};
-        std::string where = "its stub on column " + column_text(tmpl, stub.column) + ", tracks " +
-                            std::to_string(stub.tracks.front()) + " to " + std::to_string(stub.tracks.back()) + ", ";
-        for (const GatePart& part : placement.parts) {
-            if (part.net == stub.net) continue;
-            bool free = std::any_of(part.options.begin(), part.options.end(), [&](const ContactOption& option) {
-                return !closer_than(option.shape.li, {li}, rules.li_space);
-            });
-            if (!free)
-                fail(cell, pin.line, "pin " + pin.name,
-                     where + "leaves the gate of " + part.net + " at column " + column_text(tmpl, part.column) +
-                         " with no poly contact; move the pin or put it on another track");
+        stubs.push_back(Rect{x - half, tmpl.track_y(stub.tracks.front()) - half, x + half,
+                             tmpl.track_y(stub.tracks.back()) + half});
+    }
+    // the pins whose stubs come too close to each way in; none left free is the first blocking pin's error
+    auto check = [&](const std::string& net, const std::vector<std::vector<Rect>>& ways, const std::string& victim) {
+        std::set<size_t> blocking;
+        bool free = false;
+        for (const std::vector<Rect>& way : ways) {
+            bool clear = true;
+            for (size_t i = 0; i < stubs.size(); ++i)
+                if (placement.pins[i].net != net && closer_than(way, {stubs[i]}, rules.li_space)) {
+                    blocking.insert(i);
+                    clear = false;
+                }
+            free = free || clear;
         }
-        for (const DiffTerminal& terminal : placement.terminals) {
-            if (terminal.net == stub.net || terminal.tap) continue;
-            Coord terminal_x = placement.x(terminal.column);
-            bool free = std::any_of(terminal.tracks.begin(), terminal.tracks.end(), [&](int track) {
-                return !closer_than(centred(terminal_x, tmpl.track_y(track), rules.li_width, rules.li_width), li,
-                                    rules.li_space);
-            });
-            if (!free)
-                fail(cell, pin.line, "pin " + pin.name,
-                     where + "leaves the diffusion of " + terminal.net + " at column " +
-                         column_text(tmpl, terminal.column) + " with no contact; move the pin or put it on another track");
-        }
+        if (free || blocking.empty()) return;
+        size_t first = *blocking.begin();
+        const PinStub& stub = placement.pins[first];
+        std::string text = "its stub on column " + column_text(tmpl, stub.column) + ", tracks " +
+                           std::to_string(stub.tracks.front()) + " to " + std::to_string(stub.tracks.back());
+        for (size_t other : blocking)
+            if (other != first) text += ", with the stub of pin " + cell.pins[other].name;
+        fail(cell, cell.pins[first].line, "pin " + cell.pins[first].name,
+             text + ", leaves " + victim + "; move the pin or put it on another track");
+    };
+    for (const GatePart& part : placement.parts) {
+        std::vector<std::vector<Rect>> ways;
+        for (const ContactOption& option : part.options) ways.push_back(option.shape.li);
+        check(part.net, ways, "the gate of " + part.net + " at column " + column_text(tmpl, part.column) +
+                                  " with no poly contact");
+    }
+    for (const DiffTerminal& terminal : placement.terminals) {
+        if (terminal.tap) continue;
+        std::vector<std::vector<Rect>> ways;
+        for (int track : terminal.tracks)
+            ways.push_back({centred(placement.x(terminal.column), tmpl.track_y(track), rules.li_width, rules.li_width)});
+        check(terminal.net, ways, "the diffusion of " + terminal.net + " at column " +
+                                      column_text(tmpl, terminal.column) + " with no contact");
     }
     return placement;
 }

@@ -355,12 +355,12 @@ TEST_CASE("split columns stack on t333, where the rows stand further apart") {
     Built built;
     REQUIRE_NOTHROW(build(tmpl, unit_cell("unit_split_stack"), built));
 
-    // unit_split_boxed has a contacted gate in every column, so once its split column stacks, the stub of A on
-    // it leaves B no contact
+    // unit_split_boxed has a contacted gate in every column, and on t333 the stub of Y beside column 0 leaves C
+    // no contact
     Cell boxed = unit_cell("unit_split_boxed");
     CHECK_THAT(error_of([&] { place(tmpl, boxed); }),
-               ContainsSubstring("unit_split_boxed.sym:4: pin A: its stub on column 1, tracks 3 to 5, leaves the gate "
-                                 "of B at column 1 with no poly contact"));
+               ContainsSubstring("unit_split_boxed.sym:19: pin Y: its stub on column 0.5, tracks 3 to 5, leaves the "
+                                 "gate of C at column 0 with no poly contact"));
 }
 
 TEST_CASE("the rule checks of poly contact options catch one unit past each limit") {

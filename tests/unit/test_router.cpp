@@ -265,9 +265,14 @@ TEST_CASE("a pin stub that leaves a gate or a diffusion with no way in is refuse
     for (const char* name : {"t272", "t333"}) {
         Template tmpl = load_template(path(std::string("templates/") + name + ".toml"));
         INFO(name);
-        for (auto [file, text] : {std::pair{"pin_on_gate", "pin_on_gate.sym:15: pin Y: its stub on column 1, tracks 3 to "},
-                                  std::pair{"pin_on_diffusion", "pin_on_diffusion.sym:4: pin A: its stub on column 0.5, tracks 1 to "},
-                                  std::pair{"no_path", "no_path.sym:3: pin A: its stub on column 0, tracks 3 to "}}) {
+        // no_path's split column is cut off by both stubs; on t333 the stub of A is the first that blocks B
+        std::string no_path = std::string(name) == "t272"
+                                  ? "no_path.sym:11: pin Y: its stub on column 0.5, tracks 1 to 2, leaves the gate of A"
+                                  : "no_path.sym:3: pin A: its stub on column 0, tracks 3 to 5, with the stub of pin Y, "
+                                    "leaves the gate of B";
+        for (auto [file, text] : {std::pair{"pin_on_gate", std::string("pin_on_gate.sym:15: pin Y: its stub on column 1, tracks 3 to ")},
+                                  std::pair{"pin_on_diffusion", std::string("pin_on_diffusion.sym:4: pin A: its stub on column 0.5, tracks 1 to ")},
+                                  std::pair{"no_path", no_path}}) {
             Cell cell = load_cell(path(std::string("tests/cases/") + file + ".sym"));
             Built built;
             std::string message = error_of([&] { build(tmpl, cell, built); });
