@@ -40,6 +40,8 @@ CASES = [
     ("mux2", "t333"),
     ("tg_latch", "t272"),
     ("tg_latch", "t333"),
+    ("notch_nor2", "t272"),
+    ("notch_nor2", "t333"),
     ("notch_flop", "t333"),
     ("narrow_invchain", "t272"),
     ("narrow_invchain", "t333"),
@@ -50,8 +52,8 @@ CASES = [
 ]
 
 # Extracted and compared with the .sym by netgen
-DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2", "mux2", "tg_latch", "notch_flop",
-                "narrow_invchain", "fresh_icg", "fresh_dlat"}
+DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2", "mux2", "tg_latch", "notch_nor2",
+                "notch_flop", "narrow_invchain", "fresh_icg", "fresh_dlat"}
 
 # Neighbouring contacted gates of different nets, which must stand at different heights
 STAGGERED_CASES = {("three_gates", "t272")}

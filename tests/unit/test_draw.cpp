@@ -184,6 +184,16 @@ TEST_CASE("notch_flop on t333 comes out with no li1 gap or neck, so the decks se
     CHECK(faults(li1_of(tmpl, built.layout), tmpl.rules.li_space, tmpl.rules.li_width) == 0);
 }
 
+TEST_CASE("notch_nor2 comes out with no li1 gap or neck on both templates") {
+    for (const char* name : {"t272", "t333"}) {
+        Template tmpl = load(name);
+        Built built;
+        INFO(name);
+        REQUIRE_NOTHROW(build(tmpl, load_cell(path("tests/cases/notch_nor2.sym")), built));
+        CHECK(faults(li1_of(tmpl, built.layout), tmpl.rules.li_space, tmpl.rules.li_width) == 0);
+    }
+}
+
 // The old drawing closed this gap with a piece 0.125 tall and stopped the cell
 TEST_CASE("narrow_invchain on t333 draws its straight same-net gap with no piece under the width") {
     Template tmpl = load("t333");
