@@ -58,22 +58,24 @@ A column whose N and P gates are on different nets is split. Its N half is conta
 Drawing and widening
 --------------------
 
-The router's halos keep the nodes of different nets apart. Nodes of one net may still end closer than the
-spacing without touching, most often where the li.5 enclosure of a diffusion licon (0.33 tall) ends 0.06 across
-and 0.09 (t272) or 0.12 (t333) below a wire of the same net on the next track of the neighbouring column. The
-kit's decks measure that gap corner to corner and report li.3. The drawing therefore fills every same-net gap
-under the spacing of li1, met1 and poly, straight or diagonal, with a bridge that reaches into both pieces and is
-at least the layer's width across, and widens any piece left under the width in the same way. A bridge must keep
-the spacing to every other net, and a poly bridge poly.4 to diffusion. A licon takes its enclosure above and
-below where that and the bridges it needs are clear, and else left and right.
+The router's halos keep the nodes of different nets apart. Nodes of one net may still end closer than the spacing
+without touching, most often where the li.5 enclosure of a diffusion licon (0.33 tall) ends 0.06 across and 0.09
+(t272) or 0.12 (t333) below a wire of the same net on the next track of the neighbouring column. The kit's decks
+measure that gap corner to corner and report li.3. The drawing therefore bridges every same-net gap under the
+spacing of li1, met1 and poly, straight or diagonal. Where the two pieces overlap, filling the gap itself is tried
+first, as plain closing does. The other bridges are bars one width across, over the gap at the height of an edge
+of either piece, and the piece that a bar reaches past grows to meet it. The drawing takes the smallest bridge
+that keeps the spacing to every other net (and poly.4 to diffusion, for poly) and leaves no neck under the width,
+measured corner to corner as the decks measure width. A licon takes its enclosure above and below where that and
+the bridges it needs are clear, and else left and right.
 
-Whatever the drawing still cannot draw (a bridge too close to another net, a piece under the width or li.6 or
-m1.6 area, no room for an enclosure) it refuses with the net and the place. The router treats the nodes around
-that place as conflicts and negotiates on, so a refused routing is never written. A cell that no cost schedule
-routes is widened by one site at a time, up to widen_sites: the tool adds a free column in both rows at the
-middle of the run of free columns that has the most final conflicts of the six schedules within two sites of that
-middle, the leftmost of equals. A cell without such a run, or whose schedules ended with no conflict at all (a net with
-no path), is not widened.
+Whatever the drawing still cannot draw (a bridge too close to another net, a piece under the width or li.6 or m1.6
+area, no room for an enclosure) it refuses with the net and the place. The router treats the nodes around that
+place as conflicts and negotiates on, so a refused routing is never written. A cell that no cost schedule routes
+is widened by one site at a time, up to widen_sites: the tool adds a free column in both rows at the middle of the
+run of free columns that has the most final conflicts of the six schedules within two sites of that middle, the
+leftmost of equals. A cell without such a run, or whose schedules ended with no conflict at all (a net with no
+path), is not widened.
 
 How the rows are sized
 ----------------------

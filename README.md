@@ -39,10 +39,11 @@ The router negotiates in passes, up to route_passes of the template. Negotiation
 faster growth of the price of sharing would not, so a cell that fails tries a fixed list of six cost schedules in
 turn, and the report names the one that routed it (route_schedule).
 
-A pass that leaves no node shared is drawn at once. The drawing fills every same-net gap under the spacing of
-li1, met1 and poly, corner to corner as the kit's decks measure it, with a piece at least the layer's width
-across. Where it cannot do that legally, or a piece stays under the width or area, or a licon has no room for its
-li.5 enclosure, it refuses the routing, the nodes around the place count as conflicts, and negotiation goes on. A
+A pass that leaves no node shared is drawn at once. The drawing bridges every same-net gap under the spacing of
+li1, met1 and poly, corner to corner as the kit's decks measure it, with the smallest bridge that leaves no piece
+under the width. Where it cannot do that legally, or a piece stays under the width or area, or a licon has no room
+for its li.5 enclosure, it refuses the routing, the nodes around the place count as conflicts, and negotiation goes
+on. A
 schedule that runs out of passes on a refusal fails with it, so the tool never writes a routing that its drawing
 refuses.
 
