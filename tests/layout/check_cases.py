@@ -43,6 +43,16 @@ CASES = [
     ("notch_nor2", "t272"),
     ("notch_nor2", "t333"),
     ("notch_flop", "t333"),
+    ("notch_oai21", "t272"),
+    ("notch_oai21", "t333"),
+    ("notch_latch", "t272"),
+    ("notch_latch", "t333"),
+    ("slot_nor2", "t272"),
+    ("slot_nor2", "t333"),
+    ("narrow_and2", "t272"),
+    ("narrow_and2", "t333"),
+    ("narrow_xor2", "t272"),
+    ("narrow_xor2", "t333"),
     ("narrow_invchain", "t272"),
     ("narrow_invchain", "t333"),
     ("fresh_icg", "t272"),
@@ -53,7 +63,8 @@ CASES = [
 
 # Extracted and compared with the .sym by netgen
 DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2", "mux2", "tg_latch", "notch_nor2",
-                "notch_flop", "narrow_invchain", "fresh_icg", "fresh_dlat"}
+                "notch_flop", "notch_oai21", "notch_latch", "slot_nor2", "narrow_invchain", "narrow_and2", "narrow_xor2",
+                "fresh_icg", "fresh_dlat"}
 
 # Neighbouring contacted gates of different nets, which must stand at different heights
 STAGGERED_CASES = {("three_gates", "t272")}
@@ -64,6 +75,8 @@ KNOWN_MISSES = {
                           "and the 2.72 um row has no room to route them, with 4 sites added as well",
     ("narrow_invchain", "t272"): "left unrouted by every cost schedule, and its only free columns are at its right "
                                  "end, so it has no break to widen",
+    ("narrow_and2", "t272"): "left unrouted by every cost schedule, and its only free columns are at its right "
+                             "end, so it has no break to widen",
     ("fresh_dlat", "t333"): "left unrouted by every cost schedule, with 4 sites added as well, although the same "
                             "latch routes as half of tgdff_1 in tgdff_1's t272 order",
     # Flops of 28 and 30 devices written once, in the paired style of tgdff_1's t272 order. Each takes 4 to 7
