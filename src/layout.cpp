@@ -174,12 +174,16 @@ Coord area_of(const Set& s) {
     return total;
 }
 
-bool near_any(const Set& added, const std::vector<Obstacle>& obstacles) {
+// Whether added shapes come closer than its spacing to an obstacle, corner to corner, and the first piece that does
+bool near_any(const Set& added, const std::vector<Obstacle>& obstacles, Rect* where = nullptr) {
     std::vector<Rect> mine = rects_of(added);
     for (const Obstacle& obstacle : obstacles)
         for (const Rect& theirs : rects_of(*obstacle.shapes))
             for (const Rect& piece : mine)
-                if (closer_than(piece, theirs, obstacle.space)) return true;
+                if (closer_than(piece, theirs, obstacle.space)) {
+                    if (where) *where = piece;
+                    return true;
+                }
     return false;
 }
 
@@ -390,20 +394,12 @@ void draw_devices(const Grid& grid, const std::vector<NetSpec>& nets, const Rout
 
 Rect around(Coord x, Coord y, Coord half) { return Rect{x - half, y - half, x + half, y + half}; }
 
-// Shapes of the other nets that come closer than the spacing to the added ones, corner to corner
-bool crowds(const Set& added, const std::vector<Set>& nets, int net, Coord space, Rect* where) {
-    if (added.empty()) return false;
-    std::vector<Rect> mine = rects_of(added);
-    for (size_t other = 0; other < nets.size(); ++other) {
-        if (static_cast<int>(other) == net) continue;
-        for (const Rect& theirs : rects_of(nets[other]))
-            for (const Rect& piece : mine)
-                if (closer_than(piece, theirs, space)) {
-                    if (where) *where = piece;
-                    return true;
-                }
-    }
-    return false;
+// The shapes of every net but one, each kept at the spacing
+std::vector<Obstacle> other_nets(const std::vector<Set>& nets, int net, Coord space) {
+    std::vector<Obstacle> found;
+    for (size_t other = 0; other < nets.size(); ++other)
+        if (static_cast<int>(other) != net) found.push_back(Obstacle{&nets[other], space});
+    return found;
 }
 
 // li.5: each licon takes its enclosure above and below, or else left and right, where no other net is near,
@@ -422,6 +418,7 @@ void enclose_licons(const std::vector<NetSpec>& nets, const LayerRules& rules, C
         for (size_t other = 0; other < nets.size(); ++other)
             if (static_cast<int>(other) != net) others |= drawing.li[other];
         Set keep_out = bloated(others, rules.li_space - 1);
+        std::vector<Obstacle> obstacles = other_nets(drawing.li, net, rules.li_space);
         bool done = false;
         for (const Rect& extension : {along, across}) {
             Set grown = set_of(extension);
@@ -429,8 +426,7 @@ void enclose_licons(const std::vector<NetSpec>& nets, const LayerRules& rules, C
                          extension.x2 <= width - (rules.li_space + 1) / 2;
             if (!clear) continue;
             Set trial = drawing.li[net] | grown;
-            Set added = mend(trial, rules.li_space, rules.li_width, {{&others, rules.li_space}});
-            if (crowds(added, drawing.li, static_cast<int>(net), rules.li_space, nullptr)) continue;
+            Set added = mend(trial, rules.li_space, rules.li_width, obstacles);
             drawing.li[net] = trial;
             drawing.li_added[net] |= added;
             done = true;
@@ -458,19 +454,18 @@ void check_added(const std::vector<NetSpec>& nets, const LayerRules& rules, cons
               std::tuple{"met1", &drawing.met1_added[net], &drawing.met1, rules.met1_space},
               std::tuple{"poly", &drawing.poly_added[net], &drawing.poly, rules.poly_space}}) {
             Rect where;
-            if (crowds(*added, *shapes, static_cast<int>(net), space, &where))
+            if (near_any(*added, other_nets(*shapes, static_cast<int>(net), space), &where))
                 throw DrawError(nets[net].name,
                                 name + ": closing a " + std::string(layer) + " gap of net " + nets[net].name +
                                     " comes closer than " + um(space) + " um to another net " + place_text(where),
                                 where);
         }
-        for (const Rect& piece : rects_of(drawing.poly_added[net]))
-            for (const Rect& area : rects_of(diffusion))
-                if (closer_than(piece, area, rules.poly_diff_space))
-                    throw DrawError(nets[net].name,
-                                    name + ": closing a poly gap of net " + nets[net].name + " comes closer than " +
-                                        um(rules.poly_diff_space) + " um to diffusion " + place_text(piece),
-                                    piece);
+        Rect where;
+        if (near_any(drawing.poly_added[net], {{&diffusion, rules.poly_diff_space}}, &where))
+            throw DrawError(nets[net].name,
+                            name + ": closing a poly gap of net " + nets[net].name + " comes closer than " +
+                                um(rules.poly_diff_space) + " um to diffusion " + place_text(where),
+                            where);
     }
 }
 
@@ -617,18 +612,14 @@ CellLayout draw(const Grid& grid, const std::vector<NetSpec>& nets, const Routin
     // same-net gaps closed before the checks
     Set diffusion = drawing.ndiff | drawing.pdiff | drawing.ptap | drawing.ntap;
     for (size_t net = 0; net < nets.size(); ++net) {
-        Set li_others, met1_others, poly_others;
-        for (size_t other = 0; other < nets.size(); ++other) {
-            if (other == net) continue;
-            li_others |= drawing.li[other];
-            met1_others |= drawing.met1[other];
-            poly_others |= drawing.poly[other];
-        }
-        drawing.li_added[net] = mend(drawing.li[net], rules.li_space, rules.li_width, {{&li_others, rules.li_space}});
-        drawing.met1_added[net] =
-            mend(drawing.met1[net], rules.met1_space, rules.met1_width, {{&met1_others, rules.met1_space}});
-        drawing.poly_added[net] = mend(drawing.poly[net], rules.poly_space, rules.poly_width,
-                                       {{&poly_others, rules.poly_space}, {&diffusion, rules.poly_diff_space}});
+        int index = static_cast<int>(net);
+        drawing.li_added[net] =
+            mend(drawing.li[net], rules.li_space, rules.li_width, other_nets(drawing.li, index, rules.li_space));
+        drawing.met1_added[net] = mend(drawing.met1[net], rules.met1_space, rules.met1_width,
+                                       other_nets(drawing.met1, index, rules.met1_space));
+        std::vector<Obstacle> poly = other_nets(drawing.poly, index, rules.poly_space);
+        poly.push_back(Obstacle{&diffusion, rules.poly_diff_space});
+        drawing.poly_added[net] = mend(drawing.poly[net], rules.poly_space, rules.poly_width, poly);
     }
     enclose_licons(nets, rules, placement.width, name, drawing);
     check_added(nets, rules, name, drawing);

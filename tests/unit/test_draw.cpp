@@ -87,6 +87,15 @@ void prepare(const Template& tmpl, const std::string& file, Built& built, std::v
     built.nets = net_specs(built.grid, blocked);
 }
 
+// li1 faults of a case as built on a template
+int case_faults(const std::string& name, const std::string& template_name) {
+    Template tmpl = load(template_name);
+    Built built;
+    INFO(name << " on " << template_name);
+    REQUIRE_NOTHROW(build(tmpl, load_cell(path("tests/cases/" + name + ".sym")), built));
+    return faults(li1_of(tmpl, built.layout), tmpl.rules.li_space, tmpl.rules.li_width);
+}
+
 bool covers(const Set90& set, Coord x, Coord y) { return !Set90(set & shapes_of({Rect{x, y, x + 1, y + 1}})).empty(); }
 
 }  // namespace
@@ -178,28 +187,17 @@ TEST_CASE("mend keeps its bridges clear of obstacles, and leaves a gap open wher
 }
 
 TEST_CASE("notch_flop on t333 comes out with no li1 gap or neck, so the decks see no li.3 there") {
-    Template tmpl = load("t333");
-    Built built;
-    REQUIRE_NOTHROW(build(tmpl, load_cell(path("tests/cases/notch_flop.sym")), built));
-    CHECK(faults(li1_of(tmpl, built.layout), tmpl.rules.li_space, tmpl.rules.li_width) == 0);
+    CHECK(case_faults("notch_flop", "t333") == 0);
 }
 
 TEST_CASE("notch_nor2 comes out with no li1 gap or neck on both templates") {
-    for (const char* name : {"t272", "t333"}) {
-        Template tmpl = load(name);
-        Built built;
-        INFO(name);
-        REQUIRE_NOTHROW(build(tmpl, load_cell(path("tests/cases/notch_nor2.sym")), built));
-        CHECK(faults(li1_of(tmpl, built.layout), tmpl.rules.li_space, tmpl.rules.li_width) == 0);
-    }
+    CHECK(case_faults("notch_nor2", "t272") == 0);
+    CHECK(case_faults("notch_nor2", "t333") == 0);
 }
 
 // The old drawing closed this gap with a piece 0.125 tall and stopped the cell
 TEST_CASE("narrow_invchain on t333 draws its straight same-net gap with no piece under the width") {
-    Template tmpl = load("t333");
-    Built built;
-    REQUIRE_NOTHROW(build(tmpl, load_cell(path("tests/cases/narrow_invchain.sym")), built));
-    CHECK(faults(li1_of(tmpl, built.layout), tmpl.rules.li_space, tmpl.rules.li_width) == 0);
+    CHECK(case_faults("narrow_invchain", "t333") == 0);
 }
 
 // The router must not return a routing that the drawing refuses: a refusal counts as conflicts at its place
