@@ -91,7 +91,35 @@ Checks at load
 
 load_template refuses a template that fails any derived check (validate in src/rules.cpp). The table gives the margins of the two templates as they stand. The tool also requires rail implant bands of at least 0.38 (nsd.1) across the rail, an hvtp band of at least 0.38 clear of the P row, one gate column a site, tracks symmetric about the row, pin tracks inside tracks 1 to count - 2, a contact row in the narrowest N and P strips, and a contact_step below the track pitch.
 
-Every length and number in a template and in the rules file must be positive, except hvtp_band, which is 0 for none. edge_sites, break_sites, route_passes and pin_count must be at least 1, widen_sites at least 0 and the track count at least 3, and a key that the tool does not know is refused. The tool names the file, line and key of each value it refuses.
+Every length and number in a template and in the rules file must be positive, except hvtp_band, which is 0 for none, and a key that the tool does not know is refused. The tool names the file, line and key of each value it refuses, and a check that involves several keys is reported at one of them with the others named in the message (rows.p_width_max, with rows.n_width_max, for the room between the widest strips).
+
+The counts and steps that set how long one cell can take have ranges of their own, so that no template can make a run go on without end. A cell's routing takes at most 6 cost schedules at each of widen_sites + 1 widths, each of up to route_passes passes: 6000 passes on both templates as they stand and 12000 at the bounds. Each pass reroutes every net with A* over a grid of two columns a site and tracks.count tracks, and every gate weighs one poly contact option for each contact_step of height between the strips.
+
+.. csv-table::
+   :header: "Key", "Range", "Why"
+   :widths: 20 30 50
+
+   "route_passes", "1 to 400", "passes of one cost schedule"
+   "widen_sites", "0 to 4", "widths tried, each with all six schedules"
+   "edge_sites, break_sites", "1 to 4", "sites at the sides and in each break; the rules then fix break_sites at 2"
+   "tracks.count", "3 to 16", "grid height; the count must also make the tracks symmetric about the row"
+   "tracks.pin_count", "1 to 16, and no higher than track count - 2", "stub length"
+   "tracks.pin_first", "1 or more", "stubs clear of the VGND rail"
+   "tracks.contact_step", "0.025 to just below the track pitch", "poly contact heights a gate weighs"
+   "rails.mcon_pitch", "0.36 or more (ct.1 plus ct.2)", "rail contacts that the kit's decks accept"
+
+The contact step is bounded below because it multiplies the options of every gate. With the tool of 693a7ac, tgdff_1 ran as follows (one run each, several at a time on this machine):
+
+.. csv-table::
+   :header: "contact_step", "t272", "t333"
+   :widths: 20 40 40
+
+   "0.035 (the templates)", "6.1 s, schedule 1", "8.4 s, schedule 1"
+   "0.03", "43.9 s, schedule 3", "37.4 s, schedule 2"
+   "0.025 (the bound)", "261 s, no schedule routes it", "5.0 s, schedule 1"
+   "0.015", "41.5 s, schedule 2", "89.5 s, schedule 4"
+
+The step moves the heights that negotiation starts from, so which schedule routes a cell changes with it in no simple way, and only the templates' 0.035 is used for the library.
 
 .. csv-table::
    :header: "Check", "Limit", "t272", "t333"

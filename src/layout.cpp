@@ -226,6 +226,20 @@ Set90 mend(Set90& shapes, Coord space, Coord width, const std::vector<Obstacle>&
 
 std::string full_name(const Template& tmpl, const Cell& cell) { return "kudu_" + tmpl.name + "__" + cell.name; }
 
+namespace {
+
+// The met1 over and beside a stub, kept free for the block's router
+std::vector<VertexId> kept_free(const Grid& grid, const PinStub& stub) {
+    std::vector<VertexId> nodes;
+    for (int track : stub.tracks)
+        for (int column = stub.column - 1; column <= stub.column + 1; ++column)
+            for (Layer layer : {Layer::Met1, Layer::Mcon})
+                if (grid.has(layer, column, track)) nodes.push_back(grid.at(layer, column, track));
+    return nodes;
+}
+
+}  // namespace
+
 std::vector<NetSpec> net_specs(const Grid& grid, std::vector<VertexId>* blocked) {
     const Placement& placement = *grid.placement;
     const Template& tmpl = *placement.tmpl;
@@ -258,12 +272,10 @@ std::vector<NetSpec> net_specs(const Grid& grid, std::vector<VertexId>* blocked)
             for (size_t i = 1; i < nodes.size(); ++i) net.fixed_edges.push_back({nodes[i - 1], nodes[i]});
             net.fixed.insert(net.fixed.end(), nodes.begin(), nodes.end());
             net.terminals.push_back(nodes);
-            // keep the met1 over the stub free for the block's router
-            if (blocked)
-                for (int track : stub.tracks)
-                    for (int column = stub.column - 1; column <= stub.column + 1; ++column)
-                        for (Layer layer : {Layer::Met1, Layer::Mcon})
-                            if (grid.has(layer, column, track)) blocked->push_back(grid.at(layer, column, track));
+            if (blocked) {
+                std::vector<VertexId> kept = kept_free(grid, stub);
+                blocked->insert(blocked->end(), kept.begin(), kept.end());
+            }
         }
         for (size_t i = 0; i < placement.terminals.size(); ++i) {
             const DiffTerminal& terminal = placement.terminals[i];
@@ -741,7 +753,71 @@ int widening_place(const Placement& placement, const std::vector<int>& places, c
     return best;
 }
 
+namespace {
+
+// A terminal that the stubs of other pins cut off from the rest of its net fails here, naming the first of those
+// pins, where the router would only find that the net has no path
+void check_stubs(const Grid& grid, const std::vector<NetSpec>& nets, const std::vector<VertexId>& blocked) {
+    const Placement& placement = *grid.placement;
+    const Template& tmpl = *placement.tmpl;
+    const Cell& cell = *placement.cell;
+    std::vector<CutOff> cut = cut_off_terminals(grid, nets, blocked);
+    if (std::all_of(cut.begin(), cut.end(), [](const CutOff& each) { return each.missed.empty(); })) return;
+
+    // the same with no stub in the way: what stays cut off is not the stubs' doing
+    std::vector<std::vector<VertexId>> shadows;
+    std::set<VertexId> stub_nodes;
+    for (const PinStub& stub : placement.pins) {
+        std::vector<VertexId> shadow = kept_free(grid, stub);
+        for (int track : stub.tracks) {
+            VertexId v = grid.at(Layer::Li, stub.column, track);
+            stub_nodes.insert(v);
+            shadow.push_back(v);
+            shadow.insert(shadow.end(), grid.halo[v].begin(), grid.halo[v].end());
+        }
+        std::sort(shadow.begin(), shadow.end());
+        shadows.push_back(shadow);
+    }
+    std::vector<NetSpec> free = nets;
+    for (NetSpec& net : free)
+        net.fixed.erase(std::remove_if(net.fixed.begin(), net.fixed.end(), [&](VertexId v) { return stub_nodes.count(v) > 0; }),
+                        net.fixed.end());
+    std::vector<CutOff> cut_free = cut_off_terminals(grid, free, {});
+
+    for (size_t n = 0; n < nets.size(); ++n) {
+        if (cut[n].missed.empty() || !cut_free[n].missed.empty()) continue;
+        std::vector<size_t> blocking;
+        for (size_t p = 0; p < placement.pins.size(); ++p)
+            if (placement.pins[p].net != nets[n].name &&
+                std::any_of(cut[n].walls.begin(), cut[n].walls.end(),
+                            [&](VertexId v) { return std::binary_search(shadows[p].begin(), shadows[p].end(), v); }))
+                blocking.push_back(p);
+        if (blocking.empty()) continue;
+
+        const Node& node = grid.graph[nets[n].terminals[cut[n].victim].front()];
+        std::string column = column_text(tmpl, node.column);
+        std::string victim = node.layer == Layer::Poly   ? "the gate of " + nets[n].name + " at column " + column
+                             : node.layer == Layer::Diff ? "the diffusion of " + nets[n].name + " at column " + column
+                             : cell.is_pin(nets[n].name) ? "the stub of pin " + nets[n].name
+                                                         : "the " + nets[n].name + " rail";
+        const PinStub& stub = placement.pins[blocking.front()];
+        const Pin& pin = cell.pins[blocking.front()];
+        std::string text = "its stub on column " + column_text(tmpl, stub.column) + ", tracks " +
+                           std::to_string(stub.tracks.front()) + " to " + std::to_string(stub.tracks.back());
+        for (size_t i = 1; i < blocking.size(); ++i) text += ", with the stub of pin " + cell.pins[blocking[i]].name;
+        throw InputError(cell.file + ":" + std::to_string(pin.line) + ": " + pin.key + ": " + text + ", cuts " +
+                         victim + " off from the rest of net " + nets[n].name +
+                         "; move the pin or put it on another track");
+    }
+}
+
+}  // namespace
+
 void build(const Template& tmpl, const Cell& cell, Built& built) {
+    cell.check_orders(tmpl.file);
+    // the maps of every failed schedule are printed only when the cell fails
+    bool trace = switched_on("KUDU_TRACE"), debug = switched_on("KUDU_DEBUG");
+    std::string maps;
     Cell order = cell.for_template(tmpl.name);
     std::string name = full_name(tmpl, cell);
     std::vector<int> added;
@@ -751,6 +827,7 @@ void build(const Template& tmpl, const Cell& cell, Built& built) {
         built.grid = build_grid(built.placement);
         std::vector<VertexId> blocked;
         built.nets = net_specs(built.grid, &blocked);
+        check_stubs(built.grid, built.nets, blocked);
         Acceptance accept = [&](const Routing& routing) {
             try {
                 draw(built.grid, built.nets, routing, name);
@@ -765,14 +842,16 @@ void build(const Template& tmpl, const Cell& cell, Built& built) {
         std::vector<RouteCosts> schedules = route_schedules();
         std::vector<Coord> conflicts;
         for (size_t i = 0; i < schedules.size(); ++i) {
+            std::string label = "cost schedule " + std::to_string(i + 1) + " of " + std::to_string(schedules.size()) +
+                                ", " + std::to_string(built.placement.sites) + " sites";
+            if (trace) std::cerr << "== " << label << "\n";
             try {
                 built.routing = route(built.grid, built.nets, tmpl.route_passes, schedules[i], blocked, accept);
                 built.schedule = static_cast<int>(i) + 1;
                 break;
             } catch (const RouteError& error) {
-                // a net with no path at all leaves no partial routing to show
-                if (std::getenv("KUDU_DEBUG") && !error.partial().owner.empty())
-                    std::cerr << debug_map(built.grid, built.nets, error.partial());
+                if (debug)
+                    maps += "== " + label + ": " + error.what() + "\n" + debug_map(built.grid, built.nets, error.partial());
                 for (VertexId v : error.partial().conflicts) conflicts.push_back(built.grid.graph[v].x);
                 if (i + 1 < schedules.size()) continue;
 
@@ -781,7 +860,10 @@ void build(const Template& tmpl, const Cell& cell, Built& built) {
                 int index = -1;
                 if (static_cast<int>(added.size()) < tmpl.widen_sites)
                     index = widening_place(built.placement, widening_places(built.cell), conflicts);
-                if (index < 0) throw RouteError(error.net(), std::string(error.what()) + tried, error.partial());
+                if (index < 0) {
+                    std::cerr << maps;
+                    throw RouteError(error.net(), std::string(error.what()) + tried, error.partial());
+                }
                 for (int& column : added)
                     if (column >= index) ++column;
                 added.push_back(index);

@@ -485,10 +485,10 @@ Placement place(const Template& tmpl, const Cell& cell) {
     for (const Pin& pin : cell.pins) {
         int column = 2 * tmpl.edge_sites + 1 + pin.half_column;
         if (column < 1 || column >= placement.half_columns)
-            fail(cell, pin.line, "pin " + pin.name, "column outside the cell");
+            fail(cell, pin.line, pin.key, "column outside the cell");
         int first = pin.track >= 0 ? pin.track : tmpl.pin_first_track;
         if (first + tmpl.pin_tracks > tmpl.track_count - 1)
-            fail(cell, pin.line, "pin " + pin.name,
+            fail(cell, pin.line, pin.key,
                  "track " + std::to_string(first) + " leaves no room for " + std::to_string(tmpl.pin_tracks) +
                      " stub tracks below the top rail");
         PinStub stub{pin.name, pin.direction, column, {}};
@@ -504,6 +504,11 @@ Placement place(const Template& tmpl, const Cell& cell) {
         stubs.push_back(Rect{x - half, tmpl.track_y(stub.tracks.front()) - half, x + half,
                              tmpl.track_y(stub.tracks.back()) + half});
     }
+    auto stub_text = [&](const PinStub& stub) {
+        return "its stub on column " + column_text(tmpl, stub.column) + ", tracks " + std::to_string(stub.tracks.front()) +
+               " to " + std::to_string(stub.tracks.back());
+    };
+
     // the pins whose stubs come too close to each way in; none left free is the first blocking pin's error
     auto check = [&](const std::string& net, const std::vector<std::vector<Rect>>& ways, const std::string& victim) {
         std::set<size_t> blocking;
@@ -520,11 +525,10 @@ Placement place(const Template& tmpl, const Cell& cell) {
         if (free || blocking.empty()) return;
         size_t first = *blocking.begin();
         const PinStub& stub = placement.pins[first];
-        std::string text = "its stub on column " + column_text(tmpl, stub.column) + ", tracks " +
-                           std::to_string(stub.tracks.front()) + " to " + std::to_string(stub.tracks.back());
+        std::string text = stub_text(stub);
         for (size_t other : blocking)
             if (other != first) text += ", with the stub of pin " + cell.pins[other].name;
-        fail(cell, cell.pins[first].line, "pin " + cell.pins[first].name,
+        fail(cell, cell.pins[first].line, cell.pins[first].key,
              text + ", leaves " + victim + "; move the pin or put it on another track");
     };
     for (const GatePart& part : placement.parts) {
@@ -533,14 +537,67 @@ Placement place(const Template& tmpl, const Cell& cell) {
         check(part.net, ways, "the gate of " + part.net + " at column " + column_text(tmpl, part.column) +
                                   " with no poly contact");
     }
-    for (const DiffTerminal& terminal : placement.terminals) {
+    // A diffusion licon takes li.5 above and below, or left and right. A terminal whose stubs leave it only left
+    // and right, beside another such terminal of another net, has no way in either.
+    Coord enclosed = rules.licon + 2 * rules.li_licon_enclosure_one;
+    std::vector<std::vector<Rect>> flats(placement.terminals.size());
+    std::vector<std::set<size_t>> upright_blockers(placement.terminals.size());
+    for (size_t t = 0; t < placement.terminals.size(); ++t) {
+        const DiffTerminal& terminal = placement.terminals[t];
         if (terminal.tap) continue;
         std::vector<std::vector<Rect>> ways;
-        for (int track : terminal.tracks)
-            ways.push_back({centred(placement.x(terminal.column), tmpl.track_y(track), rules.li_width, rules.li_width)});
+        bool upright = false;
+        for (int track : terminal.tracks) {
+            Coord x = placement.x(terminal.column), y = tmpl.track_y(track);
+            Rect tall = centred(x, y, rules.li_width, enclosed), wide = centred(x, y, enclosed, rules.li_width);
+            ways.push_back({tall});
+            ways.push_back({wide});
+            bool tall_clear = true, wide_clear = true;
+            for (size_t i = 0; i < stubs.size(); ++i) {
+                if (placement.pins[i].net == terminal.net) continue;
+                if (closer_than(tall, stubs[i], rules.li_space)) {
+                    tall_clear = false;
+                    upright_blockers[t].insert(i);
+                }
+                wide_clear = wide_clear && !closer_than(wide, stubs[i], rules.li_space);
+            }
+            upright = upright || tall_clear;
+            if (!tall_clear && wide_clear) flats[t].push_back(wide);
+        }
         check(terminal.net, ways, "the diffusion of " + terminal.net + " at column " +
                                       column_text(tmpl, terminal.column) + " with no contact");
+        if (upright) flats[t].clear();
     }
+    for (size_t t = 0; t < placement.terminals.size(); ++t)
+        for (size_t u = 0; u < t; ++u) {
+            const DiffTerminal& one = placement.terminals[t];
+            const DiffTerminal& two = placement.terminals[u];
+            if (flats[t].empty() || flats[u].empty() || one.net == two.net) continue;
+            bool apart = false;
+            for (const Rect& a : flats[t])
+                for (const Rect& b : flats[u]) apart = apart || !closer_than(a, b, rules.li_space);
+            if (apart) continue;
+            std::set<size_t> blocking = upright_blockers[t];
+            blocking.insert(upright_blockers[u].begin(), upright_blockers[u].end());
+            size_t first = *blocking.begin();
+            std::string text = stub_text(placement.pins[first]);
+            for (size_t other : blocking)
+                if (other != first) text += ", with the stub of pin " + cell.pins[other].name;
+            fail(cell, cell.pins[first].line, cell.pins[first].key,
+                 text + ", leaves the licons of " + two.net + " at column " + column_text(tmpl, two.column) + " and " +
+                     one.net + " at column " + column_text(tmpl, one.column) +
+                     " only their li.5 enclosure left and right, where the two meet; move the pin or put it on "
+                     "another track");
+        }
+    // two stubs under li.3, most often on neighbouring half columns
+    for (size_t i = 0; i < stubs.size(); ++i)
+        for (size_t j = 0; j < i; ++j)
+            if (closer_than(stubs[i], stubs[j], rules.li_space))
+                fail(cell, cell.pins[i].line, cell.pins[i].key,
+                     stub_text(placement.pins[i]) + ", is closer than " + um(rules.li_space) +
+                         " um (li.3) to the stub of pin " + cell.pins[j].name + " on column " +
+                         column_text(tmpl, placement.pins[j].column) +
+                         "; keep a column between them or put one on other tracks");
     return placement;
 }
 

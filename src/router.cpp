@@ -197,6 +197,28 @@ public:
 
     std::string net_at(VertexId v) const { return users_[v].empty() ? "" : nets_[users_[v].front()].name; }
 
+    // Terminals of a net that no path from its first terminal reaches, whatever the other nets route. walls gets
+    // the hard-blocked nodes around the smaller part, its first terminal or the first one missed, and victim that
+    // terminal.
+    std::vector<size_t> cut_off(int net, std::vector<VertexId>& walls, size_t& victim) const {
+        const NetSpec& spec = nets_[net];
+        if (spec.terminals.size() < 2) return {};
+        std::vector<char> open;
+        std::vector<VertexId> first_walls;
+        size_t first_size = flood(net, spec.terminals[0], open, first_walls);
+        std::vector<size_t> missed;
+        for (size_t i = 1; i < spec.terminals.size(); ++i)
+            if (std::none_of(spec.terminals[i].begin(), spec.terminals[i].end(), [&](VertexId v) { return open[v]; }))
+                missed.push_back(i);
+        if (missed.empty()) return missed;
+        std::vector<char> other;
+        std::vector<VertexId> other_walls;
+        size_t other_size = flood(net, spec.terminals[missed.front()], other, other_walls);
+        victim = other_size < first_size ? missed.front() : 0;
+        walls = other_size < first_size ? other_walls : first_walls;
+        return missed;
+    }
+
 private:
     void use(int net, VertexId v) {
         auto& list = users_[v];
@@ -307,6 +329,36 @@ private:
         case Layer::Li: return "its li1 at column " + column + ", track " + std::to_string(node.track);
         default: return "a terminal at column " + column;
         }
+    }
+
+    // Nodes open to a net that connect to the start nodes; returns their count
+    size_t flood(int net, const std::vector<VertexId>& starts, std::vector<char>& open, std::vector<VertexId>& walls) const {
+        const Graph& g = grid_.graph;
+        std::vector<char> seen(count_, false);
+        open.assign(count_, false);
+        std::vector<VertexId> stack;
+        size_t count = 0;
+        auto visit = [&](VertexId v) {
+            seen[v] = true;
+            if (hard_blocked(net, v)) {
+                walls.push_back(v);
+                return;
+            }
+            open[v] = true;
+            ++count;
+            stack.push_back(v);
+        };
+        for (VertexId v : starts)
+            if (!seen[v]) visit(v);
+        while (!stack.empty()) {
+            VertexId v = stack.back();
+            stack.pop_back();
+            for (auto [edge, end] = boost::out_edges(v, g); edge != end; ++edge) {
+                VertexId w = boost::target(*edge, g);
+                if (w != grid_.source && !seen[w]) visit(w);
+            }
+        }
+        return count;
     }
 
     bool hard_blocked(int net, VertexId v) const {
@@ -491,6 +543,22 @@ private:
 
 }  // namespace
 
+bool switched_on(const char* variable) {
+    const char* value = std::getenv(variable);
+    if (!value || std::string(value).empty() || std::string(value) == "0") return false;
+    if (std::string(value) == "1") return true;
+    throw InputError(std::string(variable) + ": '" + value + "' is neither 0 nor 1");
+}
+
+std::vector<CutOff> cut_off_terminals(const Grid& grid, const std::vector<NetSpec>& nets,
+                                      const std::vector<VertexId>& blocked) {
+    Negotiation negotiation(grid, nets, RouteCosts{}, blocked);
+    std::vector<CutOff> found(nets.size());
+    for (size_t n = 0; n < nets.size(); ++n)
+        found[n].missed = negotiation.cut_off(static_cast<int>(n), found[n].walls, found[n].victim);
+    return found;
+}
+
 std::vector<RouteCosts> route_schedules() {
     std::vector<RouteCosts> list;
     auto add = [&](Coord present, Coord growth, Coord history, Coord share, Coord met1, bool only, bool rotate) {
@@ -537,8 +605,11 @@ Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, co
             if (costs.conflicted_only && !again[net]) continue;
             if (!negotiation.reroute(net, present)) {
                 std::string walls = negotiation.walls(net);
+                Routing partial = negotiation.result();
+                partial.passes_used = pass;
                 throw RouteError(nets[net].name,
-                                 "net " + nets[net].name + " has no path at all" + (walls.empty() ? "" : ": " + walls));
+                                 "net " + nets[net].name + " has no path at all" + (walls.empty() ? "" : ": " + walls),
+                                 partial);
             }
         }
         std::vector<VertexId> conflicts = negotiation.conflicts();
@@ -554,11 +625,12 @@ Routing route(const Grid& grid, const std::vector<NetSpec>& nets, int passes, co
         std::fill(again.begin(), again.end(), 0);
         for (VertexId v : conflicts)
             for (int net : negotiation.users(v)) again[net] = 1;
-        if (std::getenv("KUDU_TRACE"))
+        bool trace = switched_on("KUDU_TRACE");
+        if (trace)
             std::cerr << "pass " << pass << ": " << conflicts.size() << " conflicts"
                       << (refusal.text.empty() ? "" : ", drawing refused: " + refusal.text) << "\n";
         if (pass == passes) {
-            if (std::getenv("KUDU_TRACE"))
+            if (trace)
                 for (VertexId v : conflicts) {
                     const Node& node = grid.graph[v];
                     std::cerr << "  conflict layer " << int(node.layer) << " column " << node.column << " track "

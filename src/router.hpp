@@ -63,6 +63,20 @@ private:
     Routing partial_;
 };
 
+// Terminals of one net that no path from its first terminal reaches through the nodes that the router never
+// gives it (fixed and reserved nodes of other nets, their halos, blocked nodes), whatever else is routed. Of the
+// two parts, the smaller one is the victim: its terminal, and the blocked nodes around it.
+struct CutOff {
+    std::vector<size_t> missed;
+    size_t victim = 0;
+    std::vector<VertexId> walls;
+};
+std::vector<CutOff> cut_off_terminals(const Grid& grid, const std::vector<NetSpec>& nets,
+                                      const std::vector<VertexId>& blocked);
+
+// KUDU_TRACE and KUDU_DEBUG: unset, empty or 0 is off and 1 is on. Any other value is refused.
+bool switched_on(const char* variable);
+
 // The cost schedules that build() tries in turn
 std::vector<RouteCosts> route_schedules();
 

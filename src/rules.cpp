@@ -39,57 +39,80 @@ const std::string& Template::layer(const std::string& role) const {
 
 namespace {
 
-void require(bool holds, const std::string& file, const std::string& text) {
-    if (!holds) throw InputError(file + ": template: " + text);
-}
+// Template limits that keep one cell's run bounded: passes, widenings and contact heights
+constexpr int kMostRoutePasses = 400;
+constexpr int kMostWidenSites = 4;
+constexpr int kMostSites = 4;  // edge_sites and break_sites
+constexpr int kMostTracks = 16;
+constexpr Coord kLeastContactStep = static_cast<Coord>(0.025 * kUnitsPerMicron);
 
-// Derived rules: every number the generator relies on is checked against the layer rules here
-void validate(const Template& t) {
+// Derived rules: every number the generator relies on is checked against the layer rules here. Each check
+// names the template key that it holds against.
+void validate(const Template& t, const toml::table& root) {
     const LayerRules& r = t.rules;
-    const std::string& f = t.file;
+    auto require = [&](bool holds, const std::string& key, const std::string& text) {
+        if (holds) return;
+        const toml::node* node = root.at_path(key).node();
+        fail_at(t.file, node ? node : &root, key, text);
+    };
 
+    // track grid
+    require(t.track_y(t.track_count - 1) + t.track_pitch - t.height == t.track_offset, "tracks.count",
+            "tracks at offset " + um(t.track_offset) + " and pitch " + um(t.track_pitch) +
+                " are not symmetric about the row (height " + um(t.height) + ")");
+    require(t.track_pitch >= r.li_width + r.li_space, "tracks.pitch", "track pitch is below the li1 pitch");
+    require(t.track_pitch >= r.met1_width + r.met1_space, "tracks.pitch", "track pitch is below the met1 pitch");
+    require(t.contact_step >= kLeastContactStep, "tracks.contact_step",
+            um(t.contact_step) + " is below " + um(kLeastContactStep) +
+                ", which would multiply the poly contact heights the router weighs");
+    require(t.contact_step < t.track_pitch, "tracks.contact_step",
+            um(t.contact_step) + " is not below the track pitch " + um(t.track_pitch));
+    require(t.pin_first_track >= 1, "tracks.pin_first", "pin tracks start at track 1 or above, clear of the VGND rail");
+    require(t.pin_first_track + t.pin_tracks <= t.track_count - 1, "tracks.pin_count",
+            std::to_string(t.pin_tracks) + " pin tracks from track " + std::to_string(t.pin_first_track) +
+                " reach past track " + std::to_string(t.track_count - 2) + ", under the VPWR rail");
+    Coord rail_li_top = t.rail_li_width / 2;
+    require(t.track_y(1) - r.li_width / 2 - rail_li_top >= r.li_space, "tracks.offset",
+            "track 1 is too close to the li1 rail");
+    Coord pad = r.mcon + 2 * r.met1_mcon_enclosure;
+    require(t.track_y(1) - pad / 2 - t.rail_met1_width / 2 >= r.met1_space, "tracks.offset",
+            "a via on track 1 is too close to the met1 rail");
+    require(t.rail_mcon_pitch >= r.mcon + r.mcon_space, "rails.mcon_pitch",
+            um(t.rail_mcon_pitch) + " is below the mcon pitch " + um(r.mcon + r.mcon_space) + " (ct.1, ct.2)");
+
+    // columns
     Coord contacted = r.poly_width + 2 * r.licon_gate_space + r.licon;
-    require(t.gate_pitch >= contacted, f,
+    require(t.gate_pitch >= contacted, "gate_pitch",
             "gate_pitch " + um(t.gate_pitch) + " is below the contacted pitch " + um(contacted));
-    require(t.site_width == t.gate_pitch, f, "one gate column a site needs site_width == gate_pitch");
-
+    require(t.site_width == t.gate_pitch, "site_width", "one gate column a site needs site_width == gate_pitch");
     Coord gap = t.break_sites * t.gate_pitch - 2 * t.strip_end();
-    require(gap >= r.diff_space, f,
+    require(gap >= r.diff_space, "break_sites",
             "a break of " + std::to_string(t.break_sites) + " sites leaves " + um(gap) + " of diffusion gap, below " +
                 um(r.diff_space));
     Coord shorter = (t.break_sites - 1) * t.gate_pitch - 2 * t.strip_end();
-    require(shorter < r.diff_space, f, "break_sites is larger than the diffusion spacing needs");
-    require(t.edge_sites * t.gate_pitch - t.strip_end() >= (r.diff_space + 1) / 2, f,
+    require(shorter < r.diff_space, "break_sites", "break_sites is larger than the diffusion spacing needs");
+    require(t.edge_sites * t.gate_pitch - t.strip_end() >= (r.diff_space + 1) / 2, "edge_sites",
             "edge_sites leaves diffusion closer to the cell side than half of the diffusion spacing");
 
+    // rows and well
+    require(t.n_width_max >= r.nfet_width_min, "rows.n_width_max", "the N row is narrower than the smallest nfet");
+    require(t.p_width_max >= r.pfet_width_min, "rows.p_width_max", "the P row is narrower than the smallest pfet");
     // the turned pad is the shorter one, so it sets the least room
-    require(t.contact_low() <= t.contact_high(), f,
-            "no poly contact fits between the widest N and P strips (licon.14, licon.9 with psdm.5a, poly.4)");
-    require(t.contact_step > 0 && t.contact_step < t.track_pitch, f, "contact_step must be below the track pitch");
-    require(t.nwell_bottom - t.n_top_max() >= r.nwell_ndiff_space, f, "widest N strip is too close to the nwell");
-    require(t.p_bottom_min() - t.nwell_bottom >= r.nwell_pdiff_enclosure, f,
+    const toml::node* n_width = root.at_path("rows.n_width_max").node();
+    require(t.contact_low() <= t.contact_high(), "rows.p_width_max",
+            "with rows.n_width_max" + std::string(n_width ? " (line " + std::to_string(n_width->source().begin.line) + ")" : "") +
+                ", no poly contact fits between the widest N and P strips (licon.14, licon.9 with psdm.5a, poly.4)");
+    require(!t.contact_tracks(t.n_bottom, t.n_bottom + r.nfet_width_min).empty(), "rows.n_bottom",
+            "the narrowest N strip holds no contact row among tracks 1 to " + std::to_string(t.track_count - 2));
+    require(!t.contact_tracks(t.p_top - r.pfet_width_min, t.p_top).empty(), "rows.p_top",
+            "the narrowest P strip holds no contact row among tracks 1 to " + std::to_string(t.track_count - 2));
+    require(t.nwell_bottom - t.n_top_max() >= r.nwell_ndiff_space, "well.nwell_bottom",
+            "widest N strip is too close to the nwell");
+    require(t.p_bottom_min() - t.nwell_bottom >= r.nwell_pdiff_enclosure, "well.nwell_bottom",
             "widest P strip is not enclosed by the nwell");
-    require(t.n_width_max >= r.nfet_width_min && t.p_width_max >= r.pfet_width_min, f,
-            "a row is narrower than the smallest device");
-    require(!t.contact_tracks(t.n_bottom, t.n_bottom + r.nfet_width_min).empty(), f,
-            "the narrowest N strip holds no contact row");
-    require(!t.contact_tracks(t.p_top - r.pfet_width_min, t.p_top).empty(), f,
-            "the narrowest P strip holds no contact row");
-
-    require(t.track_pitch >= r.li_width + r.li_space, f, "track pitch is below the li1 pitch");
-    require(t.track_pitch >= r.met1_width + r.met1_space, f, "track pitch is below the met1 pitch");
-    Coord rail_li_top = t.rail_li_width / 2;
-    require(t.track_y(1) - r.li_width / 2 - rail_li_top >= r.li_space, f, "track 1 is too close to the li1 rail");
-    Coord pad = r.mcon + 2 * r.met1_mcon_enclosure;
-    require(t.track_y(1) - pad / 2 - t.rail_met1_width / 2 >= r.met1_space, f,
-            "a via on track 1 is too close to the met1 rail");
-    require(t.track_y(t.track_count - 1) + t.track_pitch - t.height == t.track_offset, f,
-            "tracks are not symmetric about the row");
-    require(2 * t.rail_implant >= r.implant_width, f, "the rail implant band is narrower than nsdm.1");
-    require(t.hvtp_band == 0 || (t.hvtp_band >= r.implant_width && t.height - t.hvtp_band >= t.p_top), f,
+    require(2 * t.rail_implant >= r.implant_width, "well.rail_implant", "the rail implant band is narrower than nsdm.1");
+    require(t.hvtp_band == 0 || (t.hvtp_band >= r.implant_width && t.height - t.hvtp_band >= t.p_top), "well.hvtp_band",
             "the hvtp band must be at least 0.38 tall and clear of the P row");
-    require(t.pin_first_track >= 1 && t.pin_first_track + t.pin_tracks <= t.track_count - 1, f,
-            "pin tracks leave the row");
 }
 
 // The shared rule file, resolved beside the template. It holds [rules], [models] and [magic] and nothing
@@ -190,18 +213,18 @@ Template load_template(const std::string& path) {
     t.site_width = top.length("site_width");
     t.height = top.length("height");
     t.gate_pitch = top.length("gate_pitch");
-    t.edge_sites = top.at_least("edge_sites", 1);
-    t.break_sites = top.at_least("break_sites", 1);
-    t.route_passes = top.at_least("route_passes", 1);
-    t.widen_sites = top.at_least("widen_sites", 0);
+    t.edge_sites = top.within("edge_sites", 1, kMostSites);
+    t.break_sites = top.within("break_sites", 1, kMostSites);
+    t.route_passes = top.within("route_passes", 1, kMostRoutePasses);
+    t.widen_sites = top.within("widen_sites", 0, kMostWidenSites);
 
     TableReader tracks = top.sub("tracks");
     t.track_offset = tracks.length("offset");
     t.track_pitch = tracks.length("pitch");
-    t.track_count = tracks.at_least("count", 3);
+    t.track_count = tracks.within("count", 3, kMostTracks);
     t.contact_step = tracks.length("contact_step");
     t.pin_first_track = tracks.integer("pin_first");
-    t.pin_tracks = tracks.at_least("pin_count", 1);
+    t.pin_tracks = tracks.within("pin_count", 1, kMostTracks);
 
     TableReader rows = top.sub("rows");
     t.n_bottom = rows.length("n_bottom");
@@ -235,7 +258,7 @@ Template load_template(const std::string& path) {
         throw InputError(std::string(error.what()) + " (included by " + path + ")");
     }
 
-    validate(t);
+    validate(t, root);
     return t;
 }
 

@@ -2,6 +2,7 @@
 #include "toml_read.hpp"
 
 #include <algorithm>
+#include <filesystem>
 #include <cmath>
 #include <cctype>
 #include <map>
@@ -27,9 +28,10 @@ Cell Cell::for_template(const std::string& template_name) const {
     for (Pin& pin : chosen.pins) {
         auto place = order.pins.find(pin.name);
         if (place == order.pins.end()) continue;
-        pin.half_column = place->second.first;
-        pin.track = place->second.second;
-        pin.line = order.line;
+        pin.half_column = place->second.half_column;
+        pin.track = place->second.track;
+        pin.line = place->second.line;
+        pin.key = "columns." + template_name + ".pins." + pin.name;
     }
     for (const Pin& pin : chosen.pins)
         for (const Pin& other : chosen.pins)
@@ -37,6 +39,27 @@ Cell Cell::for_template(const std::string& template_name) const {
                 throw InputError(file + ":" + std::to_string(order.line) + ": columns." + template_name + ": pins " +
                                  pin.name + " and " + other.name + " share a column");
     return chosen;
+}
+
+void Cell::check_orders(const std::string& template_file) const {
+    std::filesystem::path folder = std::filesystem::path(template_file).parent_path();
+    for (const auto& [name, order] : orders) {
+        std::filesystem::path file = folder / (name + ".toml");
+        std::error_code error_code;
+        bool known = std::filesystem::is_regular_file(file, error_code);
+        if (known) {
+            // the shared rule file sits beside the templates but names no template
+            try {
+                auto given = toml::parse_file(file.string())["name"].value<std::string>();
+                known = given && *given == name;
+            } catch (const toml::parse_error&) {
+                known = false;
+            }
+        }
+        if (!known)
+            throw InputError(this->file + ":" + std::to_string(order.line) + ": columns." + name + ": no template " +
+                             name + " beside " + template_file);
+    }
 }
 
 bool Cell::is_pin(const std::string& net) const {
@@ -91,9 +114,21 @@ const std::set<std::string> kVerilogWords = {
 
 // A pin column: whole on a gate column, ending in .5 on the diffusion column to its right
 int half_column_of(const std::string& path, const toml::node* node, const std::string& item, double column) {
-    if (std::fabs(2 * column - std::round(2 * column)) > 1e-9 || std::fabs(column) > 10000)
+    if (std::fabs(column) > 10000) fail_at(path, node, item, "column " + decimal(column) + " is outside the cell");
+    if (std::fabs(2 * column - std::round(2 * column)) > 1e-9)
         fail_at(path, node, item, "column must be a whole number (gate) or end in .5 (diffusion)");
     return static_cast<int>(std::lround(2 * column));
+}
+
+// Pin columns run from the middle of the left edge site (-1) to the middle of the right one, so a stub keeps
+// half of li.3 from the cell side
+void check_pin_column(const std::string& path, int line, const std::string& item, int half_column, size_t columns,
+                      const std::string& rows) {
+    int last = 2 * static_cast<int>(columns);
+    if (half_column >= -2 && half_column <= last) return;
+    throw InputError(path + ":" + std::to_string(line) + ": " + item + ": column " + decimal(half_column / 2.0) +
+                     " is outside the cell, whose pins stand on columns -1 to " + decimal(last / 2.0) +
+                     " in the rows of [" + rows + "]");
 }
 
 std::string lower(std::string text) {
@@ -130,14 +165,17 @@ Cell load_cell(const std::string& path) {
     for (const std::string& supply : kSupplies) names.emplace(lower(supply), std::pair{"the supply " + supply, 0});
     names.emplace("gnd", std::pair{"ngspice's ground node", 0});
 
+    std::map<std::string, int> column_lines;
     if (const toml::array* pins = array_of(top, "pin", false)) {
         for (const toml::node& node : *pins) {
             const toml::table* table = node.as_table();
             if (!table) fail_at(path, &node, "pin", "not a table");
             TableReader reader(path, *table, "pin.");
-            Pin pin{reader.text("name"), reader.text("direction"), 0, -1, static_cast<int>(node.source().begin.line)};
+            Pin pin{reader.text("name"), reader.text("direction"), 0, -1, static_cast<int>(node.source().begin.line), ""};
+            pin.key = "pin " + pin.name;
             double column = reader.number("column");
-            pin.half_column = half_column_of(path, &reader.need("column"), "pin " + pin.name, column);
+            pin.half_column = half_column_of(path, &reader.need("column"), pin.key, column);
+            column_lines[pin.name] = static_cast<int>(reader.need("column").source().begin.line);
             if (reader.node("track")) pin.track = reader.at_least("track", 1);
             if (pin.direction != "input" && pin.direction != "output")
                 fail_at(path, &node, "pin " + pin.name, "direction must be input or output");
@@ -284,17 +322,25 @@ Cell load_cell(const std::string& path) {
                     } else {
                         fail_at(path, &place, label + ".pins." + pin, "not a column or a table of column and track");
                     }
-                    int half = half_column_of(path, &place, "pin " + pin, column);
+                    std::string key = label + ".pins." + pin;
+                    int half = half_column_of(path, &place, key, column);
                     for (const auto& [other, other_place] : order.pins)
-                        if (other_place.first == half)
-                            fail_at(path, &place, "pin " + pin, "column " + decimal(column) + " already holds pin " + other);
-                    order.pins[pin] = {half, track};
+                        if (other_place.half_column == half)
+                            fail_at(path, &place, key, "column " + decimal(column) + " already holds pin " + other);
+                    int line = static_cast<int>(place.source().begin.line);
+                    check_pin_column(path, line, key, half, order.p_row.size(), label);
+                    order.pins[pin] = {half, track, line};
                 }
             }
             order_reader.refuse_unread();
+            for (const Pin& pin : cell.pins)
+                if (!order.pins.count(pin.name))
+                    check_pin_column(path, column_lines[pin.name], pin.key, pin.half_column, order.p_row.size(), label);
             cell.orders[name] = order;
         }
         reader.refuse_unread();
+        for (const Pin& pin : cell.pins)
+            check_pin_column(path, column_lines[pin.name], pin.key, pin.half_column, cell.p_row.size(), "columns");
     } else if (!cell.devices.empty()) {
         fail_at(path, &root, "columns", "missing");
     }

@@ -26,6 +26,7 @@ struct Pin {
     int half_column;  // twice the column in the .sym: odd on a diffusion column, even on a gate column
     int track;        // first li1 track of the stub, -1 for the template's
     int line;
+    std::string key;  // what errors name: "pin A", or "columns.t272.pins.A" for a pin that the order moves
 };
 
 struct Tap {
@@ -35,9 +36,13 @@ struct Tap {
 };
 
 // A template's own column order, for cells that route best in another order on its row
+struct PinPlace {
+    int half_column, track, line;  // as in Pin
+};
+
 struct ColumnOrder {
     std::vector<std::string> p_row, n_row;
-    std::map<std::string, std::pair<int, int>> pins;  // pin -> half column and first track, as in Pin
+    std::map<std::string, PinPlace> pins;
     int line = 0;
 };
 
@@ -53,6 +58,8 @@ struct Cell {
     std::map<std::string, ColumnOrder> orders;  // by template name
 
     Cell for_template(const std::string& template_name) const;  // with that template's order, if it has one
+    // Refuses an order for a name that is no template beside template_file
+    void check_orders(const std::string& template_file) const;
 
     const Device* device(const std::string& name) const;
     bool is_pin(const std::string& net) const;

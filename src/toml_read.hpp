@@ -114,6 +114,14 @@ public:
         return value;
     }
 
+    // Counts that bound a run: a value past most is refused as well
+    int within(const std::string& key, int least, int most) const {
+        int value = at_least(key, least);
+        if (value > most)
+            fail_at(file_, &need(key), item(key), std::to_string(value) + " is above " + std::to_string(most));
+        return value;
+    }
+
     std::string text(const std::string& key) const {
         const toml::node& found = need(key);
         if (auto value = found.value<std::string>()) return *value;

@@ -48,7 +48,7 @@ message = "t272.toml:32: well.hvtp_band: -0.005 is negative"
 file = "t272.toml"
 key = "p_width_max"
 value = "0.83"
-message = "no poly contact fits between the widest N and P strips"
+message = "t272.toml:25: rows.p_width_max: with rows.n_width_max (line 23), no poly contact fits between the widest N and P strips"
 
 [[case]]
 file = "t272.toml"
@@ -61,7 +61,99 @@ message = "no poly contact fits between the widest N and P strips"
 file = "t272.toml"
 key = "contact_step"
 value = "0.34"
-message = "contact_step must be below the track pitch"
+message = "t272.toml:17: tracks.contact_step: 0.34 is not below the track pitch 0.34"
+
+# Bounds that keep one cell's run to a known count of passes and contact heights, one step past each
+[[case]]
+file = "t272.toml"
+key = "contact_step"
+value = "0.02"
+message = "t272.toml:17: tracks.contact_step: 0.02 is below 0.025"
+
+[[case]]
+file = "t272.toml"
+key = "route_passes"
+value = "401"
+message = "t272.toml:9: route_passes: 401 is above 400"
+
+[[case]]
+file = "t272.toml"
+key = "route_passes"
+value = "1000000"
+message = "t272.toml:9: route_passes: 1000000 is above 400"
+
+[[case]]
+file = "t272.toml"
+key = "widen_sites"
+value = "5"
+message = "t272.toml:10: widen_sites: 5 is above 4"
+
+[[case]]
+file = "t272.toml"
+key = "edge_sites"
+value = "5"
+message = "t272.toml:7: edge_sites: 5 is above 4"
+
+[[case]]
+file = "t272.toml"
+key = "break_sites"
+value = "5"
+message = "t272.toml:8: break_sites: 5 is above 4"
+
+[[case]]
+file = "t272.toml"
+key = "count"
+value = "17"
+message = "t272.toml:16: tracks.count: 17 is above 16"
+
+[[case]]
+file = "t272.toml"
+key = "pin_count"
+value = "17"
+message = "t272.toml:19: tracks.pin_count: 17 is above 16"
+
+# Checks made once the whole template is read, each at the line of its key
+[[case]]
+file = "t272.toml"
+key = "count"
+value = "3"
+message = "t272.toml:16: tracks.count: tracks at offset 0.17 and pitch 0.34 are not symmetric about the row (height 2.72)"
+
+[[case]]
+file = "t272.toml"
+key = "pin_count"
+value = "5"
+message = "t272.toml:19: tracks.pin_count: 5 pin tracks from track 3 reach past track 6, under the VPWR rail"
+
+[[case]]
+file = "t272.toml"
+key = "pin_first"
+value = "0"
+message = "t272.toml:18: tracks.pin_first: pin tracks start at track 1 or above"
+
+[[case]]
+file = "t272.toml"
+key = "hvtp_band"
+value = "0.375"
+message = "t272.toml:32: well.hvtp_band: the hvtp band must be at least 0.38 tall and clear of the P row"
+
+[[case]]
+file = "t272.toml"
+key = "mcon_pitch"
+value = "0.355"
+message = "t272.toml:37: rails.mcon_pitch: 0.355 is below the mcon pitch 0.36 (ct.1, ct.2)"
+
+[[case]]
+file = "t272.toml"
+key = "n_bottom"
+value = "0.2"
+message = "t272.toml:22: rows.n_bottom: the narrowest N strip holds no contact row among tracks 1 to 6"
+
+[[case]]
+file = "t272.toml"
+key = "gate_pitch"
+value = "0.425"
+message = "t272.toml:6: gate_pitch: gate_pitch 0.425 is below the contacted pitch 0.43"
 
 [[case]]
 file = "t272.toml"

@@ -13,8 +13,10 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <tuple>
 
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::EndsWith;
 using namespace kudu;
 
 namespace {
@@ -69,13 +71,29 @@ TEST_CASE("a finger at the row limit fits and one step past it does not") {
                                        "template t272 (0.53 um)"));
 }
 
-TEST_CASE("a cell that fails writes nothing") {
+TEST_CASE("a cell that fails writes nothing, in placement or in the write itself") {
     std::filesystem::path out = scratch("kudu-input-test");
     std::filesystem::remove_all(out);
-    std::string command = std::string(KUDU_SHIFT) + " --template " + path("templates/t272.toml") + " --cell " +
-                          path("tests/cases/n_past_limit.sym") + " --out " + out.string() + " 2>/dev/null";
-    CHECK(std::system(command.c_str()) != 0);
+    ToolRun placed = run_tool("--template " + path("templates/t272.toml") + " --cell " +
+                              path("tests/cases/n_past_limit.sym") + " --out " + out.string());
+    CHECK(placed.status == 1);
+    CHECK_THAT(placed.err, ContainsSubstring("n_past_limit.sym:14: device MN: finger of 0.535 um does not fit"));
     CHECK(!std::filesystem::exists(out));
+
+    // inv_1 builds, and its output folder cannot be made under a plain file
+    std::filesystem::create_directories(out);
+    std::ofstream(out / "plain") << "not a folder\n";
+    ToolRun written = run_tool("--template " + path("templates/t272.toml") + " --cell " + path("cells/inv_1.sym") +
+                               " --out " + (out / "plain" / "t272").string());
+    CHECK(written.status == 1);
+    CHECK_THAT(written.err, ContainsSubstring("kudu_t272__inv_1: cannot write " + (out / "plain" / "t272").string()));
+    CHECK_THAT(written.err, ContainsSubstring("no output of kudu_t272__inv_1 was changed"));
+    CHECK(written.out.empty());
+    std::vector<std::string> left;
+    for (const auto& entry : std::filesystem::recursive_directory_iterator(out)) left.push_back(entry.path().filename());
+    CHECK(left == std::vector<std::string>{"plain"});
+    CHECK(read_text(out / "plain") == "not a folder\n");
+    std::filesystem::remove_all(out);
 }
 
 TEST_CASE("an nfet under 0.42 um is written as the special nfet") {
@@ -117,9 +135,10 @@ TEST_CASE("names that SPICE, Magic, LEF or Verilog cannot take are refused with 
 TEST_CASE("a cell name with slashes writes nothing, inside or outside the output folder") {
     std::filesystem::path out = scratch("kudu-name-test") / "a" / "b";
     std::filesystem::remove_all(out.parent_path().parent_path());
-    std::string command = std::string(KUDU_SHIFT) + " --template " + path("templates/t272.toml") + " --cell " +
-                          path("tests/cases/name_path.sym") + " --out " + out.string() + " 2>/dev/null";
-    CHECK(std::system(command.c_str()) != 0);
+    ToolRun run = run_tool("--template " + path("templates/t272.toml") + " --cell " + path("tests/cases/name_path.sym") +
+                           " --out " + out.string());
+    CHECK(run.status == 1);
+    CHECK_THAT(run.err, ContainsSubstring("name_path.sym:2: name: name '../../escape' must start with a letter or underscore"));
     CHECK(!std::filesystem::exists(out.parent_path().parent_path()));
 }
 
@@ -131,6 +150,27 @@ TEST_CASE("a misspelt key in a cell is refused") {
 TEST_CASE("a cell width of no sites is refused") {
     std::string text = error_of([] { load_cell(path("tests/cases/tap_sites.sym")); });
     CHECK_THAT(text, ContainsSubstring("tap_sites.sym:3: sites: 0 is below 1"));
+}
+
+TEST_CASE("pins stand from the middle of the left edge site to the middle of the right one") {
+    CHECK_THAT(error_of([] { load_cell(path("tests/cases/pin_edge.sym")); }),
+               EndsWith("pin_edge.sym:12: pin Y: column -1.5 is outside the cell, whose pins stand on columns -1 to 1 "
+                        "in the rows of [columns]"));
+    CHECK_THAT(error_of([] { load_cell(path("tests/cases/pin_far.sym")); }),
+               EndsWith("pin_far.sym:12: pin Y: column 12000 is outside the cell"));
+
+    // column -1 is the middle of the left edge site, and inv_1's Y at column 1 the middle of the right one
+    Cell left = load_cell(path("tests/cases/pin_edge_site.sym"));
+    Cell right = load_cell(path("cells/inv_1.sym"));
+    for (const char* name : {"t272", "t333"}) {
+        Template tmpl = load_template(path(std::string("templates/") + name + ".toml"));
+        INFO(name);
+        Placement at_left = place(tmpl, left);
+        REQUIRE(at_left.pins.size() == 2);
+        CHECK(at_left.x(at_left.pins[1].column) == tmpl.site_width / 2);
+        Placement at_right = place(tmpl, right);
+        CHECK(at_right.x(at_right.pins[1].column) == at_right.width - tmpl.site_width / 2);
+    }
 }
 
 TEST_CASE("two pins on one column are an input error") {
@@ -168,6 +208,55 @@ TEST_CASE("rule and template values out of range are refused with file, line and
         INFO(file << " " << key << " = " << value);
         CHECK_THAT(text, ContainsSubstring(message));
     }
+}
+
+// widen_sites (4) and hvtp_band (0.38) stand at their bounds in t272 itself
+TEST_CASE("template values at each bound load") {
+    const std::tuple<const char*, const char*, const char*> cases[] = {
+        {"t272.toml", "route_passes", "400"},   {"t272.toml", "edge_sites", "4"},
+        {"t272.toml", "contact_step", "0.025"}, {"t272.toml", "contact_step", "0.335"},
+        {"t272.toml", "pin_count", "4"},        {"t272.toml", "pin_first", "1"},   {"t272.toml", "mcon_pitch", "0.36"},
+        {"t333.toml", "pin_count", "5"},
+    };
+    for (const auto& [file, key, value] : cases) {
+        INFO(file << " " << key << " = " << value);
+        CHECK_NOTHROW(load_template(edited_template(file, key, value, file).string()));
+    }
+}
+
+// KUDU_TRACE and KUDU_DEBUG read 1 as on and 0 or nothing as off, and refuse anything else
+TEST_CASE("trace and debug switches follow their values, and the maps of a failed cell name their schedules") {
+    std::string inv = "--template " + path("templates/t272.toml") + " --cell " + path("cells/inv_1.sym") + " --out " +
+                      scratch("kudu-switch-test").string();
+    for (const char* value : {"0", ""}) {
+        ToolRun off = run_tool(inv, std::string("KUDU_TRACE=") + value + " KUDU_DEBUG=" + value);
+        INFO("value '" << value << "'");
+        CHECK(off.status == 0);
+        CHECK(off.err.empty());
+    }
+    ToolRun on = run_tool(inv, "KUDU_TRACE=1");
+    CHECK(on.status == 0);
+    CHECK(on.err == "== cost schedule 1 of 6, 3 sites\n");
+    for (const char* variable : {"KUDU_TRACE", "KUDU_DEBUG"}) {
+        ToolRun bad = run_tool(inv, std::string(variable) + "=yes");
+        CHECK(bad.status == 1);
+        CHECK(bad.err == std::string(variable) + ": 'yes' is neither 0 nor 1\n");
+    }
+    std::filesystem::remove_all(scratch("kudu-switch-test"));
+
+    // narrow_and2 fails every schedule on t272 and has no break to widen
+    std::string failing = "--template " + path("templates/t272.toml") + " --cell " + path("tests/cases/narrow_and2.sym") +
+                          " --out " + scratch("kudu-switch-test").string();
+    ToolRun maps = run_tool(failing, "KUDU_DEBUG=1");
+    CHECK(maps.status == 1);
+    for (int schedule = 1; schedule <= 6; ++schedule)
+        CHECK_THAT(maps.err, ContainsSubstring("== cost schedule " + std::to_string(schedule) + " of 6, 8 sites: net "));
+    CHECK_THAT(maps.err, ContainsSubstring("li1\n"));
+    CHECK_THAT(maps.err, ContainsSubstring("poly contacts\n"));
+    ToolRun quiet = run_tool(failing, "KUDU_DEBUG=0");
+    CHECK(quiet.status == 1);
+    CHECK(quiet.err.find("==") == std::string::npos);
+    CHECK(!std::filesystem::exists(scratch("kudu-switch-test")));
 }
 
 TEST_CASE("every rule of the shared table is refused at zero, and hvtp_band is allowed zero but not below") {
@@ -261,6 +350,8 @@ TEST_CASE("a template's own column order gives that template its rows and pin pl
     CHECK(own.pins[0].track == 2);
     CHECK(own.pins[1].half_column == 5);
     CHECK(own.pins[1].track == -1);
+    // from track 2 the stub of A leaves VGND and Y no licon enclosure, so it is placed one track higher here
+    own.pins[0].track = 3;
     Placement placement = place(t272(), own);
     REQUIRE(placement.gates.size() == 1);
     CHECK(placement.gates[0].column == 5);
@@ -279,7 +370,9 @@ TEST_CASE("a template's own column order is refused with file and line when it i
     const std::pair<const char*, const char*> cases[] = {
         {"unit_order_pin", "unit_order_pin.sym:41: columns.t272.pins.Z: no such pin"},
         {"unit_order_device", "unit_order_device.sym:38: device MP: missing from columns.t272"},
-        {"unit_order_shared", "unit_order_shared.sym:41: pin Y: column 1 already holds pin A"},
+        {"unit_order_shared", "unit_order_shared.sym:41: columns.t272.pins.Y: column 1 already holds pin A"},
+        {"unit_order_far", "unit_order_far.sym:41: columns.t272.pins.A: column 2.5 is outside the cell, whose pins "
+                           "stand on columns -1 to 2 in the rows of [columns.t272]"},
         {"unit_order_rows", "unit_order_rows.sym:38: columns.t272.n: missing"},
         {"unit_order_pin_text",
          "unit_order_pin_text.sym:41: columns.t272.pins.A: not a column or a table of column and track"},
@@ -292,6 +385,22 @@ TEST_CASE("a template's own column order is refused with file and line when it i
         INFO(name);
         CHECK_THAT(text, ContainsSubstring(message));
     }
+
+    // an order for a name that is no template beside the one in use; one for the other template is fine
+    Cell misspelt = load_cell(path("tests/cases/unit_order_template.sym"));
+    for (const char* name : {"t272", "t333"}) {
+        std::string file = path(std::string("templates/") + name + ".toml");
+        CHECK_THAT(error_of([&] { misspelt.check_orders(file); }),
+                   EndsWith("unit_order_template.sym:38: columns.t727: no template t727 beside " + file));
+    }
+    CHECK_NOTHROW(load_cell(path("tests/cases/unit_order.sym")).check_orders(path("templates/t333.toml")));
+    // the rule file sits beside the templates but is none
+    Cell rules = misspelt;
+    rules.orders = {{"sky130_rules", misspelt.orders.at("t727")}};
+    CHECK_THAT(error_of([&] { rules.check_orders(path("templates/t272.toml")); }),
+               ContainsSubstring("columns.sky130_rules: no template sky130_rules beside"));
+    Built built;
+    CHECK_THAT(error_of([&] { build(t272(), misspelt, built); }), ContainsSubstring("columns.t727: no template t727"));
 
     // a pin moved onto a column that another pin keeps is found when the order is taken
     Cell moved = load_cell(path("tests/cases/unit_order_moved.sym"));

@@ -7,11 +7,13 @@
 
 #include <algorithm>
 #include <cstdlib>
-#include <iostream>
 #include <map>
+#include <set>
 #include <string>
+#include <tuple>
 
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::EndsWith;
 using namespace kudu;
 
 namespace {
@@ -26,6 +28,23 @@ void finish(Grid& grid) {
     grid.halo.assign(count, {});
     grid.exclusive.assign(count, {});
 }
+
+// li1 nodes in one row, each joined to the next, 0.46 um apart
+struct Chain {
+    Placement placement;
+    Grid grid;
+    std::vector<VertexId> nodes;
+
+    explicit Chain(int count) {
+        placement.half_columns = 2 * count;
+        grid.placement = &placement;
+        for (int i = 0; i < count; ++i) {
+            nodes.push_back(boost::add_vertex(Node{Layer::Li, i, 0, 92 * i, 0, -1}, grid.graph));
+            if (i > 0) boost::add_edge(nodes[i - 1], nodes[i], Link{92, false}, grid.graph);
+        }
+        finish(grid);
+    }
+};
 
 // A hand-made graph: two li1 terminals joined by a poly path with two poly contacts and by a met1 path
 // with two vias, both 0.92 um long
@@ -103,6 +122,35 @@ std::map<std::string, int> routed_nodes(const std::vector<NetSpec>& nets, const 
         }
     }
     return counts;
+}
+
+// Nodes that the edges of more than one net run through
+int shared_nodes(const Routing& routing) {
+    std::map<VertexId, int> nets;
+    for (const auto& edges : routing.edges) {
+        std::set<VertexId> used;
+        for (const auto& [a, b] : edges) {
+            used.insert(a);
+            used.insert(b);
+        }
+        for (VertexId v : used) ++nets[v];
+    }
+    int shared = 0;
+    for (const auto& [v, count] : nets) shared += count > 1;
+    return shared;
+}
+
+// The routing of a single pass, which must fail with its conflicts
+Routing first_pass(const Grid& grid, const std::vector<NetSpec>& nets, const RouteCosts& costs = {},
+                   const std::vector<VertexId>& blocked = {}) {
+    try {
+        route(grid, nets, 1, costs, blocked);
+    } catch (const RouteError& error) {
+        CHECK_THAT(std::string(error.what()), ContainsSubstring("unrouted after 1 passes"));
+        return error.partial();
+    }
+    FAIL("one pass should leave nodes in conflict");
+    return {};
 }
 
 // Poly costs less than metal here, so an ordinary net takes the poly path and only the clock's own poly
@@ -216,23 +264,35 @@ TEST_CASE("nets left sharing nodes after the first pass get routed") {
 
     std::vector<NetSpec> nets = {NetSpec{"X", {{a}, {b}}, {a, b}, {}, {}, false},
                                  NetSpec{"Y", {{c}, {d}}, {c, d}, {}, {}, false}};
+    Routing first = first_pass(grid, nets);
+    CHECK(shared_nodes(first) == 1);
+    CHECK(std::find(first.conflicts.begin(), first.conflicts.end(), m) != first.conflicts.end());
+
     Routing routing = route(grid, nets, 20);
+    CHECK(routing.passes_used > 1);
+    CHECK(shared_nodes(routing) == 0);
     std::map<std::string, int> nodes = routed_nodes(nets, routing);
     CHECK(nodes["X"] == 3);
     CHECK(nodes["Y"] == 3);
     CHECK(routing.owner[m] == 1);
     CHECK(routing.owner[n] == 0);
-    std::cout << "rip-up case: " << routing.passes_used << " passes\n";
 
-    // the same outcome on a cell that needs many passes
+    // the same on a cell that needs many passes, with the schedule that routed it
     Template tmpl = load_template(path("templates/t272.toml"));
     Cell cell = load_cell(path("cells/tgdff_1.sym"));
     Built built;
     build(tmpl, cell, built);
+    REQUIRE(built.schedule > 0);
+    std::vector<VertexId> blocked;
+    net_specs(built.grid, &blocked);
+    first = first_pass(built.grid, built.nets, route_schedules()[built.schedule - 1], blocked);
+    CHECK(shared_nodes(first) > 0);
+
+    CHECK(built.routing.passes_used > 1);
+    CHECK(shared_nodes(built.routing) == 0);
     nodes = routed_nodes(built.nets, built.routing);
     for (const NetSpec& net : built.nets)
         if (net.terminals.size() >= 2) CHECK(nodes[net.name] > 0);
-    std::cout << "tgdff_1 on t272: " << built.routing.passes_used << " passes\n";
 }
 
 // A net may run over its own diffusion column on a second contact row without stepping down to it there. The
@@ -288,19 +348,77 @@ TEST_CASE("a pin stub that leaves a gate or a diffusion with no way in is refuse
     }
 }
 
+// Every other way a stub cuts a terminal off names the pin, where the router only found no path or no routing
+TEST_CASE("stubs that cut a terminal off are refused by pin: beside another stub, or walling in a diffusion") {
+    Template t272 = load_template(path("templates/t272.toml"));
+    Template t333 = load_template(path("templates/t333.toml"));
+
+    // Y from track 1 beside A: clear of it below A's tracks on t272, under li.3 on t333
+    Cell beside = load_cell(path("tests/cases/pin_beside_pin.sym"));
+    CHECK_NOTHROW(place(t272, beside));
+    CHECK_THAT(error_of([&] { place(t333, beside); }),
+               EndsWith("pin_beside_pin.sym:9: pin Y: its stub on column 0.5, tracks 1 to 3, is closer than 0.17 um "
+                        "(li.3) to the stub of pin A on column 0; keep a column between them or put one on other "
+                        "tracks"));
+
+    Cell source = load_cell(path("tests/cases/pin_on_source.sym"));
+    for (const Template* tmpl : {&t272, &t333})
+        CHECK_THAT(error_of([&] { place(*tmpl, source); }),
+                   ContainsSubstring("pin_on_source.sym:4: pin A: its stub on column -0.5, tracks 1 to "));
+
+    // every contact of sb stays free, and the stubs still wall it in
+    Cell walled = load_cell(path("tests/cases/pin_walls_in.sym"));
+    CHECK_NOTHROW(place(t333, walled));
+    Built built;
+    CHECK_THAT(error_of([&] { build(t333, walled, built); }),
+               EndsWith("pin_walls_in.sym:12: pin A1: its stub on column 2.5, tracks 1 to 3, with the stub of pin S, "
+                        "with the stub of pin Y, cuts the diffusion of sb at column 0.5 off from the rest of net sb; "
+                        "move the pin or put it on another track"));
+}
+
+// X on a - s - b - c, with s a fixed node of Y: the smaller part is the victim, whichever terminal comes first
+TEST_CASE("a net cut off by fixed nodes names its smaller part, in either order of terminals") {
+    Chain chain(4);
+    const Grid& grid = chain.grid;
+    VertexId a = chain.nodes[0], stub = chain.nodes[1], b = chain.nodes[2], c = chain.nodes[3];
+    NetSpec y;
+    y.name = "Y";
+    y.terminals = {{stub}};
+    y.fixed = {stub};
+    NetSpec x;
+    x.name = "X";
+
+    x.terminals = {{a}, {b}, {c}};
+    std::vector<CutOff> cut = cut_off_terminals(grid, {y, x}, {});
+    CHECK(cut[0].missed.empty());
+    CHECK(cut[1].missed == std::vector<size_t>{1, 2});
+    CHECK(cut[1].victim == 0);
+    CHECK(cut[1].walls == std::vector<VertexId>{stub});
+
+    x.terminals = {{c}, {b}, {a}};
+    cut = cut_off_terminals(grid, {y, x}, {});
+    CHECK(cut[1].missed == std::vector<size_t>{2});
+    CHECK(cut[1].victim == 2);
+    CHECK(cut[1].walls == std::vector<VertexId>{stub});
+
+    // b blocked as well: a alone on one side, c alone on the other, and the first of equals is the victim
+    x.terminals = {{a}, {c}};
+    cut = cut_off_terminals(grid, {y, x}, {b});
+    CHECK(cut[1].missed == std::vector<size_t>{1});
+    CHECK(cut[1].victim == 0);
+
+    // joined without the stub
+    y.fixed.clear();
+    x.terminals = {{a}, {b}, {c}};
+    cut = cut_off_terminals(grid, {y, x}, {});
+    CHECK(cut[1].missed.empty());
+}
+
 // Two li1 terminals of X joined only through the stub of pin Y
 TEST_CASE("a net with no path at all names what walls it in, with KUDU_DEBUG set as well") {
-    Placement placement;
-    placement.half_columns = 4;
-    Grid grid;
-    grid.placement = &placement;
-    Graph& g = grid.graph;
-    VertexId a = boost::add_vertex(Node{Layer::Li, 0, 0, 0, 0, -1}, g);
-    VertexId stub = boost::add_vertex(Node{Layer::Li, 1, 0, 92, 0, -1}, g);
-    VertexId b = boost::add_vertex(Node{Layer::Li, 2, 0, 184, 0, -1}, g);
-    boost::add_edge(a, stub, Link{92, false}, g);
-    boost::add_edge(stub, b, Link{92, false}, g);
-    finish(grid);
+    Chain chain(3);
+    const Grid& grid = chain.grid;
+    VertexId a = chain.nodes[0], stub = chain.nodes[1], b = chain.nodes[2];
     NetSpec x;
     x.name = "X";
     x.terminals = {{a}, {b}};
@@ -317,7 +435,92 @@ TEST_CASE("a net with no path at all names what walls it in, with KUDU_DEBUG set
             CHECK(error.net() == "X");
             CHECK(std::string(error.what()) ==
                   "net X has no path at all: its li1 at column 2, track 0 is walled in by the stub of pin Y");
+            // what KUDU_DEBUG draws its map from: the pass that found no path, with Y on its stub
+            REQUIRE(error.partial().owner.size() == boost::num_vertices(grid.graph));
+            CHECK(error.partial().owner[stub] == 0);
+            CHECK(error.partial().passes_used == 1);
         }
         unsetenv("KUDU_DEBUG");
     }
 }
+
+TEST_CASE("unit_pin_half builds on both templates, with a stub on its diffusion column and one from its own track") {
+    Cell cell = load_cell(path("tests/cases/unit_pin_half.sym"));
+    for (const char* name : {"t272", "t333"}) {
+        Template tmpl = load_template(path(std::string("templates/") + name + ".toml"));
+        Built built;
+        INFO(name);
+        REQUIRE_NOTHROW(build(tmpl, cell, built));
+        routed_nodes(built.nets, built.routing);
+        CHECK(shared_nodes(built.routing) == 0);
+
+        // A on gate column 2 from track 1, Y on diffusion column 3.5 from the template's first pin track
+        const std::vector<PinStub>& pins = built.placement.pins;
+        REQUIRE(pins.size() == 2);
+        CHECK(pins[0].net == "A");
+        CHECK(pins[0].column == 2 * tmpl.edge_sites + 1 + 4);
+        CHECK(pins[0].tracks.front() == 1);
+        CHECK(pins[1].net == "Y");
+        CHECK(pins[1].column == 2 * tmpl.edge_sites + 1 + 7);
+        CHECK(pins[1].tracks.front() == tmpl.pin_first_track);
+        for (const PinStub& stub : pins)
+            for (int track : stub.tracks) {
+                int owner = built.routing.owner[built.grid.at(Layer::Li, stub.column, track)];
+                REQUIRE(owner >= 0);
+                CHECK(built.nets[owner].name == stub.net);
+            }
+    }
+}
+
+// Known misses: cases that the unit tests place but that do not build. Each must keep failing with exactly its
+// present message, so that a change in how or where it fails shows here.
+//  - unit_split_boxed and split_no_room are written to be refused by column on t272. On t333 their split columns
+//    stack, and then the stub of a pin placed for t272 cuts off a gate.
+//  - unit_order is an input case. Its default order puts the stub of Y on the diffusion column next to the gate
+//    of A, which leaves A no poly contact on t333. The next test covers t272.
+TEST_CASE("placed cases that do not build are refused with their present message on both templates") {
+    const std::tuple<const char*, const char*, const char*> misses[] = {
+        {"unit_split_boxed", "t272",
+         "unit_split_boxed.sym:89: columns: gate column 1: the contacts of A and B do not stack between the rows, "
+         "and no free gate column beside it takes a jog"},
+        {"unit_split_boxed", "t333",
+         "unit_split_boxed.sym:19: pin Y: its stub on column 0.5, tracks 3 to 5, leaves the gate of C at column 0 "
+         "with no poly contact; move the pin or put it on another track"},
+        {"split_no_room", "t272",
+         "split_no_room.sym:131: columns: gate column 1: the contacts of sb and S do not stack between the rows, "
+         "and no free gate column beside it takes a jog"},
+        {"split_no_room", "t333",
+         "split_no_room.sym:20: pin Z: its stub on column 1.5, tracks 1 to 3, leaves the gate of sb at column 1 "
+         "with no poly contact; move the pin or put it on another track"},
+        {"unit_order", "t333",
+         "unit_order.sym:9: pin Y: its stub on column 0.5, tracks 3 to 5, leaves the gate of A at column 0 with no "
+         "poly contact; move the pin or put it on another track"},
+    };
+    for (const auto& [file, name, text] : misses) {
+        Template tmpl = load_template(path(std::string("templates/") + name + ".toml"));
+        Cell cell = load_cell(path(std::string("tests/cases/") + file + ".sym"));
+        Built built;
+        INFO(file << " on " << name);
+        CHECK_THAT(error_of([&] { build(tmpl, cell, built); }), EndsWith(std::string("/") + text));
+    }
+}
+
+// The t272 order of unit_order puts the stub of A on the gate column from track 2, diagonally beside the single
+// N contact row of VGND and Y. Neither licon has li.5 above and below, and the two, one gate pitch apart, cannot
+// both take it left and right. The router used to find that only after every pass of every schedule, and named
+// VGND.
+TEST_CASE("a stub that leaves two neighbouring licons only their enclosure left and right is refused by pin") {
+    Template tmpl = load_template(path("templates/t272.toml"));
+    Cell cell = load_cell(path("tests/cases/unit_order.sym")).for_template("t272");
+    CHECK_THAT(error_of([&] { place(tmpl, cell); }),
+               EndsWith("unit_order.sym:41: columns.t272.pins.A: its stub on column 1, tracks 2 to 3, leaves the "
+                        "licons of VGND at column 0.5 and Y at column 1.5 only their li.5 enclosure left and right, "
+                        "where the two meet; move the pin or put it on another track"));
+
+    // one track higher, both licons keep their enclosure above and below
+    cell.pins[0].track = 3;
+    Placement placement = place(tmpl, cell);
+    REQUIRE(placement.gates.size() == 1);
+    CHECK(placement.gates[0].column == 5);
+}
+

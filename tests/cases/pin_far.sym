@@ -1,0 +1,36 @@
+# Inverter whose output column is far outside the cell
+name = "pin_far"
+
+[[pin]]
+name = "A"
+direction = "input"
+column = 0
+
+[[pin]]
+name = "Y"
+direction = "output"
+column = 12000
+
+[[device]]
+name = "MN"
+type = "nfet"
+w = 0.52
+l = 0.15
+fingers = 1
+d = "Y"
+g = "A"
+s = "VGND"
+
+[[device]]
+name = "MP"
+type = "pfet"
+w = 0.79
+l = 0.15
+fingers = 1
+d = "Y"
+g = "A"
+s = "VPWR"
+
+[columns]
+p = ["MP"]
+n = ["MN"]

@@ -1,0 +1,41 @@
+# An inverter whose t272 order moves its input past the right edge site
+name = "unit_order_far"
+
+[[pin]]
+name = "A"
+direction = "input"
+column = 0
+
+[[pin]]
+name = "Y"
+direction = "output"
+column = 1
+
+[[device]]
+name = "MN"
+type = "nfet"
+w = 0.52
+l = 0.15
+fingers = 1
+d = "Y"
+g = "A"
+s = "VGND"
+
+[[device]]
+name = "MP"
+type = "pfet"
+w = 0.79
+l = 0.15
+fingers = 1
+d = "Y"
+g = "A"
+s = "VPWR"
+
+[columns]
+p = ["MP"]
+n = ["MN"]
+
+[columns.t272]
+p = ["-", "MP"]
+n = ["-", "MN"]
+pins = { A = 2.5 }
