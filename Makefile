@@ -164,7 +164,7 @@ build/doc/clock_report.rst: $(CLOCK_ROWS)
 unit-tests: $(TESTS)
 	ctest --test-dir build/tool --output-on-failure --no-tests=error -j "$$(nproc)" 2>&1 | tee build/tool/ctest.log
 	mkdir -p build/char
-	$(PYTHON) -m pytest tests/char -q -p no:cacheprovider 2>&1 | tee build/char/pytest.log
+	$(PYTHON) -m pytest tests/char tests/layout -q -p no:cacheprovider 2>&1 | tee build/char/pytest.log
 
 # Each run keeps its log and verdict line beside signoff's own folder.
 define signoff_rule

@@ -51,13 +51,17 @@ def test_one_missing_cell_is_found():
     assert differences(lists) == ["char/cells.toml: ['tap_1'] differ from Makefile CELLS"]
 
 
-@pytest.mark.parametrize("read", [
-    lambda: makefile_cells("TEMPLATES := t272 t333\n"),
-    lambda: makefile_cells("CELLS ?=\n"),
-    lambda: library_cells('[library]\ncells = ["kudu_t333__inv_1"\n', "t333"),
-    lambda: library_cells('[library]\ncells = ["kudu_t272__inv_1"]\n', "t333"),
-    lambda: library_cells('[library]\nlayout = "build/t333/{cell}.mag"\n', "t333"),
+# A reader that fails for the wrong reason (a typo raising KeyError, say) must not pass
+@pytest.mark.parametrize("read, error, message", [
+    (lambda: makefile_cells("TEMPLATES := t272 t333\n"), ValueError, r"^the Makefile sets no CELLS$"),
+    (lambda: makefile_cells("CELLS ?=\n"), ValueError, r"^the Makefile sets no CELLS$"),
+    (lambda: library_cells('[library]\ncells = ["kudu_t333__inv_1"\n', "t333"), tomllib.TOMLDecodeError,
+     r"^Unclosed array"),
+    (lambda: library_cells('[library]\ncells = ["kudu_t272__inv_1"]\n', "t333"), ValueError,
+     r"^a cell of \['kudu_t272__inv_1'\] lacks the prefix kudu_t333__$"),
+    (lambda: library_cells('[library]\nlayout = "build/t333/{cell}.mag"\n', "t333"), KeyError, r"^'cells'$"),
 ], ids=["no CELLS", "empty CELLS", "garbled TOML", "other template", "no cells"])
-def test_bad_input_fails(read):
-    with pytest.raises((ValueError, KeyError)):
+def test_bad_input_fails(read, error, message):
+    with pytest.raises(error, match=message) as raised:
         read()
+    assert type(raised.value) is error

@@ -7,6 +7,7 @@ import concurrent.futures
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tomllib
@@ -14,13 +15,11 @@ import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
 
+# The verdict tests import this file without KLayout, so a missing klayout.db stops main(), not the import.
 try:
     import klayout.db as kdb
 except ImportError:
-    other = os.environ.get("PYTHON_EXE", "")
-    if other and os.path.realpath(other) != os.path.realpath(sys.executable):
-        os.execv(other, [other] + sys.argv)
-    sys.exit("check_cases.py: cannot import klayout.db (set PYTHON_EXE to a python that has it)")
+    kdb = None
 
 CASES = [
     ("three_gates", "t272"),
@@ -69,19 +68,24 @@ DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2"
 # Neighbouring contacted gates of different nets, which must stand at different heights
 STAGGERED_CASES = {("three_gates", "t272")}
 
-# Cases that the generator cannot route yet. They still run, so a fix shows up as a pass.
+# Cases that the generator cannot route yet, each with the pattern that the last line of the tool's output must
+# match in full once the "CELL.sym: " in front is removed. They still run, so a fix shows up as a pass, and any
+# other failure of these cases is a FAIL.
+UNROUTED = r"net \S+ is left unrouted after 200 passes \(\d+ nodes in conflict\) in the last of 6 cost schedules"
 KNOWN_MISSES = {
-    ("tg_latch", "t272"): "its two split transmission gates share m1, so they stand side by side, "
-                          "and the 2.72 um row has no room to route them, with 4 sites added as well",
-    ("narrow_invchain", "t272"): "left unrouted by every cost schedule, and its only free columns are at its right "
-                                 "end, so it has no break to widen",
-    ("narrow_and2", "t272"): "left unrouted by every cost schedule, and its only free columns are at its right "
-                             "end, so it has no break to widen",
-    ("fresh_dlat", "t333"): "left unrouted by every cost schedule, with 4 sites added as well, although the same "
-                            "latch routes as half of tgdff_1 in tgdff_1's t272 order",
-    # Flops of 28 and 30 devices written once, in the paired style of tgdff_1's t272 order. Each takes 4 to 7
+    # Its two split transmission gates share m1, so they stand side by side, and the 2.72 um row has no room to
+    # route them, with 4 sites added as well.
+    ("tg_latch", "t272"): UNROUTED + r", with 4 site\(s\) added",
+    # Left unrouted by every cost schedule, and its only free columns are at its right end, so it has no break
+    # to widen.
+    ("narrow_invchain", "t272"): UNROUTED,
+    ("narrow_and2", "t272"): UNROUTED,
+    # Left unrouted by every cost schedule, with 4 sites added as well, although the same latch routes as half
+    # of tgdff_1 in tgdff_1's t272 order.
+    ("fresh_dlat", "t333"): UNROUTED + r", with 4 site\(s\) added",
+    # Flops of 28 and 30 devices written once, in the paired style of tgdff_1's t272 order. Each takes 3 to 6
     # CPU minutes to fail, so they stay out of CASES and are run by naming them (fresh_dfrtp:t333).
-    **{(flop, template): "left unrouted by every cost schedule, with 4 sites added as well"
+    **{(flop, template): UNROUTED + r", with 4 site\(s\) added"
        for flop in ("fresh_dfrtp", "fresh_dfstp", "fresh_sdff") for template in ("t272", "t333")},
 }
 
@@ -92,8 +96,21 @@ STANDARDC = (81, 4)
 SENTINEL_RULES = ("poly.2", "li.3", "m1.2", "li_OFFGRID")
 
 
+# Failures by outcome, of which only "tool error" can be a known miss
 class CaseError(Exception):
-    pass
+    outcome = "error"
+
+
+class MissingError(CaseError):
+    outcome = "missing"
+
+
+class SignalError(CaseError):
+    outcome = "signal"
+
+
+class ToolError(CaseError):
+    outcome = "tool error"
 
 
 def run(command, log, cwd=None, env=None):
@@ -102,10 +119,54 @@ def run(command, log, cwd=None, env=None):
             result = subprocess.run(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
                                     stdout=handle, stderr=subprocess.STDOUT)
     except OSError as error:
-        raise CaseError(f"{command[0]} could not run: {error}")
+        raise MissingError(f"{command[0]} could not run: {error}")
+    name = Path(command[0]).name
+    if result.returncode < 0:
+        raise SignalError(f"{name} was killed by {signal_name(-result.returncode)}, see {log}")
     if result.returncode != 0:
-        raise CaseError(f"{Path(command[0]).name} exited {result.returncode}, see {log}")
+        raise CaseError(f"{name} exited {result.returncode}, see {log}")
     return Path(log).read_text(errors="replace")
+
+
+def signal_name(number):
+    try:
+        return signal.Signals(number).name
+    except ValueError:
+        return f"signal {number}"
+
+
+# The generator's own reason for stopping is the last line it printed
+def tool_reason(log, sym):
+    lines = [line for line in Path(log).read_text(errors="replace").splitlines() if line.strip()]
+    reason = lines[-1].strip() if lines else "no message"
+    return reason.removeprefix(f"{sym}: ")
+
+
+def miss_pattern(expected):
+    if not isinstance(expected, str) or not expected.strip():
+        raise ValueError(f"KNOWN_MISSES entry {expected!r} is not a pattern")
+    try:
+        return re.compile(expected)
+    except re.error as error:
+        raise ValueError(f"KNOWN_MISSES entry {expected!r} does not compile: {error}")
+
+
+# Verdict and the rest of its line for one case, where expected is None unless the case is a known miss
+def classify(outcome, error, expected):
+    if expected is None:
+        if outcome == "pass":
+            return "PASS", ""
+        return "FAIL", error if outcome == "error" else f"{outcome}: {error}"
+
+    try:
+        pattern = miss_pattern(expected)
+    except ValueError as problem:
+        return "FAIL", f"{problem}, and the case came out {outcome}: {error or 'no message'}"
+    if outcome == "pass":
+        return "PASS", "(a known miss that now passes: take it off KNOWN_MISSES)"
+    if outcome == "tool error" and pattern.fullmatch(error):
+        return "MISS", f"expected {expected}\n  got {error}"
+    return "FAIL", f"expected the tool to stop with {expected}\n  got {outcome}: {error}"
 
 
 def um(value):
@@ -135,7 +196,7 @@ class Checker:
             if not path.is_file():
                 missing.append(str(path))
         if missing:
-            raise CaseError("missing " + ", ".join(missing))
+            raise MissingError("missing " + ", ".join(missing))
 
     def magic(self, script, log, cwd, env=None):
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(self.magicrc), str(script)]
@@ -151,8 +212,13 @@ class Checker:
         cell = f"kudu_{template}__{Path(sym).stem}"
         log = folder / f"{cell}.tool.log"
         self.built[key] = None
-        run([str(self.tool), "--template", f"templates/{template}.toml", "--cell", sym,
-             "--out", str(folder)], log)
+        try:
+            run([str(self.tool), "--template", f"templates/{template}.toml", "--cell", sym,
+                 "--out", str(folder)], log)
+        except (MissingError, SignalError):
+            raise
+        except CaseError:
+            raise ToolError(tool_reason(log, sym))
         mag = folder / f"{cell}.mag"
         if not mag.is_file():
             raise CaseError(f"{mag} was not written")
@@ -429,7 +495,10 @@ class Checker:
 
     def check(self, case, template):
         self.require_setup()
-        tap = self.build_cell("cells/tap_1.sym", template)
+        try:
+            tap = self.build_cell("cells/tap_1.sym", template)
+        except ToolError as error:
+            raise CaseError(f"cells/tap_1.sym did not build: {error}")
         sym = case if case.endswith(".sym") else f"tests/cases/{case}.sym"
         cell = self.build_cell(sym, template)
         case = Path(sym).stem
@@ -473,13 +542,19 @@ def check_one(tool, out, case, template):
     try:
         checker.check(case, template)
     except CaseError as error:
-        return "error", str(error), checker.notes
+        return error.outcome, str(error), checker.notes
     except Exception as error:
         return "crash", f"checker error {type(error).__name__}: {error}", checker.notes
     return "pass", "", checker.notes
 
 
 def main():
+    if kdb is None:
+        other = os.environ.get("PYTHON_EXE", "")
+        if other and os.path.realpath(other) != os.path.realpath(sys.executable):
+            os.execv(other, [other] + sys.argv)
+        sys.exit("check_cases.py: cannot import klayout.db (set PYTHON_EXE to a python that has it)")
+
     parser = argparse.ArgumentParser(description="Kit DRC and device checks on the layout cases")
     parser.add_argument("--tool", required=True, type=Path, help="kudu-shift executable")
     parser.add_argument("--out", required=True, type=Path, help="output folder")
@@ -510,16 +585,15 @@ def main():
                 outcome, error, notes = "crash", f"worker error {type(error).__name__}: {error}", []
             for note in notes:
                 print(note)
-            if outcome == "error" and miss:
+            verdict, detail = classify(outcome, error, miss)
+            if verdict == "MISS":
                 missed += 1
-                print(f"MISS {case} {template}: {miss}\n  {case} {template}: {error}", flush=True)
-            elif outcome != "pass":
+            elif verdict == "FAIL":
                 failed += 1
-                print(f"FAIL {case} {template}: {error}", flush=True)
             else:
                 passed += 1
-                note = " (a known miss that now passes: take it off KNOWN_MISSES)" if miss else ""
-                print(f"PASS {case} {template}{note}", flush=True)
+            separator = " " if verdict == "PASS" else ": "
+            print(f"{verdict} {case} {template}" + (separator + detail if detail else ""), flush=True)
 
     print(f"{passed} passed, {failed} failed, {missed} known misses")
     return 1 if failed else 0

@@ -153,7 +153,15 @@ TEST_CASE("met1 tracks blocked counts the tracks that owned met1 and mcon nodes 
     CHECK(met1_tracks_blocked(grid, routing) == 2);
     routing.owner[mcon_4] = 2;
     CHECK(met1_tracks_blocked(grid, routing) == 3);
-    CHECK(routing.owner[met1_5] == -1);
+
+    // met1 on track 5 has stood in the graph all along and counts only once a net owns it
+    routing.owner[met1_5] = 3;
+    CHECK(met1_tracks_blocked(grid, routing) == 4);
+    routing.owner[li_2] = -1;
+    routing.owner[met1_3] = -1;
+    CHECK(met1_tracks_blocked(grid, routing) == 4);
+    routing.owner[mcon_3] = -1;
+    CHECK(met1_tracks_blocked(grid, routing) == 3);
 }
 
 TEST_CASE("closer_than measures corner to corner and a gap of exactly the spacing is legal") {

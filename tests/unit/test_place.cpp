@@ -112,11 +112,19 @@ bool covered(const Rect& target, const std::vector<Rect>& shapes) {
     return rest.empty();
 }
 
-// What a poly contact option breaks of licon.14, licon.9 with psdm.5a, poly.4, licon.8, licon.8a and li.5,
-// one line each; own is the strip that the option's poly grows out of, if any
-std::vector<std::string> contact_problems(const Template& tmpl, const std::vector<Strip>& strips, const Strip* own,
-                                          const ContactOption& option) {
+const Strip* own_strip(const Placement& placement, const GatePart& part) {
+    if (part.whole) return nullptr;
+    for (const Gate& gate : placement.gates)
+        if (gate.column == part.column) return part.row == DeviceType::Nfet ? gate.n_strip : gate.p_strip;
+    return nullptr;
+}
+
+// What a poly contact option of one part breaks of licon.14, licon.9 with psdm.5a, poly.4, poly.2 to the gates
+// of the other parts, licon.8, licon.8a and li.5, and of the room at the cell side, one line each
+std::vector<std::string> contact_problems(const Placement& placement, size_t index, const ContactOption& option) {
+    const Template& tmpl = *placement.tmpl;
     const LayerRules& rules = tmpl.rules;
+    const Strip* own = own_strip(placement, placement.parts[index]);
     std::vector<std::string> problems;
     const Rect& licon = option.shape.licon;
     if (licon.width() != rules.licon || licon.height() != rules.licon) problems.push_back("licon size");
@@ -127,7 +135,7 @@ std::vector<std::string> contact_problems(const Template& tmpl, const std::vecto
     const std::vector<Rect>& poly = option.shape.poly;
     if (std::find(poly.begin(), poly.end(), pad) == poly.end()) problems.push_back("no pad of the option's size");
 
-    for (const Strip& strip : strips) {
+    for (const Strip& strip : placement.strips) {
         bool n_row = strip.row == DeviceType::Nfet;
         Coord space = n_row ? rules.poly_contact_diff_space
                             : std::max(rules.poly_contact_diff_space, rules.poly_contact_pdiff_space);
@@ -140,6 +148,29 @@ std::vector<std::string> contact_problems(const Template& tmpl, const std::vecto
             if (!grows_out && !apart(piece, strip.area, rules.poly_diff_space))
                 problems.push_back("joining poly near diffusion");
         }
+    }
+
+    // poly.2 to the gates of the other parts, the other half of a split column included
+    for (size_t other = 0; other < placement.parts.size(); ++other) {
+        if (other == index) continue;
+        bool near = false;
+        for (const Rect& piece : poly)
+            for (const Rect& gate : placement.parts[other].poly) near = near || !apart(piece, gate, rules.poly_space);
+        if (near) problems.push_back("poly near the gate of " + placement.parts[other].net);
+    }
+
+    // A neighbouring cell, mirrored or not, keeps the same margin at its side, so each side takes half a
+    // spacing. li1 also keeps li.3 from both rails.
+    auto margin = [&](const Rect& r) { return 2 * std::min(r.x1, placement.width - r.x2); };
+    for (const Rect& piece : poly)
+        if (margin(piece) < rules.poly_space) problems.push_back("poly within half of poly.2 of the cell side");
+    Coord rail = tmpl.rail_li_width / 2;
+    Rect vgnd{0, -rail, placement.width, rail};
+    Rect vpwr{0, tmpl.height - rail, placement.width, tmpl.height + rail};
+    for (const Rect& piece : option.shape.li) {
+        if (margin(piece) < rules.li_space) problems.push_back("li1 within half of li.3 of the cell side");
+        if (!apart(piece, vgnd, rules.li_space) || !apart(piece, vpwr, rules.li_space))
+            problems.push_back("li1 near a rail");
     }
 
     // licon.8 all round and licon.8a on two opposite sides
@@ -157,11 +188,34 @@ std::vector<std::string> contact_problems(const Template& tmpl, const std::vecto
     return problems;
 }
 
-const Strip* own_strip(const Placement& placement, const GatePart& part) {
-    if (part.whole) return nullptr;
-    for (const Gate& gate : placement.gates)
-        if (gate.column == part.column) return part.row == DeviceType::Nfet ? gate.n_strip : gate.p_strip;
-    return nullptr;
+// Least gaps from the poly contact options of a placement, squared as distance_squared gives them: licon to N and
+// to P diffusion, poly to the gates of other parts, and joining poly to diffusion that it does not grow out of
+struct Gaps {
+    Coord n_licon = -1, p_licon = -1, poly = -1, joining = -1;
+};
+
+Gaps least_gaps(const Placement& placement) {
+    Gaps least;
+    auto keep = [](Coord& gap, Coord value) { gap = gap < 0 ? value : std::min(gap, value); };
+    for (size_t index = 0; index < placement.parts.size(); ++index) {
+        const Strip* own = own_strip(placement, placement.parts[index]);
+        for (const ContactOption& option : placement.parts[index].options) {
+            const std::vector<Rect>& poly = option.shape.poly;
+            for (const Strip& strip : placement.strips) {
+                keep(strip.row == DeviceType::Nfet ? least.n_licon : least.p_licon,
+                     distance_squared(option.shape.licon, strip.area));
+                // the pad comes last, and the first piece grows out of the part's own strip
+                for (size_t i = 0; i + 1 < poly.size(); ++i)
+                    if (i > 0 || &strip != own) keep(least.joining, distance_squared(poly[i], strip.area));
+            }
+            for (size_t other = 0; other < placement.parts.size(); ++other)
+                if (other != index)
+                    for (const Rect& piece : poly)
+                        for (const Rect& gate : placement.parts[other].poly)
+                            keep(least.poly, distance_squared(piece, gate));
+        }
+    }
+    return least;
 }
 
 // The poly contact that the routing gives each part, one per part
@@ -363,65 +417,80 @@ TEST_CASE("split columns stack on t333, where the rows stand further apart") {
                                  "gate of C at column 0 with no poly contact"));
 }
 
-TEST_CASE("the rule checks of poly contact options catch one unit past each limit") {
+// Placement tries every contact height one unit apart and moves pads off the gate as far as poly.2 allows, so on
+// t272 some option of tgdff_1 stands exactly at licon.14 from an N strip, at licon.9 with psdm.5a from a P strip
+// and at poly.2 from the next gate, and a jog of unit_split_jog runs exactly at poly.4. With the rule one unit
+// wider, an option left where it was would be one unit past the limit, so placement must move every such option
+// by that unit. The rule is changed in the loaded template, because load_template refuses licon.14 one unit
+// wider on t272, where no contact would then fit between the widest strips.
+TEST_CASE("placement puts poly contact options exactly at each limit, and one unit more on the rule moves them") {
+    struct Limit {
+        const char* cell;
+        const char* key;
+        Coord LayerRules::*rule;
+        Coord Gaps::*gap;
+    };
+    const Limit limits[] = {
+        {"cells/tgdff_1.sym", "poly_contact_diff_space", &LayerRules::poly_contact_diff_space, &Gaps::n_licon},
+        {"cells/tgdff_1.sym", "poly_contact_pdiff_space", &LayerRules::poly_contact_pdiff_space, &Gaps::p_licon},
+        {"cells/tgdff_1.sym", "poly_space", &LayerRules::poly_space, &Gaps::poly},
+        {"tests/cases/unit_split_jog.sym", "poly_diff_space", &LayerRules::poly_diff_space, &Gaps::joining},
+    };
     Template tmpl = load("t272");
-    const LayerRules& rules = tmpl.rules;
-    Coord p_space = std::max(rules.poly_contact_diff_space, rules.poly_contact_pdiff_space);
-    CHECK(to_um(p_space) == 0.235);
+    // the P limit is Magic's 0.235, so the P gap below also shows that licon.14 alone does not decide it
+    CHECK(tmpl.rules.poly_contact_pdiff_space > tmpl.rules.poly_contact_diff_space);
 
-    // an upright contact at x 0 with its li1 above and below, between an N strip ending at 0 and a P strip
-    auto contact = [&](Coord y, Coord li_reach) {
-        ContactOption option{1, 0, y, 1, false, false, {}};
-        option.shape.licon = centred(0, y, rules.licon, rules.licon);
-        option.shape.poly = {centred(0, y, tmpl.poly_pad_width(), tmpl.poly_pad_height())};
-        option.shape.li = {centred(0, y, rules.licon, rules.licon + 2 * li_reach)};
-        return option;
-    };
-    Coord low = rules.licon / 2 + rules.poly_contact_diff_space;
-    auto strips = [&](Coord p_bottom) {
-        Strip n{DeviceType::Nfet, 1, 1, -100, 0, Rect{-200, -100, 200, 0}, {}, {}};
-        Strip p{DeviceType::Pfet, 1, 1, p_bottom, p_bottom + 100, Rect{-200, p_bottom, 200, p_bottom + 100}, {}, {}};
-        return std::vector<Strip>{n, p};
-    };
-    Coord p_at = low + rules.licon / 2 + p_space;
-    Coord li = rules.li_licon_enclosure_one;
+    for (const Limit& limit : limits) {
+        INFO(limit.key << " on " << limit.cell);
+        Cell cell = load_cell(path(limit.cell)).for_template("t272");
+        Coord space = tmpl.rules.*limit.rule;
+        CHECK(least_gaps(place(tmpl, cell)).*limit.gap == space * space);
 
-    CHECK(contact_problems(tmpl, strips(p_at), nullptr, contact(low, li)).empty());
-    CHECK(contact_problems(tmpl, strips(p_at), nullptr, contact(low - 1, li)) ==
-          std::vector<std::string>{"licon near N diffusion"});
-    CHECK(contact_problems(tmpl, strips(p_at - 1), nullptr, contact(low, li)) ==
-          std::vector<std::string>{"licon near P diffusion"});
-    CHECK(contact_problems(tmpl, strips(p_at), nullptr, contact(low, li - 1)) ==
-          std::vector<std::string>{"li1 leaves the licon without li.5 on two opposite sides"});
-
-    // the P spacing is Magic's 0.235, which a licon.14 check alone would pass
-    ContactOption at_licon14 = contact(low, li);
-    std::vector<Strip> close_p = strips(low + rules.licon / 2 + rules.poly_contact_diff_space);
-    CHECK(contact_problems(tmpl, close_p, nullptr, at_licon14) == std::vector<std::string>{"licon near P diffusion"});
+        Template wider = tmpl;
+        wider.rules.*limit.rule = space + 1;
+        CHECK(least_gaps(place(wider, cell)).*limit.gap == (space + 1) * (space + 1));
+    }
 }
 
 TEST_CASE("every poly contact option of tgdff_1 keeps its rules, and split halves keep poly.2") {
-    int split_columns = 0;
-    for (const char* name : {"t272", "t333"}) {
-        Template tmpl = load(name);
-        Cell cell = load_cell(path("cells/tgdff_1.sym")).for_template(name);
-        Placement placement = place(tmpl, cell);
+    auto check_options = [](const Placement& placement, const std::string& name) {
         int options = 0;
-        for (const GatePart& part : placement.parts) {
-            const Strip* own = own_strip(placement, part);
+        for (size_t index = 0; index < placement.parts.size(); ++index) {
+            const GatePart& part = placement.parts[index];
             for (const ContactOption& option : part.options) {
-                std::vector<std::string> problems = contact_problems(tmpl, placement.strips, own, option);
+                std::vector<std::string> problems = contact_problems(placement, index, option);
                 INFO(name << " " << part.net << " column " << part.column << " option at " << um(option.x) << " "
-                          << um(option.y) << (option.turned ? " turned" : ""));
+                          << um(option.y) << (option.turned ? " turned" : "") << (option.across ? " across" : ""));
                 CHECK(problems == std::vector<std::string>{});
                 ++options;
             }
         }
         INFO(name);
         CHECK(options > 0);
+    };
+    for (const char* name : {"t272", "t333"}) {
+        Template tmpl = load(name);
+        Cell cell = load_cell(path("cells/tgdff_1.sym")).for_template(name);
+        check_options(place(tmpl, cell), name);
     }
 
+    // The edge sites keep every option well inside the cell. Without them, which load_template never allows, the
+    // first gate of tgdff_1 on t272 stands half a site from the cell side, and some pad comes closer to it than
+    // poly.2, so the half spacing at the side decides which options placement keeps.
+    Template near_side = load("t272");
+    near_side.edge_sites = 0;
+    Cell cell = load_cell(path("cells/tgdff_1.sym")).for_template("t272");
+    Placement placement = place(near_side, cell);
+    check_options(placement, "t272 without edge sites");
+    Coord nearest = placement.width;
+    for (const GatePart& part : placement.parts)
+        for (const ContactOption& option : part.options)
+            for (const Rect& piece : option.shape.poly)
+                nearest = std::min({nearest, piece.x1, placement.width - piece.x2});
+    CHECK(nearest < near_side.rules.poly_space);
+
     // the halves that the routing picks, on every routed cell with a split column
+    int split_columns = 0;
     const std::pair<const char*, const char*> routed[] = {
         {"t333", "cells/tgdff_1.sym"},
         {"t272", "tests/cases/unit_split_stack.sym"},

@@ -1,0 +1,115 @@
+import importlib.util
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("check_cases", Path(__file__).with_name("check_cases.py"))
+check_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(check_cases)
+classify = check_cases.classify
+
+UNROUTED = ("net s3 is left unrouted after 200 passes (35 nodes in conflict) in the last of 6 cost schedules, "
+            "with 4 site(s) added")
+EXPECTED = check_cases.KNOWN_MISSES[("fresh_dfrtp", "t272")]
+
+
+def test_expected_message_is_a_miss():
+    verdict, detail = classify("tool error", UNROUTED, EXPECTED)
+    assert verdict == "MISS"
+    assert EXPECTED in detail and UNROUTED in detail
+
+
+@pytest.mark.parametrize("message", [
+    "net s3 is left unrouted after 200 passes (35 nodes in conflict) in the last of 6 cost schedules",
+    "the drawing refuses net s3 at x 1.2 um",
+    UNROUTED + " and more",
+    "",
+], ids=["no sites added", "other reason", "trailing text", "empty"])
+def test_other_message_fails(message):
+    verdict, detail = classify("tool error", message, EXPECTED)
+    assert verdict == "FAIL"
+    assert f"expected the tool to stop with {EXPECTED}" in detail
+    assert f"got tool error: {message}" in detail
+
+
+@pytest.mark.parametrize("outcome, message", [
+    ("signal", "kudu-shift was killed by SIGSEGV, see x.tool.log"),
+    ("crash", "checker error KeyError: 'w'"),
+    ("missing", "missing magic, netgen"),
+    ("error", "klayout m1.2 x2"),
+    ("error", UNROUTED),
+], ids=["signal", "crash", "missing tool", "DRC after a build", "tool message from another step"])
+def test_known_miss_fails_any_other_way(outcome, message):
+    verdict, detail = classify(outcome, message, EXPECTED)
+    assert verdict == "FAIL"
+    assert f"got {outcome}: {message}" in detail
+
+
+def test_known_miss_that_passes():
+    assert classify("pass", "", EXPECTED) == \
+        ("PASS", "(a known miss that now passes: take it off KNOWN_MISSES)")
+
+
+@pytest.mark.parametrize("outcome, message", [
+    ("pass", ""),
+    ("tool error", UNROUTED),
+])
+@pytest.mark.parametrize("expected", ["", "   ", "net (s3", 3], ids=["empty", "blank", "garbled", "number"])
+def test_bad_entry_fails(expected, outcome, message):
+    verdict, detail = classify(outcome, message, expected)
+    assert verdict == "FAIL"
+    assert detail.startswith(f"KNOWN_MISSES entry {expected!r}")
+
+
+def test_ordinary_cases():
+    assert classify("pass", "", None) == ("PASS", "")
+    assert classify("error", "klayout m1.2 x2", None) == ("FAIL", "klayout m1.2 x2")
+    assert classify("tool error", UNROUTED, None) == ("FAIL", f"tool error: {UNROUTED}")
+
+
+def test_every_entry_is_a_pattern():
+    for case, expected in check_cases.KNOWN_MISSES.items():
+        assert check_cases.miss_pattern(expected).pattern, case
+
+
+# Stand-ins for the generator, so the tool step is tested without building a cell
+def script(folder, body):
+    path = folder / "tool"
+    path.write_text(f"#!{sys.executable}\n{body}\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return path
+
+
+def test_absent_tool_is_missing(tmp_path):
+    with pytest.raises(check_cases.MissingError, match="could not run"):
+        check_cases.run([str(tmp_path / "absent")], tmp_path / "tool.log")
+
+
+def test_tool_message_is_the_reason(tmp_path):
+    tool = script(tmp_path, "import sys\nprint('placing')\n"
+                            f"sys.exit(sys.argv[4] + ': {UNROUTED}')")
+    checker = check_cases.Checker(tool, tmp_path / "out")
+    with pytest.raises(check_cases.ToolError) as raised:
+        checker.build_cell("tests/cases/fresh_dfrtp.sym", "t272")
+    assert raised.value.outcome == "tool error"
+    assert str(raised.value) == UNROUTED
+    assert classify(raised.value.outcome, str(raised.value), EXPECTED)[0] == "MISS"
+
+
+def test_killed_build_is_a_signal(tmp_path):
+    tool = script(tmp_path, "import os, signal\nos.kill(os.getpid(), signal.SIGSEGV)")
+    checker = check_cases.Checker(tool, tmp_path / "out")
+    with pytest.raises(check_cases.SignalError, match="^tool was killed by SIGSEGV, see "):
+        checker.build_cell("tests/cases/fresh_dfrtp.sym", "t272")
+
+
+# Only the case's own cell can be a known miss, so a tap that stops with the same words is a plain error
+def test_tap_failure_is_not_a_miss(tmp_path, monkeypatch):
+    monkeypatch.setattr(check_cases.Checker, "require_setup", lambda self: None)
+    tool = script(tmp_path, f"import sys\nsys.exit(sys.argv[4] + ': {UNROUTED}')")
+    outcome, message, _ = check_cases.check_one(tool, tmp_path / "out", "fresh_dfrtp", "t272")
+    assert outcome == "error"
+    assert message == f"cells/tap_1.sym did not build: {UNROUTED}"
+    assert classify(outcome, message, EXPECTED)[0] == "FAIL"
