@@ -14,14 +14,40 @@ Every output carries the full name kudu_T__NAME, for example kudu_t272__tgdff_1.
 
 ## Set-up and use
 
-On a fresh machine with the SKY130 PDK in $PDK_ROOT, Magic, netgen, ngspice, KLayout, OpenSTA, Yosys, Icarus
-Verilog and `signoff`:
+The tool and its tests need the packages below. `.ci/install` installs the Debian and pip ones (it runs apt-get,
+so it needs root), and nothing else:
 
-    make          # the tool, every cell on both templates, GDS, LEF, Liberty and Verilog
-    make check    # unit tests, layout cases, characterisation tests, and both sign-off runs
+    .ci/install
 
-`.ci/run` installs the Debian packages that the build needs (CMake, g++, Boost, toml++, Catch2) and pytest, and
-then runs both commands. One cell by hand:
+| Need | Used by | Comes from |
+|---|---|---|
+| CMake 3.20 or later, g++ with C++17, pkg-config, make | the tool | Debian packages (cmake, g++, pkg-config, make) |
+| Boost 1.74 or later, with Boost.Graph | the tool | Debian libboost-dev, libboost-graph-dev |
+| toml++ 3 | the tool | Debian libtomlplusplus-dev |
+| Catch2 3 | unit tests | Debian catch2, libcatch2-dev |
+| Python 3.11 or later (for tomllib) | characterisation, layout cases | the machine |
+| pytest | characterisation and layout-case tests | pip |
+| the klayout Python module | layout cases | the machine; when python3 lacks it, tests/layout/check_cases.py runs itself under $PYTHON_EXE |
+| SKY130 in $PDK_ROOT, Magic, netgen, ngspice, KLayout, OpenSTA, Yosys, Icarus Verilog, `signoff` | views, characterisation, sign-off | the machine (/usr/local/bin) |
+
+Then:
+
+    make -j$(nproc)   # the tool, every cell on both templates, GDS, LEF, Liberty and Verilog
+    make check        # unit tests, layout cases, characterisation tests, and both sign-off runs
+
+Without -j, make runs one job at a time. With it, make builds the cells and runs one characterisation job a
+cell, template and corner side by side. On commit 693a7ac, from a clean clone on this machine (Intel Xeon at
+2.0 GHz):
+
+| Step | make, one core | make -j4, four cores |
+|---|---|---|
+| make tool | 223 s | 99 s |
+| make cells views | 14 s | 6 s |
+| the rest of make (extraction, characterisation, Liberty, Verilog) | 999 s | 271 s |
+| in all | 1236 s | 376 s |
+
+tgdff_1 takes about 4 minutes a template and corner, so four cores do its four jobs at once and more do not
+shorten characterisation. `.ci/run` uses every core. One cell by hand:
 
     build/tool/kudu-shift --template templates/t272.toml --cell cells/tgdff_1.sym --out build/t272
 
@@ -31,9 +57,13 @@ um or what walls the net in. Nothing is written for it. The four outputs of a ce
 .clock.rst) are written under temporary names and put in place together, so a write that fails part way leaves the
 old outputs as they were and no temporary file behind.
 
-When a cell does not route, `KUDU_TRACE=1` prints the count of shared nodes after each negotiation pass, with the
-drawing's message where it refused the pass, and the shared nodes themselves after the last pass only. `KUDU_DEBUG=1` prints a map of li1 and met1 and a list of the
-poly contacts as the last pass left them.
+When a cell does not route, two switches in the environment show why. Each takes 1 for on and 0 (or nothing) for
+off, and the tool refuses any other value.
+
+| Switch | Prints on stderr |
+|---|---|
+| KUDU_TRACE=1 | a line "== cost schedule K of 6, N sites" as each schedule starts, then the count of shared nodes after each negotiation pass that leaves some, with the drawing's message where it refused the pass, and the shared nodes themselves after the last pass |
+| KUDU_DEBUG=1 | only for a cell that fails: for each schedule and width it tried, a block headed "== cost schedule K of 6, N sites:" and the failure, with a map of li1 and met1 and a list of the poly contacts as that schedule left them (for a net with no path, as the pass that found none left them) |
 
 The router negotiates in passes, up to route_passes of the template. Negotiation can settle where a slower or
 faster growth of the price of sharing would not, so a cell that fails tries a fixed list of six cost schedules in
@@ -86,18 +116,29 @@ to 0.875 um or less, and otherwise one contact moves into a free gate column bes
 either row), which the row lists must provide. The tool names the column when neither fits.
 
 A pin's column counts like the row entries from 0. A whole number puts the stub on that gate column and a number
-ending in .5 on the diffusion column to its right (-0.5 is the left cell edge). The stub covers the template's pin
-tracks (2 on t272, 3 on t333) from track 3 up, or from the track the pin names. Two pins may not use one column.
+ending in .5 on the diffusion column to its right, so -0.5 is the leftmost diffusion column, one site in from the
+cell side (x = 0.46 um on t272). Columns -1 and N, for N entries a row, are the middles of the edge sites and the
+outermost a pin may take: the stub there stands half a site from the side, which keeps half of li.3 to the side
+(inv_1's Y stands at column 1). A column outside -1 to N is refused at load, and for a pin that [columns.T] moves,
+at the line of that pin in [columns.T], against the rows of that order. The stub covers the template's pin tracks
+(2 on t272, 3 on t333) from track 3 up, or from the track the pin names. Two pins may not use one column.
 
 A stub blocks the li1 beside it, so a pin stands where it leaves every gate and diffusion of another net a way
 in: on its own gate's column, on a diffusion column of its own net, or in a free column. The contacts of a gate
 join the tracks between the rows, so a stub on tracks 3 and up on another net's contacted gate column, or on the
 diffusion column beside one, cuts that gate off, and a stub from track 1 covers the N contact row of the
-diffusion columns beside it. Placement refuses such a pin before any routing, naming the pin, its line and the
-column of the gate or diffusion that it leaves with no contact.
+diffusion columns beside it. A diffusion licon also needs its li.5 enclosure above and below, or left and right,
+and two licons of different nets one gate pitch apart cannot both take it left and right. Placement refuses such a
+pin before any routing, naming the pin, its line and the column of the gate or diffusion that it leaves with no
+contact, or the two licons that it leaves only left and right. It also refuses two stubs closer than li.3 (on
+neighbouring half columns with tracks in common). A stub can still wall in a terminal whose own contacts stay free,
+together with other stubs, rails and contacts. Before routing, the tool searches every net for a path between its
+terminals through what the router may never use, once with the stubs and once without, and a terminal that only
+the stubs cut off is refused with the pins that wall it in.
 
 A cell that routes best in another order on one template gives it [columns.T]. tgdff_1 does so for t272, whose
-row is too low for its split transmission gates.
+row is too low for its split transmission gates. T must be a template beside the one in use (templates/T.toml
+whose name is T), so a misspelt name is refused whichever template the cell is built on.
 
 Names of cells, pins, nets and devices hold only letters, digits and underscores and start with a letter or
 underscore, because they become Magic labels, SPICE nodes, LEF pins, Verilog ports and file names. Two names may
@@ -119,7 +160,12 @@ tgdff_falling_edge must fail the function bench. `make check` also runs the unit
 and for some of them Magic's extraction compared with the .sym by netgen, one case a core at a time) under ctest,
 and the characterisation tests under pytest (tests/char/), among them separate ngspice runs that check a delay
 point, the power model and a leakage state of the committed Liberty. A layout case that the generator cannot route
-yet is listed in KNOWN_MISSES with its reason. It still runs and prints MISS, but does not fail the test.
+yet is listed in KNOWN_MISSES with its reason in a comment and the message that the tool must stop with, as a
+regular expression. It still runs, and prints a MISS line with the pattern and the message that came, which does
+not fail the test. Any other outcome of a known miss (another message, a signal, a missing tool, a failure after
+the build) fails it, and a known miss that builds and passes prints PASS with a note to take it off the list.
+ctest shows the output of the layout cases only when they fail, so the MISS lines are read in
+build/tool/Testing/Temporary/LastTest.log, and `.ci/run` prints them in its summary.
 
 ## Timing views
 
