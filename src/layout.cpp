@@ -800,14 +800,10 @@ void check_stubs(const Grid& grid, const std::vector<NetSpec>& nets, const std::
                              : node.layer == Layer::Diff ? "the diffusion of " + nets[n].name + " at column " + column
                              : cell.is_pin(nets[n].name) ? "the stub of pin " + nets[n].name
                                                          : "the " + nets[n].name + " rail";
-        const PinStub& stub = placement.pins[blocking.front()];
         const Pin& pin = cell.pins[blocking.front()];
-        std::string text = "its stub on column " + column_text(tmpl, stub.column) + ", tracks " +
-                           std::to_string(stub.tracks.front()) + " to " + std::to_string(stub.tracks.back());
-        for (size_t i = 1; i < blocking.size(); ++i) text += ", with the stub of pin " + cell.pins[blocking[i]].name;
-        throw InputError(cell.file + ":" + std::to_string(pin.line) + ": " + pin.key + ": " + text + ", cuts " +
-                         victim + " off from the rest of net " + nets[n].name +
-                         "; move the pin or put it on another track");
+        throw InputError(cell.file + ":" + std::to_string(pin.line) + ": " + pin.key + ": " +
+                         stub_blame(placement, blocking) + ", cuts " + victim + " off from the rest of net " +
+                         nets[n].name + "; move the pin or put it on another track");
     }
 }
 

@@ -60,6 +60,14 @@ std::string column_text(const Template& tmpl, int half_column) {
     return decimal((half_column - 2 * tmpl.edge_sites - 1) / 2.0);
 }
 
+std::string stub_blame(const Placement& placement, const std::vector<size_t>& pins) {
+    const PinStub& stub = placement.pins[pins.front()];
+    std::string text = "its stub on column " + column_text(*placement.tmpl, stub.column) + ", tracks " +
+                       std::to_string(stub.tracks.front()) + " to " + std::to_string(stub.tracks.back());
+    for (size_t i = 1; i < pins.size(); ++i) text += ", with the stub of pin " + placement.pins[pins[i]].net;
+    return text;
+}
+
 namespace {
 
 // Poly contacts
@@ -504,10 +512,6 @@ Placement place(const Template& tmpl, const Cell& cell) {
         stubs.push_back(Rect{x - half, tmpl.track_y(stub.tracks.front()) - half, x + half,
                              tmpl.track_y(stub.tracks.back()) + half});
     }
-    auto stub_text = [&](const PinStub& stub) {
-        return "its stub on column " + column_text(tmpl, stub.column) + ", tracks " + std::to_string(stub.tracks.front()) +
-               " to " + std::to_string(stub.tracks.back());
-    };
 
     // the pins whose stubs come too close to each way in; none left free is the first blocking pin's error
     auto check = [&](const std::string& net, const std::vector<std::vector<Rect>>& ways, const std::string& victim) {
@@ -524,12 +528,9 @@ Placement place(const Template& tmpl, const Cell& cell) {
         }
         if (free || blocking.empty()) return;
         size_t first = *blocking.begin();
-        const PinStub& stub = placement.pins[first];
-        std::string text = stub_text(stub);
-        for (size_t other : blocking)
-            if (other != first) text += ", with the stub of pin " + cell.pins[other].name;
         fail(cell, cell.pins[first].line, cell.pins[first].key,
-             text + ", leaves " + victim + "; move the pin or put it on another track");
+             stub_blame(placement, {blocking.begin(), blocking.end()}) + ", leaves " + victim +
+                 "; move the pin or put it on another track");
     };
     for (const GatePart& part : placement.parts) {
         std::vector<std::vector<Rect>> ways;
@@ -580,11 +581,8 @@ Placement place(const Template& tmpl, const Cell& cell) {
             std::set<size_t> blocking = upright_blockers[t];
             blocking.insert(upright_blockers[u].begin(), upright_blockers[u].end());
             size_t first = *blocking.begin();
-            std::string text = stub_text(placement.pins[first]);
-            for (size_t other : blocking)
-                if (other != first) text += ", with the stub of pin " + cell.pins[other].name;
             fail(cell, cell.pins[first].line, cell.pins[first].key,
-                 text + ", leaves the licons of " + two.net + " at column " + column_text(tmpl, two.column) + " and " +
+                 stub_blame(placement, {blocking.begin(), blocking.end()}) + ", leaves the licons of " + two.net + " at column " + column_text(tmpl, two.column) + " and " +
                      one.net + " at column " + column_text(tmpl, one.column) +
                      " only their li.5 enclosure left and right, where the two meet; move the pin or put it on "
                      "another track");
@@ -594,7 +592,7 @@ Placement place(const Template& tmpl, const Cell& cell) {
         for (size_t j = 0; j < i; ++j)
             if (closer_than(stubs[i], stubs[j], rules.li_space))
                 fail(cell, cell.pins[i].line, cell.pins[i].key,
-                     stub_text(placement.pins[i]) + ", is closer than " + um(rules.li_space) +
+                     stub_blame(placement, {i}) + ", is closer than " + um(rules.li_space) +
                          " um (li.3) to the stub of pin " + cell.pins[j].name + " on column " +
                          column_text(tmpl, placement.pins[j].column) +
                          "; keep a column between them or put one on other tracks");

@@ -96,6 +96,10 @@ Placement place(const Template& tmpl, const Cell& cell);
 // A half column as the .sym numbers it: "3" for a gate column, "2.5" for a diffusion column
 std::string column_text(const Template& tmpl, int half_column);
 
+// What a placement error says of the stubs of the given pins: "its stub on column 2.5, tracks 3 to 4" for the
+// first, and ", with the stub of pin X" for each other
+std::string stub_blame(const Placement& placement, const std::vector<size_t>& pins);
+
 // Two contact options that cannot both be drawn, for parts on different nets or on the same one
 bool contacts_clash(const LayerRules& rules, const ContactOption& a, const ContactOption& b, bool same_net);
 

@@ -161,33 +161,16 @@ public:
     // Why the last failed reroute of a net found no path: the fixed nodes of other nets, rails and kept-free
     // met1 that wall in a terminal it could not reach. Empty when the terminal is not walled in.
     std::string walls(int net) const {
-        const Graph& g = grid_.graph;
         const NetSpec& spec = nets_[net];
         for (size_t i : unreached_) {
-            std::vector<char> seen(count_, false);
-            std::vector<VertexId> stack;
-            std::set<std::string> causes;
+            std::vector<char> open;
+            std::vector<VertexId> stops;
+            flood(net, spec.terminals[i], open, stops);
             bool escapes = false;
-            for (VertexId v : spec.terminals[i]) {
-                seen[v] = true;
-                stack.push_back(v);
-            }
-            while (!stack.empty() && !escapes) {
-                VertexId v = stack.back();
-                stack.pop_back();
-                for (auto [edge, end] = boost::out_edges(v, g); edge != end; ++edge) {
-                    VertexId w = boost::target(*edge, g);
-                    if (w == grid_.source || seen[w]) continue;
-                    seen[w] = true;
-                    if (tree_[w]) {
-                        escapes = true;
-                        break;
-                    }
-                    if (hard_blocked(net, w)) causes.insert(blocker(net, w));
-                    else stack.push_back(w);
-                }
-            }
-            if (escapes || causes.empty()) continue;
+            for (VertexId v = 0; v < count_ && !escapes; ++v) escapes = open[v] && tree_[v];
+            if (escapes || stops.empty()) continue;
+            std::set<std::string> causes;
+            for (VertexId w : stops) causes.insert(blocker(net, w));
             std::string text;
             for (const std::string& cause : causes) text += (text.empty() ? "" : " and ") + cause;
             return place_of(spec.terminals[i].front()) + " is walled in by " + text;

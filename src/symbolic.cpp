@@ -47,15 +47,8 @@ void Cell::check_orders(const std::string& template_file) const {
         std::filesystem::path file = folder / (name + ".toml");
         std::error_code error_code;
         bool known = std::filesystem::is_regular_file(file, error_code);
-        if (known) {
-            // the shared rule file sits beside the templates but names no template
-            try {
-                auto given = toml::parse_file(file.string())["name"].value<std::string>();
-                known = given && *given == name;
-            } catch (const toml::parse_error&) {
-                known = false;
-            }
-        }
+        // the shared rule file sits beside the templates but names no template
+        if (known) known = parse_toml(file.string())["name"].value<std::string>() == name;
         if (!known)
             throw InputError(this->file + ":" + std::to_string(order.line) + ": columns." + name + ": no template " +
                              name + " beside " + template_file);
@@ -290,6 +283,8 @@ Cell load_cell(const std::string& path) {
         TableReader reader(path, *columns, "columns.");
         cell.rows_line = static_cast<int>(columns_node->source().begin.line);
         read_rows(reader, columns_node, "columns", cell.p_row, cell.n_row);
+        for (const Pin& pin : cell.pins)
+            check_pin_column(path, column_lines[pin.name], pin.key, pin.half_column, cell.p_row.size(), "columns");
 
         // a template's own order: [columns.T] with p, n and the pins that move
         for (const auto& [key, value] : *columns) {
@@ -339,8 +334,6 @@ Cell load_cell(const std::string& path) {
             cell.orders[name] = order;
         }
         reader.refuse_unread();
-        for (const Pin& pin : cell.pins)
-            check_pin_column(path, column_lines[pin.name], pin.key, pin.half_column, cell.p_row.size(), "columns");
     } else if (!cell.devices.empty()) {
         fail_at(path, &root, "columns", "missing");
     }

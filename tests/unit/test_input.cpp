@@ -399,6 +399,10 @@ TEST_CASE("a template's own column order is refused with file and line when it i
     rules.orders = {{"sky130_rules", misspelt.orders.at("t727")}};
     CHECK_THAT(error_of([&] { rules.check_orders(path("templates/t272.toml")); }),
                ContainsSubstring("columns.sky130_rules: no template sky130_rules beside"));
+    // a garbled file of that name is no template either, and says why
+    std::filesystem::path beside = edited_template("t272.toml", "route_passes", "199");
+    std::ofstream(beside.parent_path() / "t727.toml") << "name = \"t727\"\n[tracks\n";
+    CHECK_THAT(error_of([&] { misspelt.check_orders(beside.string()); }), ContainsSubstring("t727.toml:2: syntax"));
     Built built;
     CHECK_THAT(error_of([&] { build(t272(), misspelt, built); }), ContainsSubstring("columns.t727: no template t727"));
 
