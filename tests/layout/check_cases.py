@@ -58,12 +58,13 @@ CASES = [
     ("fresh_icg", "t333"),
     ("fresh_dlat", "t272"),
     ("fresh_dlat", "t333"),
+    ("gdi_dff", "t333"),
 ]
 
 # Extracted and compared with the .sym by netgen
 DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2", "mux2", "tg_latch", "notch_nor2",
                 "notch_flop", "notch_oai21", "notch_latch", "slot_nor2", "narrow_invchain", "narrow_and2", "narrow_xor2",
-                "fresh_icg", "fresh_dlat"}
+                "fresh_icg", "fresh_dlat", "gdi_dff"}
 
 # Neighbouring contacted gates of different nets, which must stand at different heights
 STAGGERED_CASES = {("three_gates", "t272")}
@@ -87,6 +88,10 @@ KNOWN_MISSES = {
     # CPU minutes to fail, so they stay out of CASES and are run by naming them (fresh_dfrtp:t333).
     **{(flop, template): UNROUTED + r", with 4 site\(s\) added"
        for flop in ("fresh_dfrtp", "fresh_dfstp", "fresh_sdff") for template in ("t272", "t333")},
+    # The dual-rail GDI D flop. Its MUX pfets stand apart and CLK reaches six gate columns, and the 2.72 um row
+    # leaves too few tracks, in this order and in four others. It takes 12 to 17 CPU minutes to fail, so it stays
+    # out of CASES and is run by naming it (gdi_dff:t272).
+    ("gdi_dff", "t272"): UNROUTED + r", with 4 site\(s\) added",
 }
 
 BOUNDARY = (235, 4)

@@ -20,6 +20,12 @@ TEST_CASE("clock gate area of tgdff_1 is the hand sum of its CLK gates") {
     CHECK(clock_gate_area(cell) == Approx(0.36 * 0.15 + 0.42 * 0.15).epsilon(1e-9));
 }
 
+TEST_CASE("clock gate area of the GDI flop case is the hand sum of its four MUX cells") {
+    Cell cell = load_cell(path("tests/cases/gdi_dff.sym"));
+    // MUX_M1, MUX_M2, MUX_S1 and MUX_S2, each nfet 0.53 and pfet 0.42 at 0.15, one finger
+    CHECK(clock_gate_area(cell) == Approx(4 * (0.53 + 0.42) * 0.15).epsilon(1e-9));
+}
+
 TEST_CASE("clock wire length adds li1 and met1 centre lines only") {
     Cell cell;
     cell.clock = "CLK";

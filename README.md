@@ -232,5 +232,6 @@ The unit test that sets every rule of the shared table to zero counts them, so i
 | char/ | characterisation, the Liberty and Verilog writers |
 | lef/, lib/, verilog/ | committed views, compared with the rebuilt ones |
 | signoff/ | configurations, locked limits, pending list |
-| doc/ | templates, design review, characterisation, clock report |
+| doc/ | templates, design review, characterisation, clock report, the GDI flop study (gdi_flops.rst) and its sizing report |
+| benches/ | signoff's testbenches; sizing/ holds the GDI flop sizing script, which is run by hand (`python3 benches/sizing/gdi_sizing.py`, about 15 minutes on four cores) |
 | tests/ | unit tests, layout cases, characterisation tests (char/), test inputs (cases/) |
