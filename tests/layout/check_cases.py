@@ -89,8 +89,8 @@ KNOWN_MISSES = {
     **{(flop, template): UNROUTED + r", with 4 site\(s\) added"
        for flop in ("fresh_dfrtp", "fresh_dfstp", "fresh_sdff") for template in ("t272", "t333")},
     # The dual-rail GDI D flop. Its MUX pfets stand apart and CLK reaches six gate columns, and the 2.72 um row
-    # leaves too few tracks, in this order and in four others. It takes 12 to 17 CPU minutes to fail, so it stays
-    # out of CASES and is run by naming it (gdi_dff:t272).
+    # leaves too few tracks, in this order and in four others tried at minimum widths. It takes more than 10 CPU
+    # minutes to fail, so it stays out of CASES and is run by naming it (gdi_dff:t272).
     ("gdi_dff", "t272"): UNROUTED + r", with 4 site\(s\) added",
 }
 

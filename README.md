@@ -233,5 +233,5 @@ The unit test that sets every rule of the shared table to zero counts them, so i
 | lef/, lib/, verilog/ | committed views, compared with the rebuilt ones |
 | signoff/ | configurations, locked limits, pending list |
 | doc/ | templates, design review, characterisation, clock report, the GDI flop study (gdi_flops.rst) and its sizing report |
-| benches/ | signoff's testbenches; sizing/ holds the GDI flop sizing script, which is run by hand (`python3 benches/sizing/gdi_sizing.py`, about 15 minutes on four cores) |
+| benches/ | signoff's testbenches; sizing/ holds the GDI flop sizing script, which is run by hand (`python3 benches/sizing/gdi_sizing.py`, about 10 minutes with its four jobs) |
 | tests/ | unit tests, layout cases, characterisation tests (char/), test inputs (cases/) |
