@@ -69,11 +69,11 @@ tests/cases/gdi_dff.sym is this circuit in a column order that routes on t333, w
 closest sizing (table below). On t333 its layout passes drc, abutment, lvs, lef and original in a scratch signoff
 configuration that holds only it and tap_1 (signoff 1.6c, run on 2026-12-20 with the tool of 19b799e). It is 26
 sites wide (12.48 um), three of them added by the tool, against 9.60 um for sky130_fd_sc_hs__dfxbp_1. Its clock
-wire is 11.43 um with six poly contacts, where tgdff_1 has 0.74 um and one contact, because CLK reaches six gate
-columns spread along the cell. The clock gate area is 0.57 um2, four MUX cells of 0.53 plus 0.42 um at 0.15 um. On
-t272, kudu-shift leaves a net unrouted with four sites added, in this order and in four others at minimum widths,
-and the layout cases list it as a known miss. The 2.72 um row has fewer tracks than the cell's nets need where the
-MUX pfets stand apart.
+wire is 11.43 um with six poly contacts, where tgdff_1 has 0.74 um and one contact (doc/clock_report.rst, made by
+make), because CLK reaches six gate columns spread along the cell. The clock gate area is 0.57 um2, four MUX cells
+of 0.53 plus 0.42 um at 0.15 um. On t272, kudu-shift leaves a net unrouted with four sites added, in this order and
+in four others at minimum widths (runs of the tool of 19b799e on 2026-12-20), and the layout cases list it as a
+known miss. The 2.72 um row has fewer tracks than the cell's nets need where the MUX pfets stand apart.
 
 .. csv-table:: Widths of tests/cases/gdi_dff.sym
    :header: "Cells", "nfet W (um)", "pfet W (um)"

@@ -61,7 +61,6 @@ FLOPS = {
             "input": ["NOT_DI"],
             "output": ["NOT_Q", "NOT_QN"],
         },
-        "lengths": {},
         "initial": {"s1": 0, "s2": 1, "m1": 0, "m2": 1},
         # warm-up edge, then every D transition from both stored states
         "pattern": [0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1],
@@ -76,7 +75,6 @@ FLOPS = {
             "toggle": ["F1_A", "F1_B", "OR_X", "NOT_X"],
             "output": ["NOT_Q"],
         },
-        "lengths": {},
         "initial": {"s1": 0, "s2": 1, "m1": 1},
         # warm-up edge, then T held and T toggling from Q=0 and Q=1
         "pattern": [0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 1],
@@ -358,9 +356,6 @@ def search(name, flop, work, pool, counter):
     roles = list(flop["roles"])
     results = {}
 
-    def options(role):
-        return [(n, p, l) for n in NFET for p in PFET for l in flop["lengths"].get(role, (LENGTH,))]
-
     def key(sizing):
         return tuple(sizing[role] for role in roles)
 
@@ -376,7 +371,7 @@ def search(name, flop, work, pool, counter):
     for _ in range(PASSES):
         start = key(current)
         for role in roles:
-            candidates = [dict(current, **{role: option}) for option in options(role)]
+            candidates = [dict(current, **{role: (n, p, LENGTH)}) for n in NFET for p in PFET]
             outcomes = run(candidates)
             best = min(range(len(candidates)), key=lambda index: score(outcomes[index]))
             if score(outcomes[best]) < score(results[key(current)]):
