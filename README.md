@@ -152,8 +152,12 @@ The project needs the `signoff` command, which judges what we build against the 
 means that everything that failed is listed in signoff/pending, which holds every figure not met yet and every
 cell, study, block and fault not built yet, each with its reason. No release is cut while it holds a row.
 
-Beside the locked rows, each configuration holds a function bench of our own (benches/tgdff_function.sp): tgdff_1
-must capture D on seven rising edges of CLK, at tt and at ss, on the extracted netlist. The planted faults
+Beside the locked rows, each configuration holds two benches of our own. The function bench
+(benches/tgdff_function.sp) checks that tgdff_1 captures D on seven rising edges of CLK, at tt and at ss, on the
+extracted netlist. The setup and hold bench (benches/constraints.py) bisects tgdff_1's setup and hold at 16 pairs
+of D and CLK slews off the Liberty's grid and fails where what STA reads from the committed tables is short of
+the simulated constraint by more than 5% or 2 ps, or where Q stores the wrong value at the gap that STA accepts
+(rows liberty_constraints_*). The planted faults
 (tests/faults/) are run by signoff's faults check in kudu_t333: router_shares_node must fail lvs and
 tgdff_falling_edge must fail the function bench. `make check` also runs the unit tests and the layout cases
 (tests/layout/check_cases.py: generated cells between taps through the kit's KLayout deck and Magic's full rules,
@@ -207,6 +211,11 @@ function bench's `print errors` gives function.errors. signoff supplies {vdd}, t
 cells at each corner of the limits file (tt and ss), so a deck holds none of its own. Times are best written from
 a .param such as period; the control section cannot read a .param, so the deck hands it over with .csparam and
 uses $&name in its meas lines.
+
+A bench that searches, as the setup and hold bench does, is a Python script that signoff runs once a corner as
+a [[bench]] command. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own decks, works in $SIGNOFF_DIR,
+prints its figures as `name = number` and exits non-zero when a simulation fails. By hand it takes --corner,
+--vdd, --header, --netlist and --work in place of signoff's variables, and a list of cases in place of its own.
 
 ## Adding a template rule
 
