@@ -62,10 +62,12 @@ def case(text):
 
 
 # Slews of the issue that found the first libraries' two-point tables short, every constraint with both
-# slews at 1 ns, and the places between table points where a run over nine slews a pin found the least margin
+# slews at 1 ns, and the places between table points where runs over nine slews a pin and their midpoints
+# found the least margin
 CASES = tuple(case(text) for text in (
-    "setup_rise_d350_c10", "setup_rise_d200_c10", "setup_rise_d1000_c1000",
-    "setup_fall_d200_c1000", "setup_fall_d120_c120", "setup_fall_d1000_c1000",
+    "setup_rise_d350_c10", "setup_rise_d200_c10", "setup_rise_d410_c1000", "setup_rise_d470_c1000",
+    "setup_rise_d800_c1000", "setup_rise_d1000_c1000",
+    "setup_fall_d200_c1000", "setup_fall_d120_c120", "setup_fall_d470_c1000", "setup_fall_d1000_c1000",
     "hold_rise_d1000_c10", "hold_rise_d350_c10", "hold_rise_d10_c350", "hold_rise_d600_c200", "hold_rise_d1000_c1000",
     "hold_fall_d10_c350", "hold_fall_d10_c120", "hold_fall_d10_c40", "hold_fall_d20_c20", "hold_fall_d1000_c1000",
 ))

@@ -222,8 +222,10 @@ def flop_cell(writer, record):
             entry = constraints.get((kind, edge))
             if entry is None:
                 raise LibertyError(f"{record['cell']}: no {kind} {edge} constraint")
-            writer.table(f"{edge}_constraint", f"{kind}_2", (entry["slews_ns"],),
-                         [point["value_ns"] for point in entry["points"]], time)
+            name, indexes = constraint_template(entry)
+            grid_shape(entry["points"], len(indexes[0]), len(indexes[1]), f"{record['cell']} {kind} {edge}")
+            writer.table(f"{edge}_constraint", name, indexes,
+                         [[point["value_ns"] for point in line] for line in entry["points"]], time)
         writer.close()
     writer.close()
 
@@ -239,6 +241,25 @@ def flop_cell(writer, record):
         power_group(writer, clock, None, "energy_5x5", (slews, loads), rise, fall)
         delay_group(writer, record, clock, "rising_edge", "non_unate", tables, "q_" if pin == q else "qn_")
         writer.close()
+
+
+def constraint_template(entry):
+    """Template name and indexes of a setup or hold table: D slew by CLK slew."""
+    indexes = (tuple(entry["data_slews_ns"]), tuple(entry["clock_slews_ns"]))
+    return f"{entry['kind']}_{len(indexes[0])}x{len(indexes[1])}", indexes
+
+
+def constraint_templates(records):
+    templates = {}
+    for record in records:
+        if record["kind"] != "flop":
+            continue
+        for entry in record["constraints"]:
+            name, indexes = constraint_template(entry)
+            if templates.setdefault(name, indexes) != indexes:
+                raise LibertyError(f"{record['cell']}: its {entry['kind']} {entry['edge']} table has the size of "
+                                   f"template {name} on other slews")
+    return templates
 
 
 def gate_cell(writer, record):
@@ -259,14 +280,15 @@ def gate_cell(writer, record):
     writer.close()
 
 
-def templates(writer, slews, loads):
-    for name, kind, variables, indexes in (
+def templates(writer, slews, loads, constraints):
+    groups = [
         ("delay_5x5", "lu_table_template", ("input_net_transition", "total_output_net_capacitance"), (slews, loads)),
         ("energy_5x5", "power_lut_template", ("input_transition_time", "total_output_net_capacitance"), (slews, loads)),
         ("energy_5", "power_lut_template", ("input_transition_time",), (slews,)),
-        ("setup_2", "lu_table_template", ("constrained_pin_transition",), ((slews[0], slews[-1]),)),
-        ("hold_2", "lu_table_template", ("related_pin_transition",), ((slews[0], slews[-1]),)),
-    ):
+    ]
+    for name, indexes in sorted(constraints.items()):
+        groups.append((name, "lu_table_template", ("constrained_pin_transition", "related_pin_transition"), indexes))
+    for name, kind, variables, indexes in groups:
         writer.open(f'{kind} ("{name}")')
         for number_, variable in enumerate(variables, 1):
             writer.attribute(f"variable_{number_}", variable)
@@ -310,7 +332,7 @@ def library(records, template, corner, sources):
     if len(set(axes)) > 1:
         raise LibertyError("the records do not share one slew and load grid")
     if axes:
-        templates(writer, *axes[0])
+        templates(writer, *axes[0], constraint_templates(records))
 
     for record in records:
         check_record(record, template, corner)

@@ -15,9 +15,17 @@ BISECTION_STEPS = 12
 # Gap between the 50% points of D and CLK, in ns; 2.048 ns in 12 halvings ends at 0.5 ps.
 GAP_FAIL = -0.6
 GAP_PASS = 1.448
+GAP_STEP = (GAP_PASS - GAP_FAIL) / 2 ** BISECTION_STEPS
+# Points foreseen from their neighbours search a window of 32 steps around the guess first.
+WINDOW_STEPS = 32
 PUSH_OUT = 0.10
-CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[-1])
-RACE_CLOCK = 2.5
+# Setup and hold tables, D slew (constrained pin) by CLK slew (related pin)
+CONSTRAINT_GRIDS = {
+    "setup": ((0.01, 0.35, 0.47, 0.6, 0.8, 1.0), (0.01, 1.0)),
+    "hold": ((0.01, 1.0), (0.01, 0.07, 0.12, 0.2, 0.35, 0.6, 1.0)),
+}
+# A race starts with its first edge RACE_LEAD after the operating point.
+RACE_LEAD = 0.1
 RACE_SETTLE = 2.0
 # Every run starts still, so its standing current is read once before the first edge.
 STANDING = (0.02, 0.18)
@@ -277,16 +285,15 @@ class FlopTask(Task):
                         states.append({"when": when, "power_nw": power / 1e-9})
         return states
 
-    # Setup and hold against the slew that moves them most, the other pin at its worst
+    # Setup and hold over the slews of D and CLK
     def race_deck(self):
         clock_pin, data_pin = self.recipe["clock"], self.recipe["data"]
         deck = self.deck("setup and hold")
-        deck.params = {"clock_ramp": ramp_of(SLEWS[0]) * NS, "data_ramp": ramp_of(SLEWS[0]) * NS,
-                       "before": 0, "after": 1, "data_start": 1e-9}
+        deck.params = {"clock_start": RACE_LEAD * NS, "clock_ramp": ramp_of(SLEWS[0]) * NS, "before": 0, "after": 1,
+                       "data_start": RACE_LEAD * NS, "data_ramp": ramp_of(SLEWS[0]) * NS}
         self.hold_state(deck, 0)
-        at = RACE_CLOCK * NS
         deck.sources = {
-            clock_pin: f"PWL(0 0 {{{at:.6g}-clock_ramp/2}} 0 {{{at:.6g}+clock_ramp/2}} {{vdd}})",
+            clock_pin: "PWL(0 0 {clock_start} 0 {clock_start+clock_ramp} {vdd})",
             data_pin: "PWL(0 {before*vdd} {data_start} {before*vdd} {data_start+data_ramp} {after*vdd})",
         }
         self.output_loads(deck, f"{LOADS[0] * 1e-12:.6g}")
@@ -297,15 +304,16 @@ class FlopTask(Task):
         q, qn = self.recipe["q"].lower(), self.recipe["qn"].lower()
         new = 1 if rising else 0
         if kind == "setup":
-            stored, before, after, expected = 1 - new, 1 - new, new, new
-            data_50 = RACE_CLOCK - gap
+            stored, before, after, expected, offset = 1 - new, 1 - new, new, new, -gap
         else:
-            stored, before, after, expected = new, 1 - new, new, 1 - new
-            data_50 = RACE_CLOCK + gap
+            stored, before, after, expected, offset = new, 1 - new, new, 1 - new, gap
         data_ramp, clock_ramp = ramp_of(data_slew), ramp_of(clock_slew)
-        end = max(RACE_CLOCK + clock_ramp / 2, data_50 + data_ramp / 2) + RACE_SETTLE
+        clock_50 = RACE_LEAD + max(clock_ramp / 2, data_ramp / 2 - offset)
+        data_50 = clock_50 + offset
+        end = max(clock_50 + clock_ramp / 2, data_50 + data_ramp / 2) + RACE_SETTLE
         params = {"state": stored, "before": before, "after": after, "clock_ramp": clock_ramp * NS,
-                  "data_ramp": data_ramp * NS, "data_start": (data_50 - data_ramp / 2) * NS}
+                  "clock_start": (clock_50 - clock_ramp / 2) * NS, "data_ramp": data_ramp * NS,
+                  "data_start": (data_50 - data_ramp / 2) * NS}
         where = (f"{self.cell} {kind} {'rise' if rising else 'fall'} at a gap of {gap * 1000:.1f} ps, "
                  f"D slew {data_slew} ns, CLK slew {clock_slew} ns")
         commands = point_commands(params) + [
@@ -322,42 +330,83 @@ class FlopTask(Task):
         direction = "rise" if expected else "fall"
         crossing = session.values([f"meas tran q_cross when v({q})={0.5 * self.vdd:.6g} {direction}=LAST"],
                                   ["q_cross"], where)
-        return crossing["q_cross"] / NS - RACE_CLOCK
+        return crossing["q_cross"] / NS - clock_50
 
-    def bisect(self, session, kind, rising, data_slew, clock_slew):
+    def bisect(self, session, kind, rising, data_slew, clock_slew, guess=None):
+        """The gap on the grid of GAP_STEP at which the race passes, with the next one down failing.
+
+        Without a guess the search runs over the whole bracket. With one it starts from a window of
+        WINDOW_STEPS around the guess and moves it, twice as far each time, until it brackets. Where the
+        race passes above one gap and fails below it, both searches land on that gap.
+        """
         name = f"{self.cell} {kind} {'rise' if rising else 'fall'}, D slew {data_slew} ns, CLK slew {clock_slew} ns"
         reference = self.race(session, kind, rising, GAP_PASS, data_slew, clock_slew)
         if reference is None:
             raise SimulationError(f"{name}: fails even at a gap of {GAP_PASS} ns")
         limit = reference * (1 + PUSH_OUT)
-        early = self.race(session, kind, rising, GAP_FAIL, data_slew, clock_slew)
-        if early is not None and early <= limit:
+        top = 2 ** BISECTION_STEPS
+        known = {top: True}
+
+        def passes(step):
+            if step not in known:
+                delay = self.race(session, kind, rising, GAP_FAIL + step * GAP_STEP, data_slew, clock_slew)
+                known[step] = delay is not None and delay <= limit
+            return known[step]
+
+        failing, passing = 0, top
+        if guess is not None:
+            centre = min(max(round((guess - GAP_FAIL) / GAP_STEP), 1), top - 1)
+            failing, passing = max(0, centre - WINDOW_STEPS // 2), min(top, centre + WINDOW_STEPS // 2)
+            width = WINDOW_STEPS
+            while not passes(passing):
+                failing, passing = passing, min(top, passing + width)
+                width *= 2
+            width = WINDOW_STEPS
+            while failing > 0 and passes(failing):
+                failing, passing = max(0, failing - width), failing
+                width *= 2
+        if passes(failing):
             raise SimulationError(f"{name}: still passes at a gap of {GAP_FAIL} ns, so the bisection has no bracket")
-        passing, failing = GAP_PASS, GAP_FAIL
-        for _ in range(BISECTION_STEPS):
-            middle = (passing + failing) / 2
-            delay = self.race(session, kind, rising, middle, data_slew, clock_slew)
-            if delay is not None and delay <= limit:
+        while passing - failing > 1:
+            middle = (passing + failing) // 2
+            if passes(middle):
                 passing = middle
             else:
                 failing = middle
-        return {"value_ns": passing, "reference_delay_ns": reference, "step_ns": passing - failing}
+        return {"value_ns": round(GAP_FAIL + passing * GAP_STEP, 7), "reference_delay_ns": reference,
+                "step_ns": GAP_STEP, "runs": len(known)}
 
     def constraints(self):
-        """Setup against D's slew with the fastest CLK, hold against CLK's slew with the fastest D."""
+        """Setup and hold of each D edge over the D slew (rows) and the CLK slew (columns)."""
         deck = self.race_deck()
         result = []
         with self.session(deck, "constraints") as session:
             for kind in ("setup", "hold"):
+                data_slews, clock_slews = CONSTRAINT_GRIDS[kind]
                 for rising in (True, False):
-                    values = []
-                    for slew in CONSTRAINT_SLEWS:
-                        data_slew, clock_slew = (slew, SLEWS[0]) if kind == "setup" else (SLEWS[0], slew)
-                        values.append(self.bisect(session, kind, rising, data_slew, clock_slew))
+                    points = [[None] * len(clock_slews) for _ in data_slews]
+                    for i, data_slew in enumerate(data_slews):
+                        for j, clock_slew in enumerate(clock_slews):
+                            guess = neighbour_guess(points, i, j)
+                            points[i][j] = self.bisect(session, kind, rising, data_slew, clock_slew, guess)
                     result.append({"kind": kind, "edge": "rise" if rising else "fall",
-                                   "axis": "constrained" if kind == "setup" else "related",
-                                   "slews_ns": list(CONSTRAINT_SLEWS), "points": values})
+                                   "data_slews_ns": list(data_slews), "clock_slews_ns": list(clock_slews),
+                                   "points": points})
         return result
+
+
+def neighbour_guess(points, i, j):
+    """A table point foreseen by a line or plane through the points before it, or None with fewer than two."""
+    def value(row, column):
+        return points[row][column]["value_ns"]
+
+    if i > 0 and j > 0:
+        return value(i - 1, j) + value(i, j - 1) - value(i - 1, j - 1)
+    if i > 1:
+        return 2 * value(i - 1, j) - value(i - 2, j)
+    if j > 1:
+        return 2 * value(i, j - 1) - value(i, j - 2)
+    return None
 
 
 class GateTask(Task):

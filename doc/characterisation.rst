@@ -37,7 +37,7 @@ Conventions
    * - Transient
      - 4 ns window an output edge, 1 ps maximum step
    * - Setup and hold
-     - 10% push-out of clock-to-output, bisected 12 times over 2.048 ns (0.5 ps)
+     - 10% push-out of clock-to-output, bisected to 0.5 ps between -0.6 and 1.448 ns
    * - Units
      - ns, pF, nW, pJ (internal energy)
 
@@ -62,32 +62,85 @@ Setup and hold
 --------------
 
 The constraint is the data-to-clock gap (between the 50% points) at which the clock-to-output delay grows by
-10% over its value at a gap of 1.448 ns, or the flop stores the wrong value. Each search first runs both ends
-of its bracket, from -0.6 ns to 1.448 ns, and stops if they do not bracket the limit. A setup race starts with
-Q at the old value and D moving before CLK; a hold race starts with the new value already in the master and D
-moving back after CLK.
+10% over its value at a gap of 1.448 ns, or the flop stores the wrong value. A setup race starts with Q at the
+old value and D moving before CLK; a hold race starts with the new value already in the master and D moving
+back after CLK. Each race starts from an operating point with its first edge 0.1 ns in, and Q and QN are read
+2 ns after the last edge.
 
-A single value a data edge cannot be both accurate and a bound over the slew range: in kudu_t272__tgdff_1 at tt,
-setup of a falling D grows from 141.5 ps at a 10 ps D edge to 553.5 ps at a 1 ns D edge (build/char/t272/tt/
-tgdff_1.json from ``make char``). Each constraint is therefore a table of two points along the slew that moves it
-most, with the other pin at its worst corner:
+Each point is bisected to 0.5 ps between -0.6 ns and 1.448 ns. A point that no line or plane through earlier
+points of its table foresees runs both ends of that bracket and 12 halvings (14 runs). The others start from a
+16 ps window around the guess and move it, twice as far each time, until it brackets, which takes 8 runs when
+the guess falls inside. Where the race passes above one gap and fails below it, both searches land on that gap.
+
+Both constraints move with both slews, so each is a table over the D slew (``constrained_pin_transition``,
+index_1) and the CLK slew (``related_pin_transition``, index_2). STA reads between the points by straight lines
+along each axis, and the points are placed so that those lines never read below the flop by more than 5% or
+2 ps:
 
 .. list-table::
    :header-rows: 1
 
-   * - Constraint
-     - Table axis
-     - Other pin
-   * - Setup
-     - D slew, 0.01 and 1.0 ns (``constrained_pin_transition``)
-     - CLK at 0.01 ns
-   * - Hold
-     - CLK slew, 0.01 and 1.0 ns (``related_pin_transition``)
-     - D at 0.01 ns
+   * - Table
+     - D slews (ns)
+     - CLK slews (ns)
+   * - Setup of a rising and a falling D
+     - 0.01, 0.35, 0.47, 0.6, 0.8, 1.0
+     - 0.01, 1.0
+   * - Hold of a rising and a falling D
+     - 0.01, 1.0
+     - 0.01, 0.07, 0.12, 0.2, 0.35, 0.6, 1.0
 
-At the fast point both pins have fast edges, which is where signoff runs the flop at the stated limit and 30%
-short of it. A single value taken at the slew corner would be up to 453.5 ps too large there (setup of a falling D in the committed t272 ss library, 183.0 against 636.5 ps). The slow point carries the slew corner: slowest data with the fastest clock for setup, fastest data
-with the slowest clock for hold. The Verilog ``$setuphold`` takes the largest value of each table.
+Setup grows with the D slew and, with a slow CLK edge, bends downward past 0.35 ns, where it crosses zero and
+its tolerance is 2 ps, so the D axis takes four points there. Along the CLK slew it falls on a curve that bends
+upward, so the straight line between 0.01 and 1.0 ns reads high. Hold of a rising D grows with D's slew: a 1 ns D edge is a 1.67 ns ramp that starts to move 0.83 ns before its 50% point, while
+the master is still open. In kudu_t333__tgdff_1 at tt, with CLK at 0.01 ns, it is 57.5 ps at a 0.01 ns D edge,
+110.5 ps at 0.35 ns (the setup and hold bench) and 318.5 ps at 1 ns. That curve bends upward too, so its two D
+points bound it. Hold of a falling D lies near zero with fast edges, where its 2 ps tolerance is the tightest,
+and bends downward along the CLK slew, which takes the seven CLK points.
+
+We placed the points from runs of benches/constraints.py at tt and ss on both templates (2026-12-21, netlists
+of 3f388be): every pair of nine slews a pin (0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.35, 0.6 and 1.0 ns) for each
+constraint, 96 pairs at the midpoints between those slews along the axes where the tables bend, and 24 pairs
+between the setup table's D points past 0.35 ns, 444 bisections a template and corner. Read by straight lines
+between the values of those runs at the table points, every pair is within tolerance. The least margin (what
+STA reads plus 5% or 2 ps, less the simulated value) is 0.5 ps, for setup of a rising D at a 0.41 ns D edge
+and a 1 ns CLK edge on t272 at tt, read 1.5 ps below the simulated 20.5 ps.
+
+The committed tables, in ps, at the corner points of the D slew with CLK at 0.01 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Setup, rising D
+     - Setup, falling D
+     - Hold, rising D
+     - Hold, falling D
+   * - kudu_t272__tt_025C_1v80
+     - 4 to 271
+     - 119.5 to 514.5
+     - 52.5 to 240
+     - -11.5 to -205.5
+   * - kudu_t272__ss_100C_1v60
+     - 8.5 to 421
+     - 144 to 581.5
+     - 109 to 281
+     - -16 to -269
+   * - kudu_t333__tt_025C_1v80
+     - 3 to 269
+     - 124 to 534
+     - 57.5 to 318.5
+     - -12 to -231.5
+   * - kudu_t333__ss_100C_1v60
+     - 6 to 417
+     - 150.5 to 600.5
+     - 117.5 to 355
+     - -16.5 to -297
+
+A slow CLK edge lowers setup, to -353 ps for a rising D on a 0.01 ns edge at ss on both templates, and raises
+hold of a falling D on a fast edge, up to 206.5 ps in kudu_t333__ss_100C_1v60 with CLK at 1 ns. The
+Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library: 0.514 and
+0.240 ns on t272, 0.534 and 0.319 ns on t333.
 
 Pin capacitance
 ---------------
@@ -195,10 +248,55 @@ other states too. Each writes its pair of figures to build/char/second_simulatio
 
 The Verilog delays are read back against the tables, within 0.6 ps.
 
+The setup and hold bench (benches/constraints.py, rows liberty_constraints_* of both signoff runs) bisects 20
+pairs of D and CLK slews between and off the table points with races written apart from char/, reads the
+committed Liberty at the same slews as OpenSTA does, and runs one race at the gap that STA accepts.
+tests/char/test_constraints.py compares that reading with OpenSTA's library setup and hold time at two points
+off the grid. The least margin of each row in the signoff runs of 2026-12-21 (ps), and the cases in which Q is
+wrong at the gap that STA accepts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - t272 tt
+     - t272 ss
+     - t333 tt
+     - t333 ss
+   * - Setup of a rising D
+     - 0.5
+     - 2.0
+     - 0.75
+     - 2.0
+   * - Setup of a falling D
+     - 2.17
+     - 2.45
+     - 2.80
+     - 2.28
+   * - Hold of a rising D
+     - 4.48
+     - 12.7
+     - 6.98
+     - 13.2
+   * - Hold of a falling D
+     - 1.0
+     - 1.62
+     - 1.0
+     - 1.59
+   * - Cases with Q wrong
+     - 0
+     - 0
+     - 0
+     - 0
+
+Where a curve bends upward between table points the tables read high: hold of a rising D by up to 67.6 ps at
+a 0.35 ns D edge (t333 ss, 199.1 against 131.5 ps) and setup of a falling D by up to 42.9 ps with both edges at
+0.12 ns (t272 tt, 152.9 against 110 ps).
+
 Run time
 --------
 
-``make -j8 char`` on an 8-core machine, with every job of both templates and corners at once, takes 4.4 minutes
-and 17.5 CPU minutes. Each tgdff_1 job spends about 65 s on delay tables, 40 s on quiet edges, 150 s on setup
-and hold (14 runs for each of the eight searches) and a few seconds on the rest, so on two cores the library
-takes about 9 minutes.
+``make -j8 char`` on an 8-core machine, with every job of both templates and corners at once and four other
+ngspice runs beside them, took 9.6 minutes and 37.2 CPU minutes (2026-12-21). Each tgdff_1 job spent about 55 s
+on delay tables, 35 s on quiet edges, 460 to 480 s on setup and hold (about 535 runs for the 52 points of its
+four tables) and a few seconds on the rest, so on two cores the library takes about 20 minutes.

@@ -65,7 +65,7 @@ This is our table of every case the design review of the plan found, plus the ca
    * - 11
      - Recomputed on 2 cores, CI took 61 to 62 min against 60. The plan had 24 cells rather than 22, no install line, 3 by 3 constraint tables at 1 ps (about 55 min of characterisation alone), a 20-cycle document-1 bench of 7.4 min on one core, and at least 40 ngspice sessions of 9 s start-up in each signoff configuration.
      - medium
-     - The plan now fixes the counts: 5 by 5 tables, 4 ns windows at 1 ps, one setup and hold value per data edge, 10 cycles, one fault per configuration narrowed to its cell, study figures from report.json, and an install line, for a total of 52 min. The router is bounded by route_passes in each template.
+     - The plan now fixes the counts: 5 by 5 tables, 4 ns windows at 1 ps, setup and hold tables as row 14 gives them, 10 cycles, one fault per configuration narrowed to its cell, study figures from report.json, and an install line, for a total of 52 min. The router is bounded by route_passes in each template.
      - The closing note of every landing gives the measured time of each CI stage. The counts that weigh most are those of characterisation and of the document-1 bench.
    * - 12
      - With CLK driving GDI gates directly, four body gates take 2.7 fF at schematic level against 1.33 fF for the dfxtp_1 schematic (1.79 fF in its Liberty). The five-flop comparison with the kit would miss by about 2x without saying why.
@@ -78,10 +78,10 @@ This is our table of every case the design review of the plan found, plus the ca
      - The input buffers get their own supplies, and power counts what they draw beyond a replica chain with no device under test.
      - The document-1 bench, planned with the studies, with the input-side clock power of dfxtp_1 compared once with C x V^2 x f from its Liberty CLK capacitance.
    * - 14
-     - One setup and one hold value per data edge, taken at the middle clock and data slew, is not a safe bound over the rest of the slew range. A slow clock slew delays the local clock inverters, so the tgdff_1 master stays open longer and hold measured at the middle slew can be short by tens of ps.
+     - One setup and one hold value per data edge, taken at the middle clock and data slew, is not a safe bound over the rest of the slew range. A slow clock slew delays the local clock inverters, so the tgdff_1 master stays open longer and hold measured at the middle slew can be short by tens of ps. The two-point tables first built for it read up to 245 ps short, because hold of a rising D also grows with D's slew.
      - medium
-     - Setup is a table over the D slew with CLK at its fastest edge, and hold a table over the CLK slew with D at its fastest edge, each of two points (0.01 and 1.0 ns). The slow point is the slew corner of this rule, and the fast point is the one that signoff's arcs check runs, where a single corner value would be too large for it by up to 453.5 ps (the two points of each table in the committed lib/kudu_T__*.lib, written by make char). Built with characterisation, as the Characterisation document describes.
-     - signoff's arcs check at the fast point of each table, at tt and ss on both templates. The slow point is measured at the slew corner itself, so it bounds the corner; between the points STA interpolates.
+     - Setup and hold are each a table over the D slew by the CLK slew (setup 6 by 2, hold 2 by 7), with the points placed so that straight lines between them read no more than 5% or 2 ps below the flop at any of 444 slew pairs bisected at tt and ss on both templates (nine slews a pin and midpoints between them). Hold of a rising D grows with D's slew, from 57.5 ps at a 0.01 ns edge to 318.5 ps at 1 ns in kudu_t333__tgdff_1 at tt. The Characterisation document gives the tables.
+     - The setup and hold bench in both signoff runs (rows liberty_constraints_*): 20 pairs of D and CLK slews between and off the table points, at tt and ss on both templates, each bisected and compared with what STA reads from the committed Liberty, and one race at the gap that STA accepts. signoff's arcs check runs one grid point of each table.
    * - 15
      - A Liberty without internal power leaves a tool only the CLK pin capacitance to judge clock power by. tgdff_1, with a small pin load and an internal clock inverter pair, then looks far better than the GDI flops.
      - medium

@@ -38,7 +38,7 @@ module kudu_t333__tgdff_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.282, 0.273);
         (posedge CLK => (QN -: D)) = (0.372, 0.403);
-        $setuphold(posedge CLK, D, 0.534, 0.192, notifier);
+        $setuphold(posedge CLK, D, 0.534, 0.319, notifier);
     endspecify
 endmodule
 

@@ -89,7 +89,7 @@ def test_record_of_another_corner_fails():
         liberty.library([wrong], "t272", TT, "build/char/t272/tt")
 
 
-def test_missing_constraint_fails():
+def flop_record():
     flop = record("tgdff_1", "flop")
     grid = [[0.1, 0.2], [0.3, 0.4]]
     flop.update(recipe={"clock": "CLK", "data": "D", "q": "Q", "qn": "QN"},
@@ -100,10 +100,67 @@ def test_missing_constraint_fails():
                                                               "clock_fall_flip_high", "data_rise_open",
                                                               "data_fall_open", "data_rise_closed",
                                                               "data_fall_closed")},
-                clock_to_output={key: grid for key in ("energy_q_rise", "energy_q_fall")},
-                constraints=[{"kind": "setup", "edge": "rise", "slews_ns": [0.01, 0.1],
-                              "points": [{"value_ns": 0.02}, {"value_ns": 0.3}]}])
+                clock_to_output={key: grid for key in ("energy_q_rise", "energy_q_fall", "q_rise", "q_fall",
+                                                       "q_rise_slew", "q_fall_slew", "qn_rise", "qn_fall",
+                                                       "qn_rise_slew", "qn_fall_slew")},
+                constraints=[constraint("setup", "rise")])
+    return flop
+
+
+def constraint(kind, edge, data_slews=(0.01, 0.1), clock_slews=(0.01, 0.05, 0.1), offset=0.0):
+    """A table whose value is 1 x D slew + 10 x CLK slew, so each point tells its place."""
+    return {"kind": kind, "edge": edge, "data_slews_ns": list(data_slews), "clock_slews_ns": list(clock_slews),
+            "points": [[{"value_ns": offset + data + 10 * clock} for clock in clock_slews] for data in data_slews]}
+
+
+def test_missing_constraint_fails():
     with pytest.raises(liberty.LibertyError, match="kudu_t272__tgdff_1: no setup fall constraint"):
+        liberty.library([flop_record()], "t272", TT, "build/char/t272/tt")
+
+
+def test_constraint_tables_run_over_d_slew_then_clk_slew(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import constraints
+    import liberty_read
+    flop = flop_record()
+    flop["constraints"] = [constraint(kind, edge, offset=index) for index, (kind, edge) in
+                           enumerate((kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall"))]
+    path = tmp_path / "kudu_t272__tt_025C_1v80.lib"
+    path.write_text(liberty.library([flop], "t272", TT, "build/char/t272/tt"))
+    cell = liberty_read.read(path).find("cell", "kudu_t272__tgdff_1")
+    for index, entry in enumerate(flop["constraints"]):
+        table = constraints.constraint_table(cell, "D", "CLK", entry["kind"], entry["edge"])
+        assert table.name == f"{entry['kind']}_2x3"
+        for data in entry["data_slews_ns"]:
+            for clock in entry["clock_slews_ns"]:
+                assert constraints.lookup(table, data, clock) == pytest.approx(index + data + 10 * clock)
+
+
+def test_constraint_tables_of_one_size_on_other_slews_fail():
+    flop = flop_record()
+    flop["constraints"] = [constraint("setup", "rise"), constraint("setup", "fall", clock_slews=(0.01, 0.07, 0.1)),
+                           constraint("hold", "rise"), constraint("hold", "fall")]
+    with pytest.raises(liberty.LibertyError, match="kudu_t272__tgdff_1: its setup fall table has the size of "
+                                                   "template setup_2x3 on other slews"):
+        liberty.library([flop], "t272", TT, "build/char/t272/tt")
+
+
+def test_setup_and_hold_tables_may_take_their_own_slews(tmp_path):
+    import liberty_read
+    flop = flop_record()
+    flop["constraints"] = [constraint("setup", edge, data_slews=(0.01, 0.3, 1.0), clock_slews=(0.01, 1.0))
+                           for edge in ("rise", "fall")]
+    flop["constraints"] += [constraint("hold", edge) for edge in ("rise", "fall")]
+    library = liberty_read.parse(liberty.library([flop], "t272", TT, "build/char/t272/tt"), "flop.lib")
+    names = [group.name for group in library.children("lu_table_template")]
+    assert "setup_3x2" in names and "hold_2x3" in names
+
+
+def test_constraint_table_of_the_wrong_shape_fails():
+    flop = flop_record()
+    flop["constraints"] = [constraint(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    flop["constraints"][3]["points"].pop()
+    with pytest.raises(liberty.LibertyError, match="kudu_t272__tgdff_1 hold fall: the table is not 2 by 3"):
         liberty.library([flop], "t272", TT, "build/char/t272/tt")
 
 
@@ -147,7 +204,7 @@ def test_garbled_record_fails(tmp_path):
 
 
 # Setup and hold bisection, on a stand-in for the simulated race
-from tasks import BISECTION_STEPS, GAP_FAIL, GAP_PASS, PUSH_OUT, FlopTask  # noqa: E402
+from tasks import BISECTION_STEPS, GAP_FAIL, GAP_PASS, PUSH_OUT, WINDOW_STEPS, FlopTask, neighbour_guess  # noqa: E402
 
 
 class StandIn(FlopTask):
@@ -186,6 +243,50 @@ def test_push_out_just_past_the_limit_fails():
 def test_bisection_without_a_bracket_fails(boundary, message):
     with pytest.raises(SimulationError, match=message):
         StandIn(boundary).bisect(None, "setup", False, 1.0, 0.01)
+
+
+@pytest.mark.parametrize("guess", [0.1234, 0.12, 0.13, -0.4, 1.2, GAP_FAIL, GAP_PASS, GAP_FAIL - 1, GAP_PASS + 1])
+def test_bisection_from_a_guess_lands_where_the_whole_search_does(guess):
+    whole = StandIn(0.1234).bisect(None, "setup", True, 0.01, 0.01)
+    assert StandIn(0.1234).bisect(None, "setup", True, 0.01, 0.01, guess)["value_ns"] == whole["value_ns"]
+
+
+def test_a_close_guess_saves_runs():
+    stand_in = StandIn(0.1234)
+    stand_in.bisect(None, "hold", True, 0.01, 0.01, 0.125)
+    # the reference, both ends of the window and its halvings
+    assert stand_in.runs == 3 + WINDOW_STEPS.bit_length() - 1
+
+
+@pytest.mark.parametrize("guess, runs", [(0.1234 - 0.2, 1 + 5 + 8), (0.1234 + 0.2, 1 + 6 + 8)])
+def test_a_far_guess_widens_the_window_twice_as_far_each_time(guess, runs):
+    stand_in = StandIn(0.1234)
+    value = stand_in.bisect(None, "hold", True, 0.01, 0.01, guess)["value_ns"]
+    # 0.2 ns is 400 steps: the window moves by 32, 64, 128 and 256 steps and halves the last 256 steps.
+    # Below the boundary the end it leaves is known to fail; above it the first window's top passes too.
+    assert stand_in.runs == runs
+    assert 0 <= value - 0.1234 <= 0.0005
+
+
+@pytest.mark.parametrize("boundary, message", [
+    (GAP_PASS + 0.1, "fails even at a gap of"),
+    (GAP_FAIL - 0.1, "still passes at a gap of .* no bracket"),
+])
+def test_bisection_from_a_guess_without_a_bracket_fails(boundary, message):
+    with pytest.raises(SimulationError, match=message):
+        StandIn(boundary).bisect(None, "setup", False, 1.0, 0.01, 0.0)
+
+
+def test_guess_from_the_points_before():
+    points = [[{"value_ns": 0.1}, {"value_ns": 0.15}, None], [{"value_ns": 0.3}, None, None],
+              [None, None, None]]
+    # one point before is no line
+    assert neighbour_guess(points, 0, 0) is None
+    assert neighbour_guess(points, 0, 1) is None
+    assert neighbour_guess(points, 1, 0) is None
+    assert neighbour_guess(points, 0, 2) == pytest.approx(0.2)
+    assert neighbour_guess(points, 2, 0) == pytest.approx(0.5)
+    assert neighbour_guess(points, 1, 1) == pytest.approx(0.35)
 
 
 # Recipes

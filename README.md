@@ -46,7 +46,7 @@ cell, template and corner side by side. On commit 693a7ac, from a clean clone on
 | the rest of make (extraction, characterisation, Liberty, Verilog) | 999 s | 271 s |
 | in all | 1236 s | 376 s |
 
-tgdff_1 takes about 4 minutes a template and corner, so four cores do its four jobs at once and more do not
+tgdff_1 takes about 9 minutes a template and corner, so four cores do its four jobs at once and more do not
 shorten characterisation. `.ci/run` uses every core. One cell by hand:
 
     build/tool/kudu-shift --template templates/t272.toml --cell cells/tgdff_1.sym --out build/t272
@@ -154,7 +154,7 @@ cell, study, block and fault not built yet, each with its reason. No release is 
 
 Beside the locked rows, each configuration holds two benches of our own. The function bench
 (benches/tgdff_function.sp) checks that tgdff_1 captures D on seven rising edges of CLK, at tt and at ss, on the
-extracted netlist. The setup and hold bench (benches/constraints.py) bisects tgdff_1's setup and hold at 16 pairs
+extracted netlist. The setup and hold bench (benches/constraints.py) bisects tgdff_1's setup and hold at 20 pairs
 of D and CLK slews off the Liberty's grid and fails where what STA reads from the committed tables is short of
 the simulated constraint by more than 5% or 2 ps, or where Q stores the wrong value at the gap that STA accepts
 (rows liberty_constraints_*). The planted faults
