@@ -119,9 +119,13 @@ def lookup(group, data_slew, clock_slew):
             return values[0]
         return values[first] + weight_1 * (values[first + 1] - values[first])
     second, weight_2 = interpolate(table.index_2, slews[axes[1]])
-    corner = table.values
-    return ((1 - weight_1) * (1 - weight_2) * corner[first][second] + weight_1 * (1 - weight_2) * corner[first + 1][second]
-            + (1 - weight_1) * weight_2 * corner[first][second + 1] + weight_1 * weight_2 * corner[first + 1][second + 1])
+
+    # An axis of one point takes no weight, and its one value stands for the next.
+    def at(row, column):
+        return table.values[min(row, len(table.index_1) - 1)][min(column, len(table.index_2) - 1)]
+
+    return ((1 - weight_1) * (1 - weight_2) * at(first, second) + weight_1 * (1 - weight_2) * at(first + 1, second)
+            + (1 - weight_1) * weight_2 * at(first, second + 1) + weight_1 * weight_2 * at(first + 1, second + 1))
 
 
 def constraint_table(cell, data, clock, kind, edge):

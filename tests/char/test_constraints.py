@@ -51,6 +51,17 @@ def test_one_axis_table_ignores_the_other_slew(data_slew):
     assert constraints.lookup(table("hold", "fall"), data_slew, 0.505) == pytest.approx(0.07)
 
 
+def test_axis_of_one_point_reads_its_values(tmp_path):
+    text = (CASES / "constraints.lib").read_text()
+    text = text.replace('index_2 ("0.01, 1");', 'index_2 ("0.5");', 1)
+    text = text.replace('values ("0.1, 0.2", \\\n                  "0.3, 0.5");', 'values ("0.1", "0.3");')
+    assert 'index_2 ("0.5")' in text and 'values ("0.1", "0.3")' in text
+    path = tmp_path / "one_point.lib"
+    path.write_text(text)
+    assert constraints.lookup(table("setup", "rise", path), 1.0, 0.01) == pytest.approx(0.3)
+    assert constraints.lookup(table("setup", "rise", path), 0.505, 1.0) == pytest.approx(0.2)
+
+
 def test_table_over_another_variable_fails():
     with pytest.raises(SimulationError, match="total_output_net_capacitance, which is not a slew of D or CLK"):
         constraints.lookup(table("setup", "fall"), 0.1, 0.1)
