@@ -168,14 +168,6 @@ def corner_libraries(config, corner):
 
 
 # Races on the extracted netlist
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
 class Flop:
     def __init__(self, cell, recipe, header, netlist, vdd):
         self.cell = cell
@@ -283,7 +275,6 @@ def tolerance(simulated):
 def judge(flop, case, stated, workdir):
     """Figures of one case, from its own ngspice process in its own folder."""
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     deck = workdir / "races.sp"
     deck.write_text(flop.deck())
     with Session(deck, workdir, log_name="races.log") as session:

@@ -90,13 +90,15 @@ along each axis, and the points are placed so that those lines never read below 
      - 0.01, 1.0
      - 0.01, 0.07, 0.12, 0.2, 0.35, 0.6, 1.0
 
-Setup grows with the D slew and, with a slow CLK edge, bends downward past 0.35 ns, where it crosses zero and
-its tolerance is 2 ps, so the D axis takes four points there. Along the CLK slew it falls on a curve that bends
-upward, so the straight line between 0.01 and 1.0 ns reads high. Hold of a rising D grows with D's slew: a 1 ns D edge is a 1.67 ns ramp that starts to move 0.83 ns before its 50% point, while
-the master is still open. In kudu_t333__tgdff_1 at tt, with CLK at 0.01 ns, it is 57.5 ps at a 0.01 ns D edge,
-110.5 ps at 0.35 ns (the setup and hold bench) and 318.5 ps at 1 ns. That curve bends upward too, so its two D
-points bound it. Hold of a falling D lies near zero with fast edges, where its 2 ps tolerance is the tightest,
-and bends downward along the CLK slew, which takes the seven CLK points.
+Setup grows with the D slew and, with a slow CLK edge, bends downward past 0.35 ns, where it crosses zero and its
+tolerance is 2 ps, so the D axis takes four points there. Along the CLK slew it falls on a curve that bends
+upward, so the straight line between 0.01 and 1.0 ns reads high. Hold of a rising D grows with D's slew: a 1 ns D
+edge is a 1.67 ns ramp that starts to move 0.83 ns before its 50% point, while the master is still open. In
+kudu_t333__tgdff_1 at tt, with CLK at 0.01 ns, it is 57.5 ps at a 0.01 ns D edge and 318.5 ps at 1 ns
+(lib/kudu_t333__tt_025C_1v80.lib), and 110.5 ps at 0.35 ns (the setup and hold bench in the kudu_t333 signoff run
+of 2026-12-21). That curve bends upward too, so its two D points bound it. Hold of a falling D lies near zero with
+fast edges, where its 2 ps tolerance is the tightest, and bends downward along the CLK slew, which takes the seven
+CLK points.
 
 We placed the points from runs of benches/constraints.py at tt and ss on both templates (2026-12-21, netlists
 of 3f388be): every pair of nine slews a pin (0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 0.35, 0.6 and 1.0 ns) for each
@@ -106,7 +108,8 @@ between the values of those runs at the table points, every pair is within toler
 STA reads plus 5% or 2 ps, less the simulated value) is 0.5 ps, for setup of a rising D at a 0.41 ns D edge
 and a 1 ns CLK edge on t272 at tt, read 1.5 ps below the simulated 20.5 ps.
 
-The committed tables, in ps, at the corner points of the D slew with CLK at 0.01 ns:
+The committed tables (lib/kudu_T__CORNER.lib, written by ``make char`` on 2026-12-21), in ps, at the corner
+points of the D slew with CLK at 0.01 ns:
 
 .. list-table::
    :header-rows: 1
@@ -137,9 +140,9 @@ The committed tables, in ps, at the corner points of the D slew with CLK at 0.01
      - 117.5 to 355
      - -16.5 to -297
 
-A slow CLK edge lowers setup, to -353 ps for a rising D on a 0.01 ns edge at ss on both templates, and raises
-hold of a falling D on a fast edge, up to 206.5 ps in kudu_t333__ss_100C_1v60 with CLK at 1 ns. The
-Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library: 0.514 and
+In the same tables, a slow CLK edge lowers setup, to -353 ps for a rising D on a 0.01 ns edge at ss on both
+templates, and raises hold of a falling D on a fast edge, up to 206.5 ps in kudu_t333__ss_100C_1v60 with CLK at 1
+ns. The Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library: 0.514 and
 0.240 ns on t272, 0.534 and 0.319 ns on t333.
 
 Pin capacitance
@@ -289,9 +292,9 @@ wrong at the gap that STA accepts:
      - 0
      - 0
 
-Where a curve bends upward between table points the tables read high: hold of a rising D by up to 67.6 ps at
-a 0.35 ns D edge (t333 ss, 199.1 against 131.5 ps) and setup of a falling D by up to 42.9 ps with both edges at
-0.12 ns (t272 tt, 152.9 against 110 ps).
+Where a curve bends upward between table points the tables read high (the same signoff runs): hold of a rising D
+by up to 67.6 ps at a 0.35 ns D edge (t333 ss, 199.1 against 131.5 ps) and setup of a falling D by up to 42.9 ps
+with both edges at 0.12 ns (t272 tt, 152.9 against 110 ps).
 
 Run time
 --------

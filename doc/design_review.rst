@@ -80,7 +80,7 @@ This is our table of every case the design review of the plan found, plus the ca
    * - 14
      - One setup and one hold value per data edge, taken at the middle clock and data slew, is not a safe bound over the rest of the slew range. A slow clock slew delays the local clock inverters, so the tgdff_1 master stays open longer and hold measured at the middle slew can be short by tens of ps. The two-point tables first built for it read up to 245 ps short, because hold of a rising D also grows with D's slew.
      - medium
-     - Setup and hold are each a table over the D slew by the CLK slew (setup 6 by 2, hold 2 by 7), with the points placed so that straight lines between them read no more than 5% or 2 ps below the flop at any of 444 slew pairs bisected at tt and ss on both templates (nine slews a pin and midpoints between them). Hold of a rising D grows with D's slew, from 57.5 ps at a 0.01 ns edge to 318.5 ps at 1 ns in kudu_t333__tgdff_1 at tt. The Characterisation document gives the tables.
+     - Setup and hold are each a table over the D slew by the CLK slew (setup 6 by 2, hold 2 by 7), with the points placed so that straight lines between them read no more than 5% or 2 ps below the flop at any of 444 slew pairs bisected at tt and ss on both templates (nine slews a pin and midpoints between them). Hold of a rising D grows with D's slew, from 57.5 ps at a 0.01 ns edge to 318.5 ps at 1 ns in kudu_t333__tgdff_1 at tt (lib/kudu_t333__tt_025C_1v80.lib, make char of 2026-12-21). The Characterisation document gives the tables.
      - The setup and hold bench in both signoff runs (rows liberty_constraints_*): 20 pairs of D and CLK slews between and off the table points, at tt and ss on both templates, each bisected and compared with what STA reads from the committed Liberty, and one race at the gap that STA accepts. signoff's arcs check runs one grid point of each table.
    * - 15
      - A Liberty without internal power leaves a tool only the CLK pin capacitance to judge clock power by. tgdff_1, with a small pin load and an internal clock inverter pair, then looks far better than the GDI flops.
