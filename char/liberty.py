@@ -135,7 +135,7 @@ def input_capacitance(writer, record, pin):
     measured = record["capacitance_pf"].get(pin)
     if not measured:
         raise LibertyError(f"{record['cell']}: no capacitance of pin {pin}")
-    # An unbuffered D sees the master node only while CLK is low, so its side states differ by 3x.
+    # An unbuffered D sees the master node only while CLK is low, so its CLK-low state is the largest.
     rise = worst(measured.get("rise"), f"{record['cell']} {pin} rise capacitance")
     fall = worst(measured.get("fall"), f"{record['cell']} {pin} fall capacitance")
     writer.attribute("capacitance", cap(max(rise, fall)))

@@ -14,6 +14,12 @@ A job starts one ngspice process a task (delay tables, quiet edges, capacitance,
 drives it through a pipe, stepping its table points with ``alterparam`` and ``reset``. Loading the models from
 the flattened section takes under a second here, so a process a task costs little.
 
+Each library holds every cell's area and power pins. A logic cell adds leakage, pin capacitance, delay and slew
+tables, internal energy, ``max_transition`` on the inputs and ``max_capacitance`` on the outputs, and a flop its
+``ff`` group and setup and hold tables. The tap cell is ``dont_use``.
+The Liberty holds no min_pulse_width, so STA checks no CLK pulse width, and the narrowest CLK pulse that tgdff_1
+needs is not characterised.
+
 Conventions
 -----------
 
@@ -142,8 +148,9 @@ points of the D slew with CLK at 0.01 ns:
 
 In the same tables, a slow CLK edge lowers setup, to -353 ps for a rising D on a 0.01 ns edge at ss on both
 templates, and raises hold of a falling D on a fast edge, up to 206.5 ps in kudu_t333__ss_100C_1v60 with CLK at 1
-ns. The Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library: 0.514 and
-0.240 ns on t272, 0.534 and 0.319 ns on t333.
+ns. The Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library, written to
+three decimals: 0.514 and 0.240 ns on t272 (the table holds 0.5145 ns, which the printing rounds down), 0.534 and
+0.319 ns on t333.
 
 Pin capacitance
 ---------------
@@ -151,9 +158,25 @@ Pin capacitance
 Capacitance is the charge that an input's source delivers over one edge, less its standing current, divided by
 the swing, on 50 ps edges with the outputs at the lightest load. We measure CLK rising with Q still and with Q
 switching, and falling, and D rising and falling with CLK low and with CLK high. Liberty takes the largest value
-of each edge over these side states. The side states of D differ by 3x (in kudu_t272__tgdff_1 at tt, 5.6 fF with CLK low,
-when D charges the master node through the open transmission gate, and 1.8 fF with CLK high), and the largest value is the safe
-one for the data paths that arrive late.
+of each edge over these side states, which is the safe one for the data paths that arrive late. D charges the
+master node through the open transmission gate only while CLK is low. D of kudu_t272__tgdff_1 at tt, from the
+record of the ``make char`` of 2026-12-21 that wrote lib/kudu_t272__tt_025C_1v80.lib:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - CLK low (fF)
+     - CLK high (fF)
+     - Ratio
+   * - D rising
+     - 4.893
+     - 1.376
+     - 3.56
+   * - D falling
+     - 4.892
+     - 1.376
+     - 3.56
 
 Leakage
 -------
