@@ -2,6 +2,7 @@
 # usage: char/verilog.py --liberty lib/kudu_t272__tt_025C_1v80.lib --cells cells --template t272 --out build/verilog/kudu_t272.v
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -28,6 +29,11 @@ class ModelError(Exception):
 def number(value):
     text = f"{value:.3f}"
     return "0.000" if text == "-0.000" else text
+
+
+def limit_number(value):
+    """A setup or hold limit in ns, rounded up to 1 ps so that the check is never looser than the table."""
+    return number(math.ceil(round(value * 1000, 6)) / 1000)
 
 
 def time_scale(library):
@@ -119,11 +125,11 @@ class Cell:
         checks = []
         for (data, clock, edge), found in limits.items():
             if "setup" in found and "hold" in found:
-                checks.append(f"$setuphold({edge} {clock}, {data}, {number(found['setup'])}, {number(found['hold'])}, notifier);")
+                checks.append(f"$setuphold({edge} {clock}, {data}, {limit_number(found['setup'])}, {limit_number(found['hold'])}, notifier);")
             elif "setup" in found:
-                checks.append(f"$setup({data}, {edge} {clock}, {number(found['setup'])}, notifier);")
+                checks.append(f"$setup({data}, {edge} {clock}, {limit_number(found['setup'])}, notifier);")
             else:
-                checks.append(f"$hold({edge} {clock}, {data}, {number(found['hold'])}, notifier);")
+                checks.append(f"$hold({edge} {clock}, {data}, {limit_number(found['hold'])}, notifier);")
         return paths, checks
 
 

@@ -148,9 +148,8 @@ points of the D slew with CLK at 0.01 ns:
 
 In the same tables, a slow CLK edge lowers setup, to -353 ps for a rising D on a 0.01 ns edge at ss on both
 templates, and raises hold of a falling D on a fast edge, up to 206.5 ps in kudu_t333__ss_100C_1v60 with CLK at 1
-ns. The Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library, written to
-three decimals: 0.514 and 0.240 ns on t272 (the table holds 0.5145 ns, which the printing rounds down), 0.534 and
-0.319 ns on t333.
+ns. The Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library, rounded up
+to 1 ps: 0.515 and 0.240 ns on t272, 0.534 and 0.319 ns on t333.
 
 Pin capacitance
 ---------------

@@ -38,7 +38,7 @@ module kudu_t272__tgdff_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.264, 0.276);
         (posedge CLK => (QN -: D)) = (0.360, 0.368);
-        $setuphold(posedge CLK, D, 0.514, 0.240, notifier);
+        $setuphold(posedge CLK, D, 0.515, 0.240, notifier);
     endspecify
 endmodule
 

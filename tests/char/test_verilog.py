@@ -70,6 +70,13 @@ def test_numbers():
         ["0.312", "0.313", "-0.004", "0.000", "0.000"]
 
 
+def test_limits_round_up_to_a_picosecond():
+    # 0.5145 is the t272 tt setup that rounding to the nearest printed as 0.514
+    values = (0.5145, 0.5141, 0.514, 0.24, 0.3185, -0.0045, -0.004, -0.0004, 0.0)
+    assert [verilog.limit_number(value) for value in values] == \
+        ["0.515", "0.515", "0.514", "0.240", "0.319", "-0.004", "-0.004", "0.000", "0.000"]
+
+
 @pytest.mark.parametrize("liberty, edit, message", [
     ("arcs.lib", ("inv_1", "    @SPECIFY@\n", ""), r"inv_1\.v\.in: cell kudu_t272__inv_1: has no @SPECIFY@"),
     ("arcs.lib", ("tap_1", "endmodule", "    @SPECIFY@\nendmodule"), r"tap_1\.v\.in: cell kudu_t272__tap_1: has a @SPECIFY@"),
