@@ -1,7 +1,7 @@
 Row templates
 =============
 
-A template is one table in templates/ that fixes the row geometry and the track grid for one row height. The SKY130 rules, the model names and the Magic layer names are the same for every row height, so they live in one file, templates/sky130_rules.toml, which each template pulls in with the line ``include = "sky130_rules.toml"`` (the name is resolved beside the template). The generator reads every dimension from these tables and checks the derived rules when it loads a template, so the same symbolic cell builds on either one. We keep two: t272 abuts sky130_fd_sc_hd on the kit's unithd site, and t333 uses a site of our own in the style of the kit's high-speed library, sky130_fd_sc_hs.
+A template is one table in templates/ that fixes the row geometry and the track grid for one row height. The SKY130 rules, the model names and the Magic layer names are the same for every row height (a template with an hvtp band takes the hvt pfet and its Magic type), so they live in one file, templates/sky130_rules.toml, which each template pulls in with the line ``include = "sky130_rules.toml"`` (the name is resolved beside the template). The generator reads every dimension from these tables and checks the derived rules when it loads a template, so the same symbolic cell builds on either one. We keep two: t272 abuts sky130_fd_sc_hd on the kit's unithd site, and t333 uses a site of our own in the style of the kit's high-speed library, sky130_fd_sc_hs.
 
 The hd library is in the PDK under $PDK_ROOT/sky130A/libs.ref, but the hs library is not. Its LEF, Liberty and GDS come with the flow instead, in the flow's platforms/sky130hs folder ($FLOW_HOME/platforms/sky130hs). That folder holds the technology LEF, whose unit site is 0.48 x 3.33 like kudu_t333, the merged cell LEF, the GDS and Liberty at tt only (25 and 100 C).
 
@@ -25,7 +25,8 @@ Values are in um, with y measured from the bottom edge of the row (the centre of
    "Nwell", "1.305 to 2.91", "1.57 to 3.52", "t272 as hd so wells merge, t333 from difftap.8, both 0.19 past the cell sides and top"
    "Implants of logic cells", "nsdm -0.19 to 1.04, psdm 1.385 to 2.91", "nsdm -0.19 to 1.145, psdm 1.625 to 3.52", "nsd.5a and psd.5a over the widest fingers, full cell width, the rail bands as hd"
    "Implants of tap_1", "nsdm -0.19 to 0.19 and 1.62 to 2.53, psdm 0.19 to 0.76 and 2.53 to 2.91", "nsdm -0.19 to 0.19 and 1.785 to 3.14, psdm 0.19 to 0.805 and 3.14 to 3.52", "same rail bands as every cell, and nsd.2 and psd.2 (0.38) to the implants of a logic cell beside it"
-   "hvtp", "2.34 to 2.72, full cell width", "none", "hd cells are hvt; without the band their hvtp meets a flipped neighbour's corner to corner (hvtp.1, hvtp.2)"
+   "hvtp", "1.25 to 2.72, full cell width", "none", "as hd, whose cells are all hvt: it covers the P row by 0.26 below and 0.385 above (hvtp.3), so the pfets are hvt, and it meets an hd neighbour's hvtp along whole edges (hvtp.1, hvtp.2)"
+   "pfet model", "sky130_fd_pr__pfet_01v8_hvt (Magic scpmoshvt)", "sky130_fd_pr__pfet_01v8 (scpmos)", "the model that the kit extracts under hvtp"
    "N row bottom", "0.385", "0.43", "licon.5a below the track 1 contact"
    "Widest N finger", "0.53 (top 0.915)", "0.59 (top 1.02)", "licon.14 to the poly contact"
    "P row top", "2.335", "2.9", "licon.5a above the top contact (track 6, track 7)"
@@ -45,6 +46,8 @@ Values are in um, with y measured from the bottom edge of the row (the centre of
 A strip ends 0.145 past its outer diffusion column (half of licon.1 plus licon.5c). The outer contact has only licon.5a (0.04) across the strip on its row side, so licon.5c must be met along the strip. A break of one site therefore leaves the gate pitch less 0.29, which is short of difftap.3's 0.27 on both templates.
 
 The implants are written as Magic mask hints (MASKHINTS_NSDM, MASKHINTS_PSDM and, on t272, MASKHINTS_HVTP). Every cell carries nsdm 0.19 past the VGND edge and psdm 0.19 past the VPWR edge, as hd does, so a flipped row meets the same implant across the rail. In tap_1 the tap implants lie between those bands and keep 0.38 from the nsdm and psdm of the logic cell beside them, so the implants of abutted cells meet along edges and never only at a corner. signoff's drc places the tap on both sides of a cell.
+
+t272's hvtp covers the P row from 1.25 to the VPWR edge, as in every hd cell, so its pfets are hvt. A band that left them standard Vt would have to keep 0.18 from the P row top at 2.335 (hvtp.4) and still be 0.38 tall (hvtp.1), so it would cross the VPWR edge. Beside an hd cell, whose hvtp ends at that edge, such a band leaves a neck of 0.2 where no row lies beyond the edge (hvtp.1).
 
 Poly contacts
 -------------
@@ -89,7 +92,7 @@ The t333 numbers are first choices. They pass the tool's own checks below and ar
 Checks at load
 --------------
 
-load_template refuses a template that fails any derived check (validate in src/rules.cpp). The table gives the margins of the two templates as they stand. The tool also requires rail implant bands of at least 0.38 (nsd.1) across the rail, an hvtp band of at least 0.38 clear of the P row, one gate column a site, tracks symmetric about the row, pin tracks inside tracks 1 to count - 2, a contact row in the narrowest N and P strips, and a contact_step below the track pitch.
+load_template refuses a template that fails any derived check (validate in src/rules.cpp). The table gives the margins of the two templates as they stand. The tool also requires rail implant bands of at least 0.38 (nsd.1) across the rail, an hvtp band that encloses the widest P strip by hvtp.3 (0.18) and stays off the widest N strip, one gate column a site, tracks symmetric about the row, pin tracks inside tracks 1 to count - 2, a contact row in the narrowest N and P strips, and a contact_step below the track pitch.
 
 Every length and number in a template and in the rules file must be positive, except hvtp_band, which is 0 for none, and a key that the tool does not know is refused. The tool names the file, line and key of each value it refuses, and a check that involves several keys is reported at one of them with the others named in the message (rows.p_width_max, with rows.n_width_max, for the room between the widest strips).
 

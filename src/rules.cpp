@@ -111,8 +111,19 @@ void validate(const Template& t, const toml::table& root) {
     require(t.p_bottom_min() - t.nwell_bottom >= r.nwell_pdiff_enclosure, "well.nwell_bottom",
             "widest P strip is not enclosed by the nwell");
     require(2 * t.rail_implant >= r.implant_width, "well.rail_implant", "the rail implant band is narrower than nsdm.1");
-    require(t.hvtp_band == 0 || (t.hvtp_band >= r.implant_width && t.height - t.hvtp_band >= t.p_top), "well.hvtp_band",
-            "the hvtp band must be at least 0.38 tall and clear of the P row");
+    // hvtp over the whole P row, as in the kit's hd cells, whose hvtp runs from 1.25 to the VPWR edge
+    if (t.hvtp_band > 0) {
+        Coord bottom = t.height - t.hvtp_band;
+        require(t.hvtp_band >= r.hvtp_width, "well.hvtp_band",
+                "the hvtp band is " + um(t.hvtp_band) + " tall, below hvtp.1's " + um(r.hvtp_width));
+        require(t.height - t.p_top >= r.hvtp_enclosure, "rows.p_top",
+                "the hvtp band, which ends at the VPWR edge, encloses the P row by " + um(t.height - t.p_top) +
+                    " above, short of hvtp.3's " + um(r.hvtp_enclosure));
+        require(t.p_bottom_min() - bottom >= r.hvtp_enclosure, "well.hvtp_band",
+                "the hvtp band encloses the widest P strip by " + um(t.p_bottom_min() - bottom) +
+                    " below, short of hvtp.3's " + um(r.hvtp_enclosure));
+        require(bottom >= t.n_top_max(), "well.hvtp_band", "the hvtp band reaches down into the widest N strip");
+    }
 }
 
 // The shared rule file, resolved beside the template. It holds [rules], [models] and [magic] and nothing
@@ -177,6 +188,8 @@ void read_rules(Template& t, const TableReader& top) {
         {"implant_enclosure", &LayerRules::implant_enclosure},
         {"implant_space", &LayerRules::implant_space},
         {"implant_width", &LayerRules::implant_width},
+        {"hvtp_width", &LayerRules::hvtp_width},
+        {"hvtp_enclosure", &LayerRules::hvtp_enclosure},
         {"special_nfet_below", &LayerRules::special_nfet_below},
     };
     for (const auto& [key, field] : lengths) r.*field = rules.length(key);
@@ -188,7 +201,9 @@ void read_rules(Template& t, const TableReader& top) {
     t.nfet_model = models.text("nfet");
     t.special_nfet_model = models.text("special_nfet");
     t.pfet_model = models.text("pfet");
+    std::string pfet_hvt = models.text("pfet_hvt");
     models.refuse_unread();
+    if (t.hvtp_band > 0) t.pfet_model = pfet_hvt;
 
     TableReader magic = top.sub("magic");
     for (const auto& [key, value] : magic.table()) {
@@ -196,9 +211,10 @@ void read_rules(Template& t, const TableReader& top) {
         if (!name) fail_at(top.file(), &value, "magic." + std::string(key.str()), "not a string");
         t.magic[std::string(key.str())] = *name;
     }
-    for (const char* role : {"ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos", "poly", "polycont", "li", "mcon",
-                             "met1", "nwell", "pwell", "ptap", "ntap", "ptapc", "ntapc"})
+    for (const char* role : {"ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos", "pmos_hvt", "poly", "polycont", "li",
+                             "mcon", "met1", "nwell", "pwell", "ptap", "ntap", "ptapc", "ntapc"})
         if (!magic.node(role)) fail_at(top.file(), &magic.table(), "magic." + std::string(role), "missing");
+    if (t.hvtp_band > 0) t.magic["pmos"] = t.magic["pmos_hvt"];
 }
 
 }  // namespace

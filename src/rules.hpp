@@ -24,6 +24,7 @@ struct LayerRules {
     Coord met1_width, met1_space, met1_mcon_enclosure, met1_mcon_enclosure_one;
     Coord nwell_pdiff_enclosure, nwell_ndiff_space, nwell_tap_enclosure;
     Coord implant_enclosure, implant_space, implant_width;
+    Coord hvtp_width, hvtp_enclosure;  // hvtp.1, hvtp.3
     double li_area_min, met1_area_min;  // um2
     Coord special_nfet_below;           // nfets narrower than this use the special model
 };
@@ -42,11 +43,11 @@ struct Template {
     Coord n_bottom, n_width_max, p_top, p_width_max;
     Coord nwell_bottom, nwell_top, nwell_extend;
     Coord rail_implant;  // implant of the rail band, past the cell edge
-    Coord hvtp_band;     // hvtp under the VPWR rail so hvt kit cells abut cleanly, 0 for none
+    Coord hvtp_band;     // hvtp from this far below the VPWR edge up to it, so the pfets are hvt; 0 for none
     Coord rail_met1_width, rail_li_width, rail_mcon_pitch;
 
     LayerRules rules;
-    std::map<std::string, std::string> magic;  // our role -> Magic layer name
+    std::map<std::string, std::string> magic;  // our role -> Magic layer name, "pmos" hvt under an hvtp band
     std::string nfet_model, special_nfet_model, pfet_model;
 
     Coord track_y(int track) const { return track_offset + track * track_pitch; }

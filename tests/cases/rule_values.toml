@@ -131,11 +131,44 @@ key = "pin_first"
 value = "0"
 message = "t272.toml:18: tracks.pin_first: pin tracks start at track 1 or above"
 
+# one 5 nm step past hvtp.3 below the widest P strip, into the widest N strip, and below hvtp.1
 [[case]]
 file = "t272.toml"
 key = "hvtp_band"
-value = "0.375"
-message = "t272.toml:32: well.hvtp_band: the hvtp band must be at least 0.38 tall and clear of the P row"
+value = "1.385"
+message = "t272.toml:32: well.hvtp_band: the hvtp band encloses the widest P strip by 0.175 below, short of hvtp.3's 0.18"
+
+[[case]]
+file = "t272.toml"
+key = "hvtp_band"
+value = "1.81"
+message = "t272.toml:32: well.hvtp_band: the hvtp band reaches down into the widest N strip"
+
+[[case]]
+file = "sky130_rules.toml"
+key = "hvtp_width"
+value = "1.475"
+message = "t272.toml:32: well.hvtp_band: the hvtp band is 1.47 tall, below hvtp.1's 1.475"
+
+# the P row clears the VPWR edge by 0.385, so the rule is raised one step past that
+[[case]]
+file = "sky130_rules.toml"
+key = "hvtp_enclosure"
+value = "0.39"
+message = "t272.toml:24: rows.p_top: the hvtp band, which ends at the VPWR edge, encloses the P row by 0.385 above, short of hvtp.3's 0.39"
+
+# the hvt pfet's model and Magic type, which only a template with an hvtp band reads, given as numbers
+[[case]]
+file = "sky130_rules.toml"
+key = "pfet_hvt"
+value = "3"
+message = "sky130_rules.toml:52: models.pfet_hvt: not a string (included by"
+
+[[case]]
+file = "sky130_rules.toml"
+key = "pmos_hvt"
+value = "3"
+message = "magic.pmos_hvt: not a string"
 
 [[case]]
 file = "t272.toml"

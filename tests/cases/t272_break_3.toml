@@ -29,7 +29,7 @@ nwell_bottom = 1.305
 nwell_top = 2.91
 nwell_extend = 0.19
 rail_implant = 0.19
-hvtp_band = 0.38                  # 0 for none
+hvtp_band = 1.47                  # hvtp from 1.25 as in hd, so the pfets are hvt; 0 for none
 
 [rails]
 met1_width = 0.48

@@ -99,6 +99,10 @@ STANDARDC = (81, 4)
 
 # Rules that only exist in the report when the FEOL, BEOL and off-grid groups ran
 SENTINEL_RULES = ("poly.2", "li.3", "m1.2", "li_OFFGRID")
+# The same for the kit's periphery deck, sky130A.lydrc, which alone holds hvtp.3 and hvtp.4
+PERIPHERY_SENTINEL_RULES = ("hvtp.4", "poly.2", "m1.2", "li_OFFGRID")
+# Its front-end group is off and its thread count fixed in the file, so each case runs a copy with these lines
+PERIPHERY_SWITCHES = ((r"^FEOL\s*=\s*false\b", "FEOL = true"), (r"^threads\(\d+\)", "threads(1)"))
 
 
 # Failures by outcome, of which only "tool error" can be a known miss
@@ -174,6 +178,15 @@ def classify(outcome, error, expected):
     return "FAIL", f"expected the tool to stop with {expected}\n  got {outcome}: {error}"
 
 
+# The periphery deck with its FEOL group on and one thread
+def periphery_deck(text):
+    for pattern, line in PERIPHERY_SWITCHES:
+        text, count = re.subn(pattern, line, text, flags=re.M)
+        if count != 1:
+            raise CaseError(f"the kit's sky130A.lydrc has {count} lines matching {pattern}, not one")
+    return text
+
+
 def um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
@@ -185,6 +198,7 @@ class Checker:
         self.pdk = os.environ.get("PDK_ROOT", "")
         self.magicrc = Path(self.pdk) / "sky130A/libs.tech/magic/sky130A.magicrc"
         self.deck = Path(self.pdk) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+        self.periphery = Path(self.pdk) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
         self.netgen_setup = Path(self.pdk) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
         self.views = Path("magic/views.tcl").resolve()
         self.built = {}
@@ -197,7 +211,7 @@ class Checker:
         for program in ("magic", "klayout", "netgen"):
             if shutil.which(program) is None:
                 missing.append(program)
-        for path in (self.magicrc, self.deck, self.views, self.netgen_setup):
+        for path in (self.magicrc, self.deck, self.periphery, self.views, self.netgen_setup):
             if not path.is_file():
                 missing.append(str(path))
         if missing:
@@ -305,16 +319,28 @@ class Checker:
                 kdb.DCplxTrans(trans.to_dtype(layout.dbu)))
         return row, placements
 
-    # Kit KLayout deck
+    # Kit KLayout decks: the manufacturing deck, and the periphery deck for the rules that it lacks
     def klayout_drc(self, case, row, placements):
         report = row.with_suffix(".lyrdb")
-        if report.exists():
-            report.unlink()
         command = ["klayout", "-b",
                    "-rd", f"input={row}", "-rd", f"top_cell={case}", "-rd", f"report={report}",
                    "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1",
                    "-r", str(self.deck)]
-        run(command, row.with_suffix(".klayout.log"))
+        return self.kit_drc(case, command, report, row.with_suffix(".klayout.log"), placements, SENTINEL_RULES)
+
+    def periphery_drc(self, case, row, placements):
+        deck = self.out / "sky130A_feol.lydrc"
+        if not deck.is_file():
+            deck.write_text(periphery_deck(self.periphery.read_text()))
+        report = row.with_suffix(".periphery.lyrdb")
+        command = ["klayout", "-b", "-rd", f"input={row}", "-rd", f"report={report}", "-r", str(deck)]
+        return self.kit_drc(case, command, report, row.with_suffix(".periphery.log"), placements,
+                            PERIPHERY_SENTINEL_RULES)
+
+    def kit_drc(self, case, command, report, log, placements, sentinels):
+        if report.exists():
+            report.unlink()
+        run(command, log)
         if not report.is_file():
             raise CaseError(f"KLayout wrote no report {report}")
         try:
@@ -326,7 +352,7 @@ class Checker:
             raise CaseError(f"{report} has no categories or items section")
 
         names = {category.findtext("name") for category in root.iter("category")}
-        absent = [name for name in SENTINEL_RULES if name not in names]
+        absent = [name for name in sentinels if name not in names]
         if absent:
             raise CaseError(f"{report} lacks rules {' '.join(absent)}, so a rule group did not run")
 
@@ -425,14 +451,15 @@ class Checker:
         if "KUDU_DONE" not in text or not netlist.is_file():
             raise CaseError(f"Magic extraction of {name} wrote no netlist")
 
-        self.compare_netlists(sym, name, netlist, folder)
+        self.compare_netlists(sym, template, name, netlist, folder)
 
-    # The .sym as a netlist, with the model that the kit extracts for each width
-    def reference_netlist(self, sym, name, path):
+    # The .sym as a netlist, with the model that the kit extracts for each width and, under hvtp, the hvt pfet
+    def reference_netlist(self, sym, template, name, path):
         cell = tomllib.loads(Path(sym).read_text())
         rules = tomllib.loads(Path("templates/sky130_rules.toml").read_text())
         models = rules["models"]
         special_below = rules["rules"]["special_nfet_below"]
+        hvt = tomllib.loads(Path(f"templates/{template}.toml").read_text())["well"]["hvtp_band"] > 0
         pins = [pin["name"] for pin in cell.get("pin", [])]
         lines = [f"* {name} as {sym} gives it", f".subckt {name} {' '.join(pins)} VGND VNB VPB VPWR"]
         for device in cell.get("device", []):
@@ -440,7 +467,7 @@ class Checker:
                 model = models["special_nfet"] if device["w"] < special_below else models["nfet"]
                 bulk = "VNB"
             else:
-                model = models["pfet"]
+                model = models["pfet_hvt" if hvt else "pfet"]
                 bulk = "VPB"
             for finger in range(device.get("fingers", 1)):
                 lines.append(f"X{device['name']}_{finger} {device['d']} {device['g']} {device['s']} {bulk} "
@@ -449,7 +476,7 @@ class Checker:
         path.write_text("\n".join(lines))
 
     # netgen LVS of the extracted cell against its .sym
-    def compare_netlists(self, sym, name, netlist, folder):
+    def compare_netlists(self, sym, template, name, netlist, folder):
         devices = []
         for line in netlist.read_text().splitlines():
             fields = line.split()
@@ -461,7 +488,7 @@ class Checker:
         seen = ", ".join(devices) or "none"
 
         reference = folder / f"{name}.sym.spice"
-        self.reference_netlist(sym, name, reference)
+        self.reference_netlist(sym, template, name, reference)
         report = folder / "lvs.report"
         command = ["netgen", "-batch", "lvs", f"{netlist.name} {name}", f"{reference.name} {name}",
                    str(self.netgen_setup), report.name]
@@ -512,7 +539,8 @@ class Checker:
         row, placements = self.build_row(case, template, cell, tap)
 
         problems = []
-        for tool_name, step in (("klayout", self.klayout_drc), ("magic", self.magic_drc)):
+        for tool_name, step in (("klayout", self.klayout_drc), ("klayout-periphery", self.periphery_drc),
+                                ("magic", self.magic_drc)):
             try:
                 findings = step(case, row, placements)
             except CaseError as error:

@@ -113,3 +113,62 @@ def test_tap_failure_is_not_a_miss(tmp_path, monkeypatch):
     assert outcome == "error"
     assert message == f"cells/tap_1.sym did not build: {UNROUTED}"
     assert classify(outcome, message, EXPECTED)[0] == "FAIL"
+
+
+# The periphery deck is run from a copy with its FEOL group on and one thread
+DECK = "deep\nFEOL    = false # front-end-of-line checks\nBEOL    = true\nthreads(4)\nif FEOL\nend\n"
+
+
+def test_periphery_copy_switches_feol_on():
+    text = check_cases.periphery_deck(DECK)
+    assert text == "deep\nFEOL = true # front-end-of-line checks\nBEOL    = true\nthreads(1)\nif FEOL\nend\n"
+
+
+def test_kit_periphery_deck_takes_both_switches():
+    deck = Path(check_cases.os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
+    text = check_cases.periphery_deck(deck.read_text())
+    assert text.count("\nFEOL = true") == 1 and text.count("\nthreads(1)") == 1
+
+
+@pytest.mark.parametrize("deck", [
+    DECK.replace("FEOL    = false", "FEOL    = true"),
+    DECK.replace("FEOL    = false # front-end-of-line checks\n", ""),
+    DECK + "FEOL = false\n",
+    DECK.replace("threads(4)\n", ""),
+    "",
+], ids=["already on", "no switch", "two switches", "no thread count", "empty"])
+def test_periphery_copy_refuses_other_decks(deck):
+    with pytest.raises(check_cases.CaseError, match="lines matching .*, not one"):
+        check_cases.periphery_deck(deck)
+
+
+def report(categories, items):
+    names = "".join(f"<category><name>{name}</name></category>" for name in categories)
+    found = "".join(f"<item><category>'{rule}'</category><cell>row</cell>"
+                    f"<values><value>edge-pair: (4.37,2.337;4.52,2.337)/(4.37,2.34;4.52,2.34)</value></values>"
+                    f"</item>" for rule in items)
+    return f"<report-database><categories>{names}</categories><items>{found}</items></report-database>"
+
+
+def kit_drc(tmp_path, text):
+    klayout = script(tmp_path, f"import sys\nopen(sys.argv[1], 'w').write({text!r})")
+    checker = check_cases.Checker(klayout, tmp_path / "out")
+    rdb = tmp_path / "row.lyrdb"
+    return checker.kit_drc("row", [str(klayout), str(rdb)], rdb, tmp_path / "drc.log", {},
+                           check_cases.PERIPHERY_SENTINEL_RULES)
+
+
+def test_periphery_finding_is_reported(tmp_path):
+    findings = kit_drc(tmp_path, report(check_cases.PERIPHERY_SENTINEL_RULES, ["hvtp.4"]))
+    assert findings == [("hvtp.4", "(4.37,2.337;4.52,2.34)")]
+
+
+# A report without hvtp.4 comes from a run whose FEOL group stayed off
+@pytest.mark.parametrize("text, message", [
+    (report(("poly.2", "m1.2", "li_OFFGRID"), []), "lacks rules hvtp.4, so a rule group did not run"),
+    ("<report-database><categories/></report-database>", "has no categories or items section"),
+    ("<report-database><categories>", "does not parse"),
+], ids=["FEOL off", "no items", "garbled"])
+def test_periphery_report_without_its_rules_fails(tmp_path, text, message):
+    with pytest.raises(check_cases.CaseError, match=message):
+        kit_drc(tmp_path, text)

@@ -346,3 +346,21 @@ TEST_CASE("the library's cells route at their written width on both templates") 
             CHECK_THAT(write_report_json(tmpl, built.cell, built), ContainsSubstring("\"sites_added\": 0,"));
         }
 }
+
+// t272's hvtp runs from 1.25 to the VPWR edge over every pfet, as in hd; t333 has none. Magic units are 5 nm.
+TEST_CASE("the hvtp band covers the P row of t272 from 1.25 to the VPWR edge") {
+    for (const char* name : {"t272", "t333"}) {
+        Template tmpl = load(name);
+        Built built;
+        REQUIRE_NOTHROW(build(tmpl, load_cell(path("cells/inv_1.sym")), built));
+        std::string mag = write_mag(built.layout, tmpl, built.placement);
+        INFO(name);
+        if (std::string(name) == "t272") {
+            CHECK_THAT(mag, ContainsSubstring("\nstring MASKHINTS_HVTP 0 250 276 544\n"));
+            CHECK_THAT(mag, ContainsSubstring("\n<< scpmoshvt >>\n"));
+        } else {
+            CHECK_THAT(mag, !ContainsSubstring("HVTP"));
+            CHECK_THAT(mag, ContainsSubstring("\n<< scpmos >>\n"));
+        }
+    }
+}

@@ -101,8 +101,17 @@ TEST_CASE("an nfet under 0.42 um is written as the special nfet") {
     Cell cell = load_cell(path("tests/cases/inv_036.sym"));
     std::string spice = write_schematic(tmpl, cell);
     CHECK_THAT(spice, ContainsSubstring("XMN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15"));
-    CHECK_THAT(spice, ContainsSubstring("XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"));
+    CHECK_THAT(spice, ContainsSubstring("XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15"));
     CHECK_THAT(spice, ContainsSubstring(".subckt kudu_t272__inv_036 A Y VGND VNB VPB VPWR"));
+}
+
+TEST_CASE("pfets are hvt under t272's hvtp band and standard on t333, which has none") {
+    Template t333 = load_template(path("templates/t333.toml"));
+    Cell cell = load_cell(path("tests/cases/inv_036.sym"));
+    CHECK_THAT(write_schematic(t333, cell), ContainsSubstring("XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"));
+    CHECK(t272().layer("pmos") == "scpmoshvt");
+    CHECK(t333.layer("pmos") == "scpmos");
+    CHECK(load_template(edited_template("t272.toml", "hvtp_band", "0").string()).pfet_model == "sky130_fd_pr__pfet_01v8");
 }
 
 TEST_CASE("a template is refused when its break is one site too short or too long") {
@@ -210,12 +219,13 @@ TEST_CASE("rule and template values out of range are refused with file, line and
     }
 }
 
-// widen_sites (4) and hvtp_band (0.38) stand at their bounds in t272 itself
+// widen_sites (4) stands at its bound in t272 itself
 TEST_CASE("template values at each bound load") {
     const std::tuple<const char*, const char*, const char*> cases[] = {
         {"t272.toml", "route_passes", "400"},   {"t272.toml", "edge_sites", "4"},
         {"t272.toml", "contact_step", "0.025"}, {"t272.toml", "contact_step", "0.335"},
         {"t272.toml", "pin_count", "4"},        {"t272.toml", "pin_first", "1"},   {"t272.toml", "mcon_pitch", "0.36"},
+        {"t272.toml", "hvtp_band", "1.39"},     {"t272.toml", "hvtp_band", "1.805"},
         {"t333.toml", "pin_count", "5"},
     };
     for (const auto& [file, key, value] : cases) {
@@ -272,7 +282,7 @@ TEST_CASE("every rule of the shared table is refused at zero, and hvtp_band is a
         CHECK_THAT(text, ContainsSubstring("rules." + key + ": 0 is not positive"));
         ++count;
     }
-    CHECK(count == 40);
+    CHECK(count == 42);
     CHECK_NOTHROW(load_template(edited_template("t272.toml", "hvtp_band", "0").string()));
 }
 

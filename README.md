@@ -160,7 +160,8 @@ the simulated constraint by more than 5% or 2 ps, or where Q stores the wrong va
 (rows liberty_constraints_*). The planted faults
 (tests/faults/) are run by signoff's faults check in kudu_t333: router_shares_node must fail lvs and
 tgdff_falling_edge must fail the function bench. `make check` also runs the unit tests and the layout cases
-(tests/layout/check_cases.py: generated cells between taps through the kit's KLayout deck and Magic's full rules,
+(tests/layout/check_cases.py: generated cells between taps through the kit's two KLayout decks, sky130A_mr.drc and
+sky130A.lydrc (a copy with its front-end group on, for hvtp.3 and hvtp.4, which the first lacks), and Magic's full rules,
 and for some of them Magic's extraction compared with the .sym by netgen, one case a core at a time) under ctest,
 and the characterisation tests under pytest (tests/char/), among them separate ngspice runs that check a delay
 point, the power model and a leakage state of the committed Liberty. A layout case that the generator cannot route
