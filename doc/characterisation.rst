@@ -151,10 +151,10 @@ for t333), in ps, at the corner points of the D slew with CLK at 0.01 ns:
      - 117.5 to 355
      - -16.5 to -297
 
-In the same tables, a slow CLK edge lowers setup, to -356 ps on t272 and -353 ps on t333 for a rising D on a
-0.01 ns edge at ss, and raises hold of a falling D on a fast edge, up to 206.5 ps in kudu_t333__ss_100C_1v60 with CLK at 1
-ns. The Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library, rounded up
-to 1 ps: 0.620 and 0.302 ns on t272, 0.534 and 0.319 ns on t333.
+In the same tables, a slow CLK edge lowers setup, to -356 ps on t272 and -353 ps on t333 for a rising D on a 0.01
+ns edge at ss, and raises hold of a falling D on a fast edge, up to 206.5 ps in kudu_t333__ss_100C_1v60 with CLK at
+1 ns. The Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library, rounded
+up to 1 ps: 0.620 and 0.302 ns on t272, 0.534 and 0.319 ns on t333.
 
 Pin capacitance
 ---------------

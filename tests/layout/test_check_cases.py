@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import stat
 import sys
 from pathlib import Path
@@ -125,7 +126,7 @@ def test_periphery_copy_switches_feol_on():
 
 
 def test_kit_periphery_deck_takes_both_switches():
-    deck = Path(check_cases.os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
+    deck = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
     text = check_cases.periphery_deck(deck.read_text())
     assert text.count("\nFEOL = true") == 1 and text.count("\nthreads(1)") == 1
 
@@ -145,7 +146,7 @@ def test_periphery_copy_refuses_other_decks(deck):
 def report(categories, items):
     names = "".join(f"<category><name>{name}</name></category>" for name in categories)
     found = "".join(f"<item><category>'{rule}'</category><cell>row</cell>"
-                    f"<values><value>edge-pair: (4.37,2.337;4.52,2.337)/(4.37,2.34;4.52,2.34)</value></values>"
+                    f"<values><value>edge-pair: (4.37,2.337;4.52,2.337)|(4.37,2.34;4.52,2.34)</value></values>"
                     f"</item>" for rule in items)
     return f"<report-database><categories>{names}</categories><items>{found}</items></report-database>"
 
