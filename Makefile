@@ -30,7 +30,7 @@ BUILT_VERILOG := $(foreach t,$(TEMPLATES),build/verilog/kudu_$(t).v)
 DECKS := $(foreach t,$(TEMPLATES),$(patsubst benches/%.sp,build/benches/%_$(t).sp,$(wildcard benches/*.sp)))
 CHAR_SOURCES := char/characterise.py char/tasks.py char/bench.py char/spice.py char/files.py char/cells.toml
 
-.PHONY: all tool cells views decks char update-views check unit-tests $(TEMPLATES:%=emit-% signoff-%) clean
+.PHONY: all tool cells views decks char update-views check unit-tests cross-template $(TEMPLATES:%=emit-% signoff-%) clean
 
 all: tool cells views decks char build/doc/clock_report.rst
 
@@ -166,6 +166,11 @@ unit-tests: $(TESTS)
 	mkdir -p build/char
 	$(PYTHON) -m pytest tests/char tests/layout -q -p no:cacheprovider 2>&1 | tee build/char/pytest.log
 
+# netgen matches each cell's t272 netlist against its t333 one, parasitic capacitors dropped.
+cross-template: all
+	mkdir -p build/cross_template
+	$(PYTHON) tests/layout/cross_template.py --cells $(CELLS) --out build/cross_template 2>&1 | tee build/cross_template.log
+
 # Each run keeps its log and verdict line beside signoff's own folder.
 define signoff_rule
 signoff-$(1): all
@@ -180,11 +185,12 @@ signoff-$(1): all
 endef
 $(foreach t,$(TEMPLATES),$(eval $(call signoff_rule,$(t))))
 
-# Both runs go to the end even when the first fails.
+# The cross-template match and both signoff runs go to the end even when one fails.
 check: all
-	rm -f $(TEMPLATES:%=build/signoff/kudu_%.verdict)
+	rm -f $(TEMPLATES:%=build/signoff/kudu_%.verdict) build/cross_template.log
 	$(MAKE) --no-print-directory unit-tests
 	status=0; \
+	$(MAKE) --no-print-directory cross-template || status=1; \
 	$(MAKE) --no-print-directory signoff-t333 || status=1; \
 	$(MAKE) --no-print-directory signoff-t272 || status=1; \
 	echo; \

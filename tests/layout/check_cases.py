@@ -59,6 +59,8 @@ CASES = [
     ("fresh_dlat", "t272"),
     ("fresh_dlat", "t333"),
     ("gdi_dff", "t333"),
+    ("cells/inv_1.sym", "t272"),
+    ("cells/tgdff_1.sym", "t272"),
 ]
 
 # Extracted and compared with the .sym by netgen
@@ -69,9 +71,14 @@ DEVICE_CASES = {"inv_036", "split_t272", "split_t333", "split_jog_t272", "nand2"
 # Neighbouring contacted gates of different nets, which must stand at different heights
 STAGGERED_CASES = {("three_gates", "t272")}
 
+# Library cells between the kit's own tap, whose implants and hvtp meet ours at both sides
+KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+KIT_TAP_CASES = {("inv_1", "t272"), ("tgdff_1", "t272")}
+
 # Cases that the generator cannot route yet, each with the pattern that the last line of the tool's output must
-# match in full once the "CELL.sym: " in front is removed. They still run, so a fix shows up as a pass, and any
-# other failure of these cases is a FAIL.
+# match in full once the "CELL.sym: " in front is removed, and cases whose only failure is the kit's findings,
+# with the pattern of their summary. They still run, so a fix shows up as a pass, and any other failure of these
+# cases is a FAIL.
 UNROUTED = r"net \S+ is left unrouted after 200 passes \(\d+ nodes in conflict\) in the last of 6 cost schedules"
 KNOWN_MISSES = {
     # Its two split transmission gates share m1, so they stand side by side, and the 2.72 um row has no room to
@@ -88,6 +95,9 @@ KNOWN_MISSES = {
     # CPU minutes to fail, so they stay out of CASES and are run by naming them (fresh_dfrtp:t333).
     **{(flop, template): UNROUTED + r", with 4 site\(s\) added"
        for flop in ("fresh_dfrtp", "fresh_dfstp", "fresh_sdff") for template in ("t272", "t333")},
+    # Our nsdm runs to 1.04 across the cell, and the kit tap's starts at 1.395, so the two meet corner to corner
+    # 0.355 apart against nsd.2's 0.38.
+    **{(cell, "t272"): r"klayout nsdm\.1 x3; klayout-periphery n/psdm\.1 x3" for cell in ("inv_1", "tgdff_1")},
     # The dual-rail GDI D flop. Its MUX pfets stand apart and CLK reaches six gate columns, and the 2.72 um row
     # leaves too few tracks, in this order and in four others tried at minimum widths. It takes more than 10 CPU
     # minutes to fail, so it stays out of CASES and is run by naming it (gdi_dff:t272).
@@ -120,6 +130,11 @@ class SignalError(CaseError):
 
 class ToolError(CaseError):
     outcome = "tool error"
+
+
+# The kit's decks or Magic found errors, and every step ran
+class FindingsError(CaseError):
+    outcome = "findings"
 
 
 def run(command, log, cwd=None, env=None):
@@ -173,9 +188,9 @@ def classify(outcome, error, expected):
         return "FAIL", f"{problem}, and the case came out {outcome}: {error or 'no message'}"
     if outcome == "pass":
         return "PASS", "(a known miss that now passes: take it off KNOWN_MISSES)"
-    if outcome == "tool error" and pattern.fullmatch(error):
+    if outcome in ("tool error", "findings") and pattern.fullmatch(error):
         return "MISS", f"expected {expected}\n  got {error}"
-    return "FAIL", f"expected the tool to stop with {expected}\n  got {outcome}: {error}"
+    return "FAIL", f"expected {expected}\n  got {outcome}: {error}"
 
 
 # The periphery deck with its FEOL group on and one thread
@@ -200,6 +215,8 @@ class Checker:
         self.deck = Path(self.pdk) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
         self.periphery = Path(self.pdk) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
         self.netgen_setup = Path(self.pdk) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+        self.kit_gds = Path(self.pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+        self.kit_lef = Path(self.pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
         self.views = Path("magic/views.tcl").resolve()
         self.built = {}
         self.notes = []
@@ -211,7 +228,8 @@ class Checker:
         for program in ("magic", "klayout", "netgen"):
             if shutil.which(program) is None:
                 missing.append(program)
-        for path in (self.magicrc, self.deck, self.periphery, self.views, self.netgen_setup):
+        for path in (self.magicrc, self.deck, self.periphery, self.views, self.netgen_setup, self.kit_gds,
+                     self.kit_lef):
             if not path.is_file():
                 missing.append(str(path))
         if missing:
@@ -282,6 +300,15 @@ class Checker:
             raise CaseError(f"{lef}: SIZE does not match the {um(box.width() / 1000)} um boundary")
         return box
 
+    # A kit cell, as wide as its LEF says
+    def kit_cell(self, name):
+        match = re.search(rf"^MACRO {name}\n(?:(?!^END {name}$).*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+) ;",
+                          self.kit_lef.read_text(), re.M)
+        if not match:
+            raise CaseError(f"{self.kit_lef} has no SIZE for {name}")
+        width, height = (round(float(value) * 1000) for value in match.groups())
+        return name, self.kit_gds, kdb.Box(0, 0, width, height)
+
     # Row of tap, cell and mirrored tap
     def build_row(self, case, template, cell, tap):
         folder = self.out / template / "row"
@@ -306,6 +333,11 @@ class Checker:
         places.append((tap_cell, kdb.Trans(kdb.Trans.M90, x + tap_box.right, 0)))
         for index, trans in places:
             top.insert(kdb.CellInstArray(index, trans))
+        if layout.cell(tap[0]) is None or layout.cell(cell[0]) is None:
+            raise CaseError(f"{tap[1]} or {cell[1]} lacks its cell")
+        # the kit's GDS brings every cell of the library
+        used = {top.cell_index(), *top.called_cells()}
+        layout.delete_cells([index for index in range(layout.cells()) if index not in used])
 
         options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
@@ -527,11 +559,14 @@ class Checker:
 
     def check(self, case, template):
         self.require_setup()
-        try:
-            tap = self.build_cell("cells/tap_1.sym", template)
-        except ToolError as error:
-            raise CaseError(f"cells/tap_1.sym did not build: {error}")
         sym = case if case.endswith(".sym") else f"tests/cases/{case}.sym"
+        if (Path(sym).stem, template) in KIT_TAP_CASES:
+            tap = self.kit_cell(KIT_TAP)
+        else:
+            try:
+                tap = self.build_cell("cells/tap_1.sym", template)
+            except ToolError as error:
+                raise CaseError(f"cells/tap_1.sym did not build: {error}")
         cell = self.build_cell(sym, template)
         case = Path(sym).stem
         if tap is None or cell is None:
@@ -539,12 +574,14 @@ class Checker:
         row, placements = self.build_row(case, template, cell, tap)
 
         problems = []
+        findings_only = True
         for tool_name, step in (("klayout", self.klayout_drc), ("klayout-periphery", self.periphery_drc),
                                 ("magic", self.magic_drc)):
             try:
                 findings = step(case, row, placements)
             except CaseError as error:
                 problems.append(str(error))
+                findings_only = False
                 continue
             for rule, place in findings:
                 self.notes.append(f"  {case} {template} {tool_name} {rule} at {place}")
@@ -558,15 +595,17 @@ class Checker:
                 self.check_devices(sym, template, cell)
             except CaseError as error:
                 problems.append(str(error))
+                findings_only = False
 
         if (case, template) in STAGGERED_CASES:
             try:
                 self.check_staggered(template, cell)
             except CaseError as error:
                 problems.append(str(error))
+                findings_only = False
 
         if problems:
-            raise CaseError("; ".join(problems))
+            raise (FindingsError if findings_only else CaseError)("; ".join(problems))
 
 
 # One case in a worker of its own, with its own folder, so no two workers build into one place

@@ -31,7 +31,7 @@ def test_expected_message_is_a_miss():
 def test_other_message_fails(message):
     verdict, detail = classify("tool error", message, EXPECTED)
     assert verdict == "FAIL"
-    assert f"expected the tool to stop with {EXPECTED}" in detail
+    assert f"expected {EXPECTED}" in detail
     assert f"got tool error: {message}" in detail
 
 
@@ -62,6 +62,63 @@ def test_bad_entry_fails(expected, outcome, message):
     verdict, detail = classify(outcome, message, expected)
     assert verdict == "FAIL"
     assert detail.startswith(f"KNOWN_MISSES entry {expected!r}")
+
+
+# A miss of the kit's findings is listed by their summary, and counts only when every step ran
+FINDINGS = r"klayout nsdm\.1 x3; klayout-periphery n/psdm\.1 x3"
+
+
+@pytest.mark.parametrize("outcome, message, verdict", [
+    ("findings", "klayout nsdm.1 x3; klayout-periphery n/psdm.1 x3", "MISS"),
+    ("findings", "klayout nsdm.1 x4; klayout-periphery n/psdm.1 x3", "FAIL"),
+    ("findings", "klayout nsdm.1 x3; klayout-periphery n/psdm.1 x3; magic nsd.2 x1", "FAIL"),
+    ("error", "klayout nsdm.1 x3; klayout-periphery n/psdm.1 x3", "FAIL"),
+    ("tool error", "klayout nsdm.1 x3", "FAIL"),
+], ids=["listed", "another count", "another tool", "a step failed", "tool stopped"])
+def test_findings_miss(outcome, message, verdict):
+    assert classify(outcome, message, FINDINGS)[0] == verdict
+
+
+# Steps stand in for the decks, so the outcome is decided without KLayout or Magic
+def checker_with_steps(tmp_path, monkeypatch, periphery):
+    monkeypatch.setattr(check_cases.Checker, "require_setup", lambda self: None)
+    monkeypatch.setattr(check_cases.Checker, "build_cell", lambda self, sym, template: ("cell", None, None))
+    monkeypatch.setattr(check_cases.Checker, "kit_cell", lambda self, name: (name, None, None))
+    monkeypatch.setattr(check_cases.Checker, "build_row", lambda self, *arguments: (tmp_path / "row.gds", {}))
+    monkeypatch.setattr(check_cases.Checker, "klayout_drc", lambda self, *arguments: [("nsdm.1", "(0,0;1,1)")])
+    monkeypatch.setattr(check_cases.Checker, "periphery_drc", periphery)
+    monkeypatch.setattr(check_cases.Checker, "magic_drc", lambda self, *arguments: [])
+    return check_cases.Checker(tmp_path / "tool", tmp_path / "out")
+
+
+def test_findings_of_every_step(tmp_path, monkeypatch):
+    checker = checker_with_steps(tmp_path, monkeypatch, lambda self, *arguments: [("n/psdm.1", "(0,0;1,1)")])
+    with pytest.raises(check_cases.FindingsError, match="^klayout nsdm.1 x1; klayout-periphery n/psdm.1 x1$"):
+        checker.check("cells/inv_1.sym", "t272")
+
+
+def test_findings_beside_a_failed_step(tmp_path, monkeypatch):
+    def fails(self, *arguments):
+        raise check_cases.CaseError("KLayout wrote no report")
+    checker = checker_with_steps(tmp_path, monkeypatch, fails)
+    with pytest.raises(check_cases.CaseError) as raised:
+        checker.check("cells/inv_1.sym", "t272")
+    assert raised.value.outcome == "error"
+
+
+def test_kit_cell_width_from_its_lef(tmp_path):
+    checker = check_cases.Checker(tmp_path / "tool", tmp_path / "out")
+    checker.kit_lef = tmp_path / "kit.lef"
+    checker.kit_lef.write_text("MACRO kit__one\n  CLASS CORE ;\n  SIZE 0.460 BY 2.720 ;\nEND kit__one\n"
+                               "MACRO kit__two\n  CLASS CORE ;\nEND kit__two\n"
+                               "MACRO kit__three\n  SIZE 1.380 BY 2.720 ;\nEND kit__three\n")
+    name, _, box = checker.kit_cell("kit__one")
+    assert (name, box.width(), box.height()) == ("kit__one", 460, 2720)
+    # a macro without SIZE must not take the next macro's
+    with pytest.raises(check_cases.CaseError, match="has no SIZE for kit__two"):
+        checker.kit_cell("kit__two")
+    with pytest.raises(check_cases.CaseError, match="has no SIZE for nokit__tap"):
+        checker.kit_cell("nokit__tap")
 
 
 def test_ordinary_cases():

@@ -164,13 +164,23 @@ tgdff_falling_edge must fail the function bench. `make check` also runs the unit
 sky130A.lydrc (a copy with its front-end group on, for hvtp.3 and hvtp.4, which the first lacks), and Magic's full rules,
 and for some of them Magic's extraction compared with the .sym by netgen, one case a core at a time) under ctest,
 and the characterisation tests under pytest (tests/char/), among them separate ngspice runs that check a delay
-point, the power model and a leakage state of the committed Liberty. A layout case that the generator cannot route
-yet is listed in KNOWN_MISSES with its reason in a comment and the message that the tool must stop with, as a
-regular expression. It still runs, and prints a MISS line with the pattern and the message that came, which does
-not fail the test. Any other outcome of a known miss (another message, a signal, a missing tool, a failure after
-the build) fails it, and a known miss that builds and passes prints PASS with a note to take it off the list.
-ctest shows the output of the layout cases only when they fail, so the MISS lines are read in
-build/tool/Testing/Temporary/LastTest.log, and `.ci/run` prints them in its summary.
+point, the power model and a leakage state of the committed Liberty. The library cells of t272 are also laid
+between the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 as layout cases, so their implants and hvtp meet a kit cell's at
+both sides. A layout case that the generator cannot route yet is listed in KNOWN_MISSES with its reason in a
+comment and the message that the tool must stop with, as a regular expression, and a case whose every step ran
+but found errors is listed with the summary of its findings. It still runs, and prints a MISS line with the
+pattern and the message that came, which does not fail the test. Any other outcome of a known miss (another
+message, a signal, a missing tool, a step that could not run) fails it, and a known miss that passes prints PASS
+with a note to take it off the list. ctest shows the output of the layout cases only when they fail, so the MISS
+lines are read in build/tool/Testing/Temporary/LastTest.log, and `.ci/run` prints them in its summary.
+
+The cross-template match (tests/layout/cross_template.py, `make cross-template`, also run by `make check`) has
+netgen match each cell's extracted t272 netlist against its extracted t333 netlist with the kit's setup, after the
+parasitic capacitors are dropped. The two templates must give the same devices and connections, with widths and
+lengths within netgen's 1% tolerance. netgen leaves a cell without devices (tap_1) undecided, so such a cell is
+compared on its ports. Each cell gets one line in build/cross_template.log, and each run's netlists, log and
+report are kept under build/cross_template/CELL. Known misses work as for the layout cases, and only a netgen
+mismatch can be one.
 
 ## Timing views
 
