@@ -111,16 +111,16 @@ of 3f388be): every pair of nine slews a pin (0.01, 0.02, 0.04, 0.07, 0.12, 0.2, 
 constraint, 96 pairs at the midpoints between those slews along the axes where the tables bend, and 24 pairs
 between the setup table's D points past 0.35 ns, 444 bisections a template and corner. Read by straight lines
 between the values of those runs at the table points, every pair was within tolerance. t333's netlists are
-unchanged since. t272's pfets have been hvt since, so we ran the bench again on its netlists and header of the
-kudu_t272 signoff run of 2026-12-24 against the committed t272 libraries, with 900 pairs a corner named on its
-command line: every pair of the nine slews for each constraint, and each midpoint between neighbouring slews
-along either axis with the other at the nine slews. Every pair is within tolerance, and Q is right at every gap
-that STA accepts. The least margin (what STA reads plus 5% or 2 ps, less the simulated value) is 0.5 ps at tt,
-for hold of a falling D at a 0.01 ns D edge and a 0.8 ns CLK edge, read 0 ps against the simulated 1.5 ps, and
-1.12 ps at ss.
+unchanged since, and t272's cells differ from those of 3f388be only in their hvtp and nsdm mask hints.
+We also ran the bench on t272's netlists and header of the kudu_t272 signoff run of 2026-12-24 against the
+committed t272 libraries, with 900 pairs a corner named on its command line: every pair of the nine slews for
+each constraint, and each midpoint between neighbouring slews along either axis with the other at the nine slews.
+Every pair is within tolerance, and Q is right at every gap that STA accepts. The least margin (what STA reads
+plus 5% or 2 ps, less the simulated value) is 0.83 ps at tt, for hold of a falling D at a 0.01 ns D edge and a
+0.03 ns CLK edge, read -7.17 ps against the simulated -6 ps, and 1.5 ps at ss.
 
-The committed tables (lib/kudu_T__CORNER.lib, written by ``make char``, on 2026-12-24 for t272 and on 2026-12-21
-for t333), in ps, at the corner points of the D slew with CLK at 0.01 ns:
+The committed tables (lib/kudu_T__CORNER.lib, written by ``make char`` on 2026-12-24 and the same byte for byte as
+those of 2026-12-21), in ps, at the corner points of the D slew with CLK at 0.01 ns:
 
 .. list-table::
    :header-rows: 1
@@ -131,15 +131,15 @@ for t333), in ps, at the corner points of the D slew with CLK at 0.01 ns:
      - Hold, rising D
      - Hold, falling D
    * - kudu_t272__tt_025C_1v80
-     - -3 to 303
-     - 164 to 620
-     - 55.5 to 300.5
-     - -15 to -274.5
+     - 4 to 271
+     - 119.5 to 514.5
+     - 52.5 to 240
+     - -11.5 to -205.5
    * - kudu_t272__ss_100C_1v60
-     - -8.5 to 461
-     - 238.5 to 740.5
-     - 125 to 393.5
-     - -24 to -351.5
+     - 8.5 to 421
+     - 144 to 581.5
+     - 109 to 281
+     - -16 to -269
    * - kudu_t333__tt_025C_1v80
      - 3 to 269
      - 124 to 534
@@ -151,10 +151,10 @@ for t333), in ps, at the corner points of the D slew with CLK at 0.01 ns:
      - 117.5 to 355
      - -16.5 to -297
 
-In the same tables, a slow CLK edge lowers setup, to -356 ps on t272 and -353 ps on t333 for a rising D on a 0.01
-ns edge at ss, and raises hold of a falling D on a fast edge, up to 206.5 ps in kudu_t333__ss_100C_1v60 with CLK at
-1 ns. The Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library, rounded
-up to 1 ps: 0.620 and 0.302 ns on t272, 0.534 and 0.319 ns on t333.
+In the same tables, a slow CLK edge lowers setup, to -353 ps for a rising D on a 0.01 ns edge at ss on both
+templates, and raises hold of a falling D on a fast edge, up to 206.5 ps in kudu_t333__ss_100C_1v60 with CLK at 1
+ns. The Verilog ``$setuphold`` takes the largest value of each kind over both tables of the tt library, rounded up
+to 1 ps: 0.515 and 0.240 ns on t272, 0.534 and 0.319 ns on t333.
 
 Pin capacitance
 ---------------
@@ -174,23 +174,22 @@ record of the ``make char`` of 2026-12-24 that wrote lib/kudu_t272__tt_025C_1v80
      - CLK high (fF)
      - Ratio
    * - D rising
-     - 4.878
-     - 1.384
-     - 3.53
+     - 4.893
+     - 1.376
+     - 3.56
    * - D falling
-     - 4.876
-     - 1.384
-     - 3.52
+     - 4.892
+     - 1.376
+     - 3.56
 
 Leakage
 -------
 
 Leakage is the power of the operating point, the sum of V times I over VPWR, VPB and the inputs held high, for
 every input state and stored value (eight states of CLK, D and Q for a flop, two for an inverter). Liberty gives
-each state in a ``leakage_power`` group with its ``when``, and their mean as ``cell_leakage_power``. The pfets of
-t272 are the kit's hvt ones, as in the hd cells that they abut, and those of t333 are pfet_01v8. At tt tgdff_1
-leaks 0.075 nW on t272 and 0.47 nW on t333 (cell_leakage_power in lib/kudu_T__tt_025C_1v80.lib), against
-0.008 nW for sky130_fd_sc_hd__dfxtp_1 in the kit's tt library.
+each state in a ``leakage_power`` group with its ``when``, and their mean as ``cell_leakage_power``. Our pfets are
+pfet_01v8 on both templates, not the kit's hvt ones, so tgdff_1 leaks about 0.47 nW at tt (cell_leakage_power in
+lib/kudu_T__tt_025C_1v80.lib) against 0.008 nW for sky130_fd_sc_hd__dfxtp_1 in the kit's tt library.
 
 Internal energy
 ---------------
@@ -253,29 +252,29 @@ other states too. Each writes its pair of figures to build/char/second_simulatio
    * - CLK to Q rise at 0.12 ns and 0.008 pF (ns)
      - the same point with the state set by clock edges, at a 0.1 ps step
      - 1%
-     - 0.405916
-     - 0.40593
+     - 0.336634
+     - 0.33664
    * - CLK to Q fall, the same point (ns)
      - the same run
      - 1%
-     - 0.417672
-     - 0.41583
+     - 0.356802
+     - 0.35659
    * - Internal energy of two cycles (pJ)
      - Q falls and rises and D moves while CLK is high, against the sum of the CLK group where D differs from Q,
        the Q, QN and D groups and the loads' CV^2
      - 5%
-     - 0.211768
-     - 0.211772
+     - 0.213073
+     - 0.213071
    * - D rising and falling with CLK low (pJ)
      - the two edges in one run, against D's ``!CLK`` group
      - 5%
-     - 0.0283095
-     - 0.029144
+     - 0.0282648
+     - 0.029096
    * - Leakage of !CLK&!D&Q (nW)
      - the state seeded on other nets and read as the current into the grounds and the inputs held low
      - 2%
-     - 0.0791383
-     - 0.079139
+     - 0.484179
+     - 0.484179
 
 The Verilog delays are read back against the tables, within 0.6 ps.
 
@@ -283,9 +282,8 @@ The setup and hold bench (benches/constraints.py, rows liberty_constraints_* of 
 pairs of D and CLK slews between and off the table points with races written apart from char/, reads the
 committed Liberty at the same slews as OpenSTA does, and runs one race at the gap that STA accepts.
 tests/char/test_constraints.py compares that reading with OpenSTA's library setup and hold time at two points
-off the grid. The least margin of each row in the signoff runs of ``make check`` (2026-12-24 for t272, 2026-12-21
-for t333, whose netlists and libraries are unchanged since and gave the same margins on 2026-12-24), in ps, and
-the cases in which Q is wrong at the gap that STA accepts:
+off the grid. The least margin of each row in the signoff runs of ``make check`` of 2026-12-24, in ps, and the
+cases in which Q is wrong at the gap that STA accepts:
 
 .. list-table::
    :header-rows: 1
@@ -296,23 +294,23 @@ the cases in which Q is wrong at the gap that STA accepts:
      - t333 tt
      - t333 ss
    * - Setup of a rising D
-     - 1.0
+     - 0.5
      - 2.0
      - 0.75
      - 2.0
    * - Setup of a falling D
-     - 3.91
-     - 4.82
+     - 2.17
+     - 2.45
      - 2.80
      - 2.28
    * - Hold of a rising D
-     - 6.95
-     - 13.6
+     - 4.48
+     - 12.7
      - 6.98
      - 13.2
    * - Hold of a falling D
-     - 0.75
-     - 1.45
+     - 1.0
+     - 1.62
      - 1.0
      - 1.59
    * - Cases with Q wrong
@@ -322,8 +320,8 @@ the cases in which Q is wrong at the gap that STA accepts:
      - 0
 
 Where a curve bends upward between table points the tables read high (the same signoff runs): hold of a rising D
-by up to 68.2 ps at a 0.35 ns D edge (t272 ss, 217.2 against 149 ps) and setup of a falling D by up to 41.3 ps
-with both edges at 0.12 ns (t272 tt, 197.8 against 156.5 ps).
+by up to 67.6 ps at a 0.35 ns D edge (t333 ss, 199.1 against 131.5 ps) and setup of a falling D by up to 42.9 ps
+with both edges at 0.12 ns (t272 tt, 152.9 against 110 ps).
 
 Run time
 --------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our table of every case the design review of the plan found, plus the cases a second review and a later issue sent in, each with the fix we chose and the test or run that shows it holds. Rows 1 to 13 come from the design review, rows 14 and 15 from the second review, which worked from the plan alone and simulated nothing, rows 16 to 18 from the review of the dense-cell change (split gates, poly contacts at any legal height, met1 both ways), and row 19 from an issue that ran the kit's periphery deck, sky130A.lydrc, with its front-end group on.
+This is our table of every case the design review of the plan found, plus the cases a second review and a later issue sent in, each with the fix we chose and the test or run that shows it holds. Rows 1 to 13 come from the design review, rows 14 and 15 from the second review, which worked from the plan alone and simulated nothing, rows 16 to 18 from the review of the dense-cell change (split gates, poly contacts at any legal height, met1 both ways), and row 19 from two issues on t272's implants beside hd cells.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ This is our table of every case the design review of the plan found, plus the ca
    * - 14
      - One setup and one hold value per data edge, taken at the middle clock and data slew, is not a safe bound over the rest of the slew range. A slow clock slew delays the local clock inverters, so the tgdff_1 master stays open longer and hold measured at the middle slew can be short by tens of ps. The two-point tables first built for it read up to 245 ps short, because hold of a rising D also grows with D's slew.
      - medium
-     - Setup and hold are each a table over the D slew by the CLK slew (setup 6 by 2, hold 2 by 7), with the points placed so that straight lines between them read no more than 5% or 2 ps below the flop at any of 444 slew pairs bisected at tt and ss on both templates (nine slews a pin and midpoints between them), and on t272's hvt netlists at any of 900 pairs a corner (bench runs of 2026-12-24). Hold of a rising D grows with D's slew, from 57.5 ps at a 0.01 ns edge to 318.5 ps at 1 ns in kudu_t333__tgdff_1 at tt (lib/kudu_t333__tt_025C_1v80.lib, make char of 2026-12-21). The Characterisation document gives the tables.
+     - Setup and hold are each a table over the D slew by the CLK slew (setup 6 by 2, hold 2 by 7), with the points placed so that straight lines between them read no more than 5% or 2 ps below the flop at any of 444 slew pairs bisected at tt and ss on both templates (nine slews a pin and midpoints between them), and on t272's netlists at any of 900 pairs a corner (bench runs of 2026-12-24). Hold of a rising D grows with D's slew, from 57.5 ps at a 0.01 ns edge to 318.5 ps at 1 ns in kudu_t333__tgdff_1 at tt (lib/kudu_t333__tt_025C_1v80.lib, make char of 2026-12-21). The Characterisation document gives the tables.
      - The setup and hold bench in both signoff runs (rows liberty_constraints_*): 20 pairs of D and CLK slews between and off the table points, at tt and ss on both templates, each bisected and compared with what STA reads from the committed Liberty, and one race at the gap that STA accepts. signoff's arcs check runs one grid point of each table.
    * - 15
      - A Liberty without internal power leaves a tool only the CLK pin capacitance to judge clock power by. tgdff_1, with a small pin load and an internal clock inverter pair, then looks far better than the GDI flops.
@@ -103,7 +103,7 @@ This is our table of every case the design review of the plan found, plus the ca
      - The placer gives neighbouring contacted columns alternating low and high heights before routing. The low one keeps only options that leave the high one its highest height, and the other way round. A turned pad is 0.33 wide, so t333 does the same, and the N and P halves of a split column are kept in the same way.
      - Unit tests "neighbouring gates of different nets on t272 take low and high heights that always leave each other one" (a pair where, unfiltered, a contact at 1.19 leaves the other no height), "neighbouring gates of different nets in real cells on t272 leave each other a height" (tgdff_1, three_gates, inv_pair) and the same on t333. tgdff_1 on t272 routes with CLK and ckb contacted in their own columns and passes drc and lvs in the t272 signoff run.
    * - 19
-     - t272's hvtp band ran from 2.34 to the VPWR edge over standard-Vt pfets whose gates end at 2.335, against hvtp.4's 0.18 between hvtp and a pfet gate outside it: 1 place in inv_1, 12 in tgdff_1 and 296 in signoff's abutment rows. The kit's manufacturing deck has no hvtp.4 and Magic's full rules passed the cells, so signoff's drc passed. A band moved clear by 0.18 must cross the VPWR edge to be 0.38 tall (hvtp.1), and beside an hd cell at a VPWR edge with no row beyond it that leaves a 0.2 neck, which signoff's abutment rejects.
+     - t272 pfet gates 0.005 from hvtp (hvtp.4), then hvt pfets, not the plan's; nsdm 0.355 from hd's tap.
      - high
-     - t272's hvtp covers the P row from 1.25 to the VPWR edge, as in every hd cell, and its pfets are sky130_fd_pr__pfet_01v8_hvt (Magic scpmoshvt). The template check at load requires hvtp.3's 0.18 around the widest P strip and keeps the band off the N row. t272 tgdff_1 gets slower and leaks less (the Characterisation document gives the tables).
-     - The layout cases through the kit's periphery deck with its front-end group on, as well as the manufacturing deck and Magic, on both templates (ctest layout_cases); unit tests "rule and template values out of range are refused with file, line and key" (one 5 nm step past each hvtp limit), "pfets are hvt under t272's hvtp band and standard on t333, which has none" and "the hvtp band covers the P row of t272 from 1.25 to the VPWR edge"; signoff's drc and abutment in the kudu_t272 run.
+     - hvtp 0.18 above the P row, reaching 2.34 at the sides; nsdm 1.015 there.
+     - Layout cases between hd's tap; cross-template match.

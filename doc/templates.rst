@@ -1,7 +1,7 @@
 Row templates
 =============
 
-A template is one table in templates/ that fixes the row geometry and the track grid for one row height. The SKY130 rules, the model names and the Magic layer names are the same for every row height (a template with an hvtp band takes the hvt pfet and its Magic type), so they live in one file, templates/sky130_rules.toml, which each template pulls in with the line ``include = "sky130_rules.toml"`` (the name is resolved beside the template). The generator reads every dimension from these tables and checks the derived rules when it loads a template, so the same symbolic cell builds on either one. We keep two: t272 abuts sky130_fd_sc_hd on the kit's unithd site, and t333 uses a site of our own in the style of the kit's high-speed library, sky130_fd_sc_hs.
+A template is one table in templates/ that fixes the row geometry and the track grid for one row height. The SKY130 rules, the model names and the Magic layer names are the same for every row height, so they live in one file, templates/sky130_rules.toml, which each template pulls in with the line ``include = "sky130_rules.toml"`` (the name is resolved beside the template). The generator reads every dimension from these tables and checks the derived rules when it loads a template, so the same symbolic cell builds on either one. We keep two: t272 abuts sky130_fd_sc_hd on the kit's unithd site, and t333 uses a site of our own in the style of the kit's high-speed library, sky130_fd_sc_hs.
 
 The hd library is in the PDK under $PDK_ROOT/sky130A/libs.ref, but the hs library is not. Its LEF, Liberty and GDS come with the flow instead, in the flow's platforms/sky130hs folder ($FLOW_HOME/platforms/sky130hs). That folder holds the technology LEF, whose unit site is 0.48 x 3.33 like kudu_t333, the merged cell LEF, the GDS and Liberty at tt only (25 and 100 C).
 
@@ -23,10 +23,10 @@ Values are in um, with y measured from the bottom edge of the row (the centre of
    "Poly contact heights", "licon centre on a 0.035 grid between the rows, and the two ends of each column's range", "same", "finer than the tracks, so neighbouring contacts can stagger"
    "Pin stubs (li1)", "tracks 3 and 4 unless the pin names its lowest track", "tracks 3 to 5 unless the pin names its lowest track", "each pin reachable from two (t272) or three (t333) met1 tracks"
    "Nwell", "1.305 to 2.91", "1.57 to 3.52", "t272 as hd so wells merge, t333 from difftap.8, both 0.19 past the cell sides and top"
-   "Implants of logic cells", "nsdm -0.19 to 1.04, psdm 1.385 to 2.91", "nsdm -0.19 to 1.145, psdm 1.625 to 3.52", "nsd.5a and psd.5a over the widest fingers, full cell width, the rail bands as hd"
+   "Implants of logic cells", "nsdm -0.19 to 1.04, down to 1.015 within 0.19 of each side, psdm 1.385 to 2.91", "nsdm -0.19 to 1.145, psdm 1.625 to 3.52", "nsd.5a and psd.5a over the widest fingers, full cell width, the rail bands as hd, and on t272 hd's nsdm top at the sides, 0.38 (nsd.2) below the nsdm of the kit's tap at 1.395"
    "Implants of tap_1", "nsdm -0.19 to 0.19 and 1.62 to 2.53, psdm 0.19 to 0.76 and 2.53 to 2.91", "nsdm -0.19 to 0.19 and 1.785 to 3.14, psdm 0.19 to 0.805 and 3.14 to 3.52", "same rail bands as every cell, and nsd.2 and psd.2 (0.38) to the implants of a logic cell beside it"
-   "hvtp", "1.25 to 2.72, full cell width", "none", "as hd, whose cells are all hvt: it covers the P row by 0.26 below and 0.385 above (hvtp.3), so the pfets are hvt, and it meets an hd neighbour's hvtp along whole edges (hvtp.1, hvtp.2)"
-   "pfet model", "sky130_fd_pr__pfet_01v8_hvt (Magic scpmoshvt)", "sky130_fd_pr__pfet_01v8 (scpmos)", "the model that the kit extracts under hvtp"
+   "hvtp", "2.515 to 2.91 across the cell, and from 2.34 within 0.38 of each side (tap_1 2.34 to 2.91)", "none", "0.18 above the P row (hvtp.4), and along the VPWR edge so that it meets the hvtp of hd cells beside and across the rail along edges (hvtp.1, hvtp.2)"
+   "pfet model", "sky130_fd_pr__pfet_01v8 (Magic scpmos)", "sky130_fd_pr__pfet_01v8 (scpmos)", "standard Vt on both templates, so their cells match device for device"
    "N row bottom", "0.385", "0.43", "licon.5a below the track 1 contact"
    "Widest N finger", "0.53 (top 0.915)", "0.59 (top 1.02)", "licon.14 to the poly contact"
    "P row top", "2.335", "2.9", "licon.5a above the top contact (track 6, track 7)"
@@ -47,7 +47,9 @@ A strip ends 0.145 past its outer diffusion column (half of licon.1 plus licon.5
 
 The implants are written as Magic mask hints (MASKHINTS_NSDM, MASKHINTS_PSDM and, on t272, MASKHINTS_HVTP). Every cell carries nsdm 0.19 past the VGND edge and psdm 0.19 past the VPWR edge, as hd does, so a flipped row meets the same implant across the rail. In tap_1 the tap implants lie between those bands and keep 0.38 from the nsdm and psdm of the logic cell beside them, so the implants of abutted cells meet along edges and never only at a corner. signoff's drc places the tap on both sides of a cell.
 
-t272's hvtp covers the P row from 1.25 to the VPWR edge, as in every hd cell, so its pfets are hvt. A band that left them standard Vt would have to keep 0.18 from the P row top at 2.335 (hvtp.4) and still be 0.38 tall (hvtp.1), so it would cross the VPWR edge. Beside an hd cell, whose hvtp ends at that edge, such a band leaves a neck of 0.2 where no row lies beyond the edge (hvtp.1).
+Every hd cell has hvtp from 1.25 to its VPWR edge, and our pfets are standard Vt, so t272's hvtp must keep 0.18 from our gates (hvtp.4) and still meet the hvtp of any hd cell along an edge. With no hvtp of our own, an hd cell beside one of ours and an hd cell above ours in the flipped row, starting where the first ends, would touch only at a corner, which the kit's decks report as hvtp.1 and hvtp.2. So t272 runs a band along the VPWR edge, from 2.515 (0.18 above the P row top at 2.335) to 2.91, 0.19 past the edge like the psdm and the nwell. Any hd cell in the row above overlaps it, as does the band of our cells there. Beside an hd cell with no row beyond the edge, though, the band and the neighbour's hvtp overlap only from 2.515 to 2.72, a neck of 0.2. Within 0.38 of each side the hvtp therefore comes down to 2.34, so the two meet along 0.38 of the side. The nearest gate is 0.615 from a side, 0.235 from these side pieces. tap_1 has no gate, and its hvtp runs from 2.34 to 2.91 across the cell.
+
+The nsdm of a logic cell ends 0.125 above the widest N strip (1.04 on t272), and the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 has its ntap nsdm from 1.395, so the two would meet corner to corner 0.355 apart. Within 0.19 of each side, where the strips have ended, our nsdm comes down to 1.015, as in every hd cell, which leaves nsd.2's 0.38.
 
 Poly contacts
 -------------
@@ -92,9 +94,9 @@ The t333 numbers are first choices. They pass the tool's own checks below and ar
 Checks at load
 --------------
 
-load_template refuses a template that fails any derived check (validate in src/rules.cpp). The table gives the margins of the two templates as they stand. The tool also requires rail implant bands of at least 0.38 (nsd.1) across the rail, an hvtp band that encloses the widest P strip by hvtp.3 (0.18) and stays off the widest N strip, one gate column a site, tracks symmetric about the row, pin tracks inside tracks 1 to count - 2, a contact row in the narrowest N and P strips, and a contact_step below the track pitch.
+load_template refuses a template that fails any derived check (validate in src/rules.cpp). The table gives the margins of the two templates as they stand. The tool also requires rail implant bands of at least 0.38 (nsd.1) across the rail, hvtp side pieces that are at least 0.38 wide (hvtp.1), stay above the P row and are at least 0.38 apart in a cell with one gate column (hvtp.2), an nsdm step no higher than the nsdm it steps down from and at least 0.38 above the rail band's bottom, one gate column a site, tracks symmetric about the row, pin tracks inside tracks 1 to count - 2, a contact row in the narrowest N and P strips, and a contact_step below the track pitch.
 
-Every length and number in a template and in the rules file must be positive, except hvtp_band, which is 0 for none, and a key that the tool does not know is refused. The tool names the file, line and key of each value it refuses, and a check that involves several keys is reported at one of them with the others named in the message (rows.p_width_max, with rows.n_width_max, for the room between the widest strips).
+Every length and number in a template and in the rules file must be positive, except hvtp_side and nsdm_side, which are 0 for none, and a key that the tool does not know is refused. The tool names the file, line and key of each value it refuses, and a check that involves several keys is reported at one of them with the others named in the message (rows.p_width_max, with rows.n_width_max, for the room between the widest strips).
 
 The counts and steps that set how long one cell can take have ranges of their own, so that no template can make a run go on without end. A cell's routing takes at most 6 cost schedules at each of widen_sites + 1 widths, each of up to route_passes passes: 6000 passes on both templates as they stand and 12000 at the bounds. Each pass reroutes every net with A* over a grid of two columns a site and tracks.count tracks, and every gate weighs one poly contact option for each contact_step of height between the strips.
 
@@ -135,6 +137,8 @@ The step moves the heights that negotiation starts from, so which schedule route
    "Room for a poly contact between the widest N and P strips (licon.14, licon.9 with psdm.5a, poly.4 for the turned pad)", "0 or more", "0 (1.19 to 1.19)", "0.135 (1.295 to 1.43)"
    "Nwell to widest N", "0.34 or more (difftap.9)", "0.39", "0.55"
    "Nwell over widest P", "0.18 or more (difftap.8)", "0.205", "0.18"
+   "hvtp band over the rail", "0.38 or more (hvtp.1)", "0.395", "none"
+   "hvtp side piece to the nearest gate", "0.18 or more (hvtp.4)", "0.235", "none"
    "Track pitch", "0.34 or more (li.1 + li.3)", "0.34", "0.37"
    "Track 1 li1 to the li1 rail", "0.17 or more (li.3)", "0.34", "0.385"
    "Track 1 via pad to the met1 rail", "0.14 or more (m1.2)", "0.155", "0.2"

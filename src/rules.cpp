@@ -111,18 +111,30 @@ void validate(const Template& t, const toml::table& root) {
     require(t.p_bottom_min() - t.nwell_bottom >= r.nwell_pdiff_enclosure, "well.nwell_bottom",
             "widest P strip is not enclosed by the nwell");
     require(2 * t.rail_implant >= r.implant_width, "well.rail_implant", "the rail implant band is narrower than nsdm.1");
-    // hvtp over the whole P row, as in the kit's hd cells, whose hvtp runs from 1.25 to the VPWR edge
-    if (t.hvtp_band > 0) {
-        Coord bottom = t.height - t.hvtp_band;
-        require(t.hvtp_band >= r.hvtp_width, "well.hvtp_band",
-                "the hvtp band is " + um(t.hvtp_band) + " tall, below hvtp.1's " + um(r.hvtp_width));
-        require(t.height - t.p_top >= r.hvtp_enclosure, "rows.p_top",
-                "the hvtp band, which ends at the VPWR edge, encloses the P row by " + um(t.height - t.p_top) +
-                    " above, short of hvtp.3's " + um(r.hvtp_enclosure));
-        require(t.p_bottom_min() - bottom >= r.hvtp_enclosure, "well.hvtp_band",
-                "the hvtp band encloses the widest P strip by " + um(t.p_bottom_min() - bottom) +
-                    " below, short of hvtp.3's " + um(r.hvtp_enclosure));
-        require(bottom >= t.n_top_max(), "well.hvtp_band", "the hvtp band reaches down into the widest N strip");
+    // hvtp along the VPWR edge, clear of our pfets, so it meets the hvtp of hd cells beside and across the rail
+    if (t.hvtp_side > 0) {
+        require(t.hvtp_side >= r.hvtp_width, "well.hvtp_side",
+                um(t.hvtp_side) + " is below hvtp.1's " + um(r.hvtp_width) +
+                    ", which a side piece needs along the side and across it");
+        require(t.gate_from_side() - t.hvtp_side >= r.hvtp_gate_space, "well.hvtp_side",
+                "the side pieces come " + um(t.gate_from_side() - t.hvtp_side) +
+                    " from the nearest gate, short of hvtp.4's " + um(r.hvtp_gate_space));
+        require(t.height - t.hvtp_side >= t.p_top, "well.hvtp_side", "the side pieces reach down into the P row");
+        Coord gap = (2 * t.edge_sites + 1) * t.gate_pitch - 2 * t.hvtp_side;
+        require(gap >= r.hvtp_space, "well.hvtp_side",
+                "the side pieces of a cell with one gate column are " + um(gap) + " apart, below hvtp.2's " +
+                    um(r.hvtp_space));
+        Coord band = t.hvtp_top() - t.hvtp_bottom();
+        require(band >= r.hvtp_width, "rows.p_top",
+                "the hvtp band from hvtp.4 above the P row to the top of the rail implant is " + um(band) +
+                    " tall, below hvtp.1's " + um(r.hvtp_width));
+    }
+    if (t.nsdm_side > 0) {
+        require(t.nsdm_side <= t.n_implant_top(), "well.nsdm_side",
+                um(t.nsdm_side) + " is above the nsdm top " + um(t.n_implant_top()) + " of the widest N strip");
+        require(t.nsdm_side + t.rail_implant >= r.implant_width, "well.nsdm_side",
+                "the nsdm at the sides is narrower than nsd.1");
+        require(t.nsdm_step() > 0, "well.nsdm_side", "the strip ends leave no room for a lower nsdm at the sides");
     }
 }
 
@@ -189,7 +201,8 @@ void read_rules(Template& t, const TableReader& top) {
         {"implant_space", &LayerRules::implant_space},
         {"implant_width", &LayerRules::implant_width},
         {"hvtp_width", &LayerRules::hvtp_width},
-        {"hvtp_enclosure", &LayerRules::hvtp_enclosure},
+        {"hvtp_space", &LayerRules::hvtp_space},
+        {"hvtp_gate_space", &LayerRules::hvtp_gate_space},
         {"special_nfet_below", &LayerRules::special_nfet_below},
     };
     for (const auto& [key, field] : lengths) r.*field = rules.length(key);
@@ -201,9 +214,7 @@ void read_rules(Template& t, const TableReader& top) {
     t.nfet_model = models.text("nfet");
     t.special_nfet_model = models.text("special_nfet");
     t.pfet_model = models.text("pfet");
-    std::string pfet_hvt = models.text("pfet_hvt");
     models.refuse_unread();
-    if (t.hvtp_band > 0) t.pfet_model = pfet_hvt;
 
     TableReader magic = top.sub("magic");
     for (const auto& [key, value] : magic.table()) {
@@ -211,10 +222,9 @@ void read_rules(Template& t, const TableReader& top) {
         if (!name) fail_at(top.file(), &value, "magic." + std::string(key.str()), "not a string");
         t.magic[std::string(key.str())] = *name;
     }
-    for (const char* role : {"ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos", "pmos_hvt", "poly", "polycont", "li",
-                             "mcon", "met1", "nwell", "pwell", "ptap", "ntap", "ptapc", "ntapc"})
+    for (const char* role : {"ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos", "poly", "polycont", "li", "mcon",
+                             "met1", "nwell", "pwell", "ptap", "ntap", "ptapc", "ntapc"})
         if (!magic.node(role)) fail_at(top.file(), &magic.table(), "magic." + std::string(role), "missing");
-    if (t.hvtp_band > 0) t.magic["pmos"] = t.magic["pmos_hvt"];
 }
 
 }  // namespace
@@ -253,7 +263,8 @@ Template load_template(const std::string& path) {
     t.nwell_top = well.length("nwell_top");
     t.nwell_extend = well.length("nwell_extend");
     t.rail_implant = well.length("rail_implant");
-    t.hvtp_band = well.length("hvtp_band", true);
+    t.hvtp_side = well.length("hvtp_side", true);
+    t.nsdm_side = well.length("nsdm_side", true);
 
     TableReader rails = top.sub("rails");
     t.rail_met1_width = rails.length("met1_width");

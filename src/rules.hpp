@@ -24,7 +24,7 @@ struct LayerRules {
     Coord met1_width, met1_space, met1_mcon_enclosure, met1_mcon_enclosure_one;
     Coord nwell_pdiff_enclosure, nwell_ndiff_space, nwell_tap_enclosure;
     Coord implant_enclosure, implant_space, implant_width;
-    Coord hvtp_width, hvtp_enclosure;  // hvtp.1, hvtp.3
+    Coord hvtp_width, hvtp_space, hvtp_gate_space;  // hvtp.1, hvtp.2, hvtp.4
     double li_area_min, met1_area_min;  // um2
     Coord special_nfet_below;           // nfets narrower than this use the special model
 };
@@ -43,11 +43,14 @@ struct Template {
     Coord n_bottom, n_width_max, p_top, p_width_max;
     Coord nwell_bottom, nwell_top, nwell_extend;
     Coord rail_implant;  // implant of the rail band, past the cell edge
-    Coord hvtp_band;     // hvtp from this far below the VPWR edge up to it, so the pfets are hvt; 0 for none
+    // hvtp from hvtp.4 above the P row to the top of the rail implant, and at each side a piece this wide
+    // from this far below the VPWR edge; 0 for none
+    Coord hvtp_side;
+    Coord nsdm_side;  // nsdm top next to the cell sides, where no diffusion is; 0 for none
     Coord rail_met1_width, rail_li_width, rail_mcon_pitch;
 
     LayerRules rules;
-    std::map<std::string, std::string> magic;  // our role -> Magic layer name, "pmos" hvt under an hvtp band
+    std::map<std::string, std::string> magic;  // our role -> Magic layer name
     std::string nfet_model, special_nfet_model, pfet_model;
 
     Coord track_y(int track) const { return track_offset + track * track_pitch; }
@@ -56,6 +59,11 @@ struct Template {
     Coord half_pitch() const { return gate_pitch / 2; }
     Coord n_top_max() const { return n_bottom + n_width_max; }
     Coord p_bottom_min() const { return p_top - p_width_max; }
+    Coord hvtp_bottom() const { return p_top + rules.hvtp_gate_space; }
+    Coord hvtp_top() const { return height + rail_implant; }
+    // the nearest gate edge to a cell side, and the nsdm step that keeps nsd.5a at the strip ends
+    Coord gate_from_side() const { return edge_sites * gate_pitch + gate_pitch / 2 - rules.poly_width / 2; }
+    Coord nsdm_step() const { return edge_sites * gate_pitch - strip_end() - rules.implant_enclosure; }
     Coord poly_pad_width() const { return rules.licon + 2 * rules.poly_licon_enclosure; }
     Coord poly_pad_height() const { return rules.licon + 2 * rules.poly_licon_enclosure_one; }
     // lowest and highest licon centre of a poly contact between the widest strips

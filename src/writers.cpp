@@ -53,10 +53,23 @@ std::string write_mag(const CellLayout& layout, const Template& tmpl, const Plac
         hints["NSDM"] = {Rect{0, -rail, W, rail}, Rect{0, ntap_bottom, W, H - rail}};
         hints["PSDM"] = {Rect{0, rail, W, ptap_top}, Rect{0, H - rail, W, H + rail}};
     } else {
-        hints["NSDM"] = {Rect{0, -rail, W, tmpl.n_implant_top()}};
+        // nsdm steps down at the sides, as in hd, to keep nsd.2 from the nsdm of the kit's tap
+        Coord step = tmpl.nsdm_side > 0 ? tmpl.nsdm_step() : 0;
+        if (step > 0 && tmpl.nsdm_side < tmpl.n_implant_top())
+            hints["NSDM"] = {Rect{0, -rail, W, tmpl.nsdm_side},
+                             Rect{step, tmpl.nsdm_side, W - step, tmpl.n_implant_top()}};
+        else
+            hints["NSDM"] = {Rect{0, -rail, W, tmpl.n_implant_top()}};
         hints["PSDM"] = {Rect{0, tmpl.p_implant_bottom(), W, H + rail}};
     }
-    if (tmpl.hvtp_band > 0) hints["HVTP"] = {Rect{0, H - tmpl.hvtp_band, W, H}};
+    // hvtp over the rail, and down the sides to hvtp.1 below it, where an hd neighbour's hvtp ends
+    if (Coord side = tmpl.hvtp_side; side > 0) {
+        Coord low = H - side, band = tmpl.hvtp_bottom(), top = tmpl.hvtp_top();
+        if (W - 2 * side < tmpl.rules.hvtp_space)
+            hints["HVTP"] = {Rect{0, low, W, top}};  // too narrow for a gate column
+        else
+            hints["HVTP"] = {Rect{0, band, W, top}, Rect{0, low, side, band}, Rect{W - side, low, W, band}};
+    }
     out << "<< properties >>\n";
     out << "string FIXED_BBOX 0 0 " << W << " " << H << "\n";
     out << "string LEFclass CORE\n";

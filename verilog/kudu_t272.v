@@ -36,9 +36,9 @@ module kudu_t272__tgdff_1 (
     not (QN, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.321, 0.329);
-        (posedge CLK => (QN -: D)) = (0.437, 0.439);
-        $setuphold(posedge CLK, D, 0.620, 0.302, notifier);
+        (posedge CLK => (Q +: D)) = (0.264, 0.276);
+        (posedge CLK => (QN -: D)) = (0.360, 0.368);
+        $setuphold(posedge CLK, D, 0.515, 0.240, notifier);
     endspecify
 endmodule
 
@@ -66,7 +66,7 @@ module kudu_t272__inv_1 (
     not (Y, A);
 
     specify
-        (A => Y) = (0.059, 0.034);
+        (A => Y) = (0.046, 0.034);
     endspecify
 endmodule
 

@@ -39,9 +39,15 @@ message = "t272.toml:10: widen_sites: -1 is below 0"
 
 [[case]]
 file = "t272.toml"
-key = "hvtp_band"
+key = "hvtp_side"
 value = "-0.005"
-message = "t272.toml:32: well.hvtp_band: -0.005 is negative"
+message = "t272.toml:32: well.hvtp_side: -0.005 is negative"
+
+[[case]]
+file = "t272.toml"
+key = "nsdm_side"
+value = "-0.005"
+message = "t272.toml:33: well.nsdm_side: -0.005 is negative"
 
 # one 5 nm step past the P row limit that licon.9 with psdm.5a sets, and the limit before that rule
 [[case]]
@@ -131,50 +137,63 @@ key = "pin_first"
 value = "0"
 message = "t272.toml:18: tracks.pin_first: pin tracks start at track 1 or above"
 
-# one 5 nm step past hvtp.3 below the widest P strip, into the widest N strip, and below hvtp.1
+# one 5 nm step past each limit of the hvtp pieces: hvtp.1 across a side piece, hvtp.4 to the nearest gate, the
+# P row, hvtp.2 between the pieces of a three-site cell, and hvtp.1 across the band over the rail
 [[case]]
 file = "t272.toml"
-key = "hvtp_band"
-value = "1.385"
-message = "t272.toml:32: well.hvtp_band: the hvtp band encloses the widest P strip by 0.175 below, short of hvtp.3's 0.18"
-
-[[case]]
-file = "t272.toml"
-key = "hvtp_band"
-value = "1.81"
-message = "t272.toml:32: well.hvtp_band: the hvtp band reaches down into the widest N strip"
+key = "hvtp_side"
+value = "0.375"
+message = "t272.toml:32: well.hvtp_side: 0.375 is below hvtp.1's 0.38"
 
 [[case]]
 file = "sky130_rules.toml"
-key = "hvtp_width"
-value = "1.475"
-message = "t272.toml:32: well.hvtp_band: the hvtp band is 1.47 tall, below hvtp.1's 1.475"
+key = "hvtp_gate_space"
+value = "0.24"
+message = "t272.toml:32: well.hvtp_side: the side pieces come 0.235 from the nearest gate, short of hvtp.4's 0.24"
 
-# the P row clears the VPWR edge by 0.385, so the rule is raised one step past that
 [[case]]
-file = "sky130_rules.toml"
-key = "hvtp_enclosure"
+file = "t272.toml"
+key = "hvtp_side"
 value = "0.39"
-message = "t272.toml:24: rows.p_top: the hvtp band, which ends at the VPWR edge, encloses the P row by 0.385 above, short of hvtp.3's 0.39"
-
-# the hvt pfet's model and Magic type, which only a template with an hvtp band reads, given as numbers
-[[case]]
-file = "sky130_rules.toml"
-key = "pfet_hvt"
-value = "3"
-message = "sky130_rules.toml:52: models.pfet_hvt: not a string (included by"
+message = "t272.toml:32: well.hvtp_side: the side pieces reach down into the P row"
 
 [[case]]
 file = "sky130_rules.toml"
-key = "pmos_hvt"
-value = "3"
-message = "magic.pmos_hvt: not a string"
+key = "hvtp_space"
+value = "0.625"
+message = "t272.toml:32: well.hvtp_side: the side pieces of a cell with one gate column are 0.62 apart, below hvtp.2's 0.625"
+
+[[case]]
+file = "sky130_rules.toml"
+key = "hvtp_gate_space"
+value = "0.2"
+message = "t272.toml:24: rows.p_top: the hvtp band from hvtp.4 above the P row to the top of the rail implant is 0.375 tall, below hvtp.1's 0.38"
+
+# one 5 nm step past each limit of the nsdm step: above the nsdm it steps down from, under nsd.1, and no room
+# between the strip end and nsd.5a
+[[case]]
+file = "t272.toml"
+key = "nsdm_side"
+value = "1.045"
+message = "t272.toml:33: well.nsdm_side: 1.045 is above the nsdm top 1.04 of the widest N strip"
+
+[[case]]
+file = "t272.toml"
+key = "nsdm_side"
+value = "0.185"
+message = "t272.toml:33: well.nsdm_side: the nsdm at the sides is narrower than nsd.1"
+
+[[case]]
+file = "sky130_rules.toml"
+key = "implant_enclosure"
+value = "0.315"
+message = "t272.toml:33: well.nsdm_side: the strip ends leave no room for a lower nsdm at the sides"
 
 [[case]]
 file = "t272.toml"
 key = "mcon_pitch"
 value = "0.355"
-message = "t272.toml:37: rails.mcon_pitch: 0.355 is below the mcon pitch 0.36 (ct.1, ct.2)"
+message = "t272.toml:38: rails.mcon_pitch: 0.355 is below the mcon pitch 0.36 (ct.1, ct.2)"
 
 [[case]]
 file = "t272.toml"

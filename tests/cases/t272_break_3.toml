@@ -29,7 +29,8 @@ nwell_bottom = 1.305
 nwell_top = 2.91
 nwell_extend = 0.19
 rail_implant = 0.19
-hvtp_band = 1.47                  # hvtp from 1.25 as in hd, so the pfets are hvt; 0 for none
+hvtp_side = 0.38                  # hvtp over the rail, down to 0.38 below it at the sides; 0 for none
+nsdm_side = 1.015                 # nsdm top at the sides, as in hd; 0 for none
 
 [rails]
 met1_width = 0.48

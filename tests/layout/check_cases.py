@@ -95,9 +95,6 @@ KNOWN_MISSES = {
     # CPU minutes to fail, so they stay out of CASES and are run by naming them (fresh_dfrtp:t333).
     **{(flop, template): UNROUTED + r", with 4 site\(s\) added"
        for flop in ("fresh_dfrtp", "fresh_dfstp", "fresh_sdff") for template in ("t272", "t333")},
-    # Our nsdm runs to 1.04 across the cell, and the kit tap's starts at 1.395, so the two meet corner to corner
-    # 0.355 apart against nsd.2's 0.38.
-    **{(cell, "t272"): r"klayout nsdm\.1 x3; klayout-periphery n/psdm\.1 x3" for cell in ("inv_1", "tgdff_1")},
     # The dual-rail GDI D flop. Its MUX pfets stand apart and CLK reaches six gate columns, and the 2.72 um row
     # leaves too few tracks, in this order and in four others tried at minimum widths. It takes more than 10 CPU
     # minutes to fail, so it stays out of CASES and is run by naming it (gdi_dff:t272).
@@ -191,6 +188,21 @@ def classify(outcome, error, expected):
     if outcome in ("tool error", "findings") and pattern.fullmatch(error):
         return "MISS", f"expected {expected}\n  got {error}"
     return "FAIL", f"expected {expected}\n  got {outcome}: {error}"
+
+
+# Verdict lines and their count
+class Tally:
+    def __init__(self):
+        self.counts = Counter()
+
+    def add(self, verdict, label, detail):
+        self.counts[verdict] += 1
+        separator = " " if verdict == "PASS" else ": "
+        print(f"{verdict} {label}" + (separator + detail if detail else ""), flush=True)
+
+    def finish(self):
+        print(f"{self.counts['PASS']} passed, {self.counts['FAIL']} failed, {self.counts['MISS']} known misses")
+        return 1 if self.counts["FAIL"] else 0
 
 
 # The periphery deck with its FEOL group on and one thread
@@ -319,6 +331,8 @@ class Checker:
         layout.dbu = 0.001
         layout.read(str(cell[1]))
         layout.read(str(tap[1]))
+        if layout.cell(tap[0]) is None or layout.cell(cell[0]) is None:
+            raise CaseError(f"{tap[1]} or {cell[1]} lacks its cell")
         top = layout.create_cell(case)
         tap_cell = layout.cell(tap[0]).cell_index()
         case_cell = layout.cell(cell[0]).cell_index()
@@ -333,11 +347,10 @@ class Checker:
         places.append((tap_cell, kdb.Trans(kdb.Trans.M90, x + tap_box.right, 0)))
         for index, trans in places:
             top.insert(kdb.CellInstArray(index, trans))
-        if layout.cell(tap[0]) is None or layout.cell(cell[0]) is None:
-            raise CaseError(f"{tap[1]} or {cell[1]} lacks its cell")
         # the kit's GDS brings every cell of the library
         used = {top.cell_index(), *top.called_cells()}
-        layout.delete_cells([index for index in range(layout.cells()) if index not in used])
+        for index in [index for index in range(layout.cells()) if index not in used]:
+            layout.delete_cell(index)
 
         options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
@@ -485,13 +498,12 @@ class Checker:
 
         self.compare_netlists(sym, template, name, netlist, folder)
 
-    # The .sym as a netlist, with the model that the kit extracts for each width and, under hvtp, the hvt pfet
+    # The .sym as a netlist, with the model that the kit extracts for each width
     def reference_netlist(self, sym, template, name, path):
         cell = tomllib.loads(Path(sym).read_text())
         rules = tomllib.loads(Path("templates/sky130_rules.toml").read_text())
         models = rules["models"]
         special_below = rules["rules"]["special_nfet_below"]
-        hvt = tomllib.loads(Path(f"templates/{template}.toml").read_text())["well"]["hvtp_band"] > 0
         pins = [pin["name"] for pin in cell.get("pin", [])]
         lines = [f"* {name} as {sym} gives it", f".subckt {name} {' '.join(pins)} VGND VNB VPB VPWR"]
         for device in cell.get("device", []):
@@ -499,7 +511,7 @@ class Checker:
                 model = models["special_nfet"] if device["w"] < special_below else models["nfet"]
                 bulk = "VNB"
             else:
-                model = models["pfet_hvt" if hvt else "pfet"]
+                model = models["pfet"]
                 bulk = "VPB"
             for finger in range(device.get("fingers", 1)):
                 lines.append(f"X{device['name']}_{finger} {device['d']} {device['g']} {device['s']} {bulk} "
@@ -646,7 +658,7 @@ def main():
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
     tool, out = arguments.tool.resolve(), arguments.out.resolve()
-    passed = failed = missed = 0
+    tally = Tally()
     with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = [pool.submit(check_one, tool, out, case, template) for case, template in cases]
         for (case, template), future in zip(cases, futures):
@@ -658,17 +670,9 @@ def main():
             for note in notes:
                 print(note)
             verdict, detail = classify(outcome, error, miss)
-            if verdict == "MISS":
-                missed += 1
-            elif verdict == "FAIL":
-                failed += 1
-            else:
-                passed += 1
-            separator = " " if verdict == "PASS" else ": "
-            print(f"{verdict} {case} {template}" + (separator + detail if detail else ""), flush=True)
+            tally.add(verdict, f"{case} {template}", detail)
 
-    print(f"{passed} passed, {failed} failed, {missed} known misses")
-    return 1 if failed else 0
+    return tally.finish()
 
 
 if __name__ == "__main__":

@@ -5,10 +5,11 @@ import argparse
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 from pathlib import Path
+
+from check_cases import Tally, miss_pattern, signal_name
 
 TEMPLATES = ("t272", "t333")
 
@@ -17,13 +18,7 @@ RUN_LIMIT = 300
 
 # Cells whose two templates are known to differ, each with the pattern that its failure reason must match
 # in full. They still run, so a fix shows up as a pass, and any other failure of these cells is a FAIL.
-PFET_CLASSES = (r"device classes sky130_fd_pr__pfet_01v8_hvt \(\d+\) in t272 "
-                r"against sky130_fd_pr__pfet_01v8 \(\d+\) in t333")
-KNOWN_MISSES = {
-    # t272's pfets are hvt under its hvtp band, and t333's are pfet_01v8, as the plan asks of both.
-    "tgdff_1": PFET_CLASSES,
-    "inv_1": PFET_CLASSES,
-}
+KNOWN_MISSES = {}
 
 VERDICT = re.compile(r"^Final result:\s*(.*\S)", re.M)
 MATCH = "Circuits match uniquely."
@@ -43,13 +38,6 @@ class Mismatch(CheckError):
 
 def setup_file():
     return Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-
-
-def signal_name(number):
-    try:
-        return signal.Signals(number).name
-    except ValueError:
-        return f"signal {number}"
 
 
 # One netlist's subcircuit as element lines, with continuations joined and capacitors dropped
@@ -234,15 +222,6 @@ def check_cell(cell, extracted, out):
     raise CheckError(f"netgen ended with no verdict of match or mismatch: {verdict}")
 
 
-def miss_pattern(expected):
-    if not isinstance(expected, str) or not expected.strip():
-        raise ValueError(f"KNOWN_MISSES entry {expected!r} is not a pattern")
-    try:
-        return re.compile(expected)
-    except re.error as error:
-        raise ValueError(f"KNOWN_MISSES entry {expected!r} does not compile: {error}")
-
-
 # Verdict and the rest of its line for one cell, where expected is None unless the cell is a known miss
 def classify(outcome, reason, expected):
     if expected is None:
@@ -279,21 +258,12 @@ def main(arguments=None):
     arguments = parser.parse_args(arguments)
 
     extracted, out = arguments.extracted.resolve(), arguments.out.resolve()
-    passed = failed = missed = 0
+    tally = Tally()
     for cell in arguments.cells:
         outcome, reason = check_one(cell, extracted, out)
         verdict, detail = classify(outcome, reason, KNOWN_MISSES.get(cell))
-        if verdict == "MISS":
-            missed += 1
-        elif verdict == "FAIL":
-            failed += 1
-        else:
-            passed += 1
-        separator = " " if verdict == "PASS" else ": "
-        print(f"{verdict} {cell}" + (separator + detail if detail else ""), flush=True)
-
-    print(f"{passed} passed, {failed} failed, {missed} known misses")
-    return 1 if failed else 0
+        tally.add(verdict, cell, detail)
+    return tally.finish()
 
 
 if __name__ == "__main__":

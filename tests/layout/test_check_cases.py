@@ -121,6 +121,17 @@ def test_kit_cell_width_from_its_lef(tmp_path):
         checker.kit_cell("nokit__tap")
 
 
+def test_row_without_its_tap_fails(tmp_path):
+    layout = check_cases.kdb.Layout()
+    layout.create_cell("kudu_t272__inv_1")
+    gds = tmp_path / "cell.gds"
+    layout.write(str(gds))
+    box = check_cases.kdb.Box(0, 0, 1380, 2720)
+    checker = check_cases.Checker(tmp_path / "tool", tmp_path / "out")
+    with pytest.raises(check_cases.CaseError, match="lacks its cell"):
+        checker.build_row("inv_1", "t272", ("kudu_t272__inv_1", gds, box), ("nokit__tap", gds, box))
+
+
 def test_ordinary_cases():
     assert classify("pass", "", None) == ("PASS", "")
     assert classify("error", "klayout m1.2 x2", None) == ("FAIL", "klayout m1.2 x2")

@@ -22,6 +22,10 @@ Cw1 Y VPWR {cap}
 Cw2 n1 VNB {cap}
 .ends {name}
 """
+# A known miss as it would be listed for an hvt pfet on one template
+PFET_CLASSES = (r"device classes sky130_fd_pr__pfet_01v8_hvt \(\d+\) in t272 "
+                r"against sky130_fd_pr__pfet_01v8 \(\d+\) in t333")
+
 TAP = """* {name}, extracted by Magic
 .subckt {name} VGND VPWR
 Cw0 VGND VPWR {cap}
@@ -89,7 +93,7 @@ def test_other_model_fails_with_its_classes(tmp_path):
     assert outcome == "mismatch"
     assert reason == ("device classes sky130_fd_pr__pfet_01v8_hvt (2) in t272 "
                       "against sky130_fd_pr__pfet_01v8 (2) in t333")
-    assert re.fullmatch(cross_template.PFET_CLASSES, reason)
+    assert re.fullmatch(PFET_CLASSES, reason)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -148,7 +152,7 @@ def test_cells_without_devices(tmp_path, second, expected):
 # Known misses
 @pytest.fixture
 def nand2_miss(monkeypatch):
-    monkeypatch.setattr(cross_template, "KNOWN_MISSES", {"nand2": cross_template.PFET_CLASSES})
+    monkeypatch.setattr(cross_template, "KNOWN_MISSES", {"nand2": PFET_CLASSES})
 
 
 def test_known_miss_with_its_reason(tmp_path, capsys, nand2_miss):
@@ -163,7 +167,7 @@ def test_known_miss_with_another_reason(tmp_path, capsys, nand2_miss):
     status, line = main(tmp_path, capsys)
     assert status == 1
     assert line.startswith("FAIL nand2: Net: ")
-    assert line.endswith(f"(a known miss, expected {cross_template.PFET_CLASSES})")
+    assert line.endswith(f"(a known miss, expected {PFET_CLASSES})")
 
 
 def test_known_miss_that_passes(tmp_path, capsys, nand2_miss):

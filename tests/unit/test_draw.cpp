@@ -347,20 +347,27 @@ TEST_CASE("the library's cells route at their written width on both templates") 
         }
 }
 
-// t272's hvtp runs from 1.25 to the VPWR edge over every pfet, as in hd; t333 has none. Magic units are 5 nm.
-TEST_CASE("the hvtp band covers the P row of t272 from 1.25 to the VPWR edge") {
+// On t272, hvtp runs from 2.515 (hvtp.4 above the P row at 2.335) to 2.91, and from 2.34 at the sides, and
+// nsdm steps from 1.04 down to 1.015 within 0.19 of each side. t333 has neither. Magic units are 5 nm.
+TEST_CASE("t272's hvtp keeps clear of the pfets and its nsdm steps down at the sides") {
     for (const char* name : {"t272", "t333"}) {
         Template tmpl = load(name);
-        Built built;
-        REQUIRE_NOTHROW(build(tmpl, load_cell(path("cells/inv_1.sym")), built));
-        std::string mag = write_mag(built.layout, tmpl, built.placement);
+        Built inv, tap;
+        REQUIRE_NOTHROW(build(tmpl, load_cell(path("cells/inv_1.sym")), inv));
+        REQUIRE_NOTHROW(build(tmpl, load_cell(path("cells/tap_1.sym")), tap));
+        std::string mag = write_mag(inv.layout, tmpl, inv.placement);
+        std::string tap_mag = write_mag(tap.layout, tmpl, tap.placement);
         INFO(name);
+        CHECK_THAT(mag, ContainsSubstring("\n<< scpmos >>\n"));
+        CHECK_THAT(mag, !ContainsSubstring("scpmoshvt"));
         if (std::string(name) == "t272") {
-            CHECK_THAT(mag, ContainsSubstring("\nstring MASKHINTS_HVTP 0 250 276 544\n"));
-            CHECK_THAT(mag, ContainsSubstring("\n<< scpmoshvt >>\n"));
+            CHECK_THAT(mag, ContainsSubstring("\nstring MASKHINTS_HVTP 0 503 276 582 0 468 76 503 200 468 276 503\n"));
+            CHECK_THAT(mag, ContainsSubstring("\nstring MASKHINTS_NSDM 0 -38 276 203 38 203 238 208\n"));
+            CHECK_THAT(tap_mag, ContainsSubstring("\nstring MASKHINTS_HVTP 0 468 184 582\n"));
         } else {
             CHECK_THAT(mag, !ContainsSubstring("HVTP"));
-            CHECK_THAT(mag, ContainsSubstring("\n<< scpmos >>\n"));
+            CHECK_THAT(mag, ContainsSubstring("\nstring MASKHINTS_NSDM 0 -38 288 229\n"));
+            CHECK_THAT(tap_mag, !ContainsSubstring("HVTP"));
         }
     }
 }

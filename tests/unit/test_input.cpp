@@ -101,17 +101,17 @@ TEST_CASE("an nfet under 0.42 um is written as the special nfet") {
     Cell cell = load_cell(path("tests/cases/inv_036.sym"));
     std::string spice = write_schematic(tmpl, cell);
     CHECK_THAT(spice, ContainsSubstring("XMN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15"));
-    CHECK_THAT(spice, ContainsSubstring("XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15"));
+    CHECK_THAT(spice, ContainsSubstring("XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"));
     CHECK_THAT(spice, ContainsSubstring(".subckt kudu_t272__inv_036 A Y VGND VNB VPB VPWR"));
 }
 
-TEST_CASE("pfets are hvt under t272's hvtp band and standard on t333, which has none") {
+TEST_CASE("pfets are pfet_01v8 on both templates, with or without hvtp") {
     Template t333 = load_template(path("templates/t333.toml"));
     Cell cell = load_cell(path("tests/cases/inv_036.sym"));
     CHECK_THAT(write_schematic(t333, cell), ContainsSubstring("XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"));
-    CHECK(t272().layer("pmos") == "scpmoshvt");
+    CHECK(t272().layer("pmos") == "scpmos");
     CHECK(t333.layer("pmos") == "scpmos");
-    CHECK(load_template(edited_template("t272.toml", "hvtp_band", "0").string()).pfet_model == "sky130_fd_pr__pfet_01v8");
+    CHECK(load_template(edited_template("t272.toml", "hvtp_side", "0").string()).pfet_model == "sky130_fd_pr__pfet_01v8");
 }
 
 TEST_CASE("a template is refused when its break is one site too short or too long") {
@@ -219,18 +219,21 @@ TEST_CASE("rule and template values out of range are refused with file, line and
     }
 }
 
-// widen_sites (4) stands at its bound in t272 itself
+// widen_sites (4) and hvtp_side (0.38) stand at their bounds in t272 itself
 TEST_CASE("template values at each bound load") {
     const std::tuple<const char*, const char*, const char*> cases[] = {
         {"t272.toml", "route_passes", "400"},   {"t272.toml", "edge_sites", "4"},
         {"t272.toml", "contact_step", "0.025"}, {"t272.toml", "contact_step", "0.335"},
         {"t272.toml", "pin_count", "4"},        {"t272.toml", "pin_first", "1"},   {"t272.toml", "mcon_pitch", "0.36"},
-        {"t272.toml", "hvtp_band", "1.39"},     {"t272.toml", "hvtp_band", "1.805"},
+        {"t272.toml", "hvtp_side", "0.385"},    {"sky130_rules.toml", "hvtp_gate_space", "0.195"},
+        {"sky130_rules.toml", "hvtp_space", "0.62"}, {"t272.toml", "nsdm_side", "1.04"},
+        {"t272.toml", "nsdm_side", "0.19"},     {"sky130_rules.toml", "implant_enclosure", "0.31"},
         {"t333.toml", "pin_count", "5"},
     };
     for (const auto& [file, key, value] : cases) {
         INFO(file << " " << key << " = " << value);
-        CHECK_NOTHROW(load_template(edited_template(file, key, value, file).string()));
+        std::string loaded = std::string(file) == "sky130_rules.toml" ? "t272.toml" : file;
+        CHECK_NOTHROW(load_template(edited_template(file, key, value, loaded).string()));
     }
 }
 
@@ -269,7 +272,7 @@ TEST_CASE("trace and debug switches follow their values, and the maps of a faile
     CHECK(!std::filesystem::exists(scratch("kudu-switch-test")));
 }
 
-TEST_CASE("every rule of the shared table is refused at zero, and hvtp_band is allowed zero but not below") {
+TEST_CASE("every rule of the shared table is refused at zero, and hvtp_side and nsdm_side are allowed zero") {
     std::string rules = read_text(path("templates/sky130_rules.toml"));
     std::regex key_line("^([a-z0-9_]+) *= *[0-9.]+", std::regex::multiline);
     int count = 0;
@@ -282,8 +285,9 @@ TEST_CASE("every rule of the shared table is refused at zero, and hvtp_band is a
         CHECK_THAT(text, ContainsSubstring("rules." + key + ": 0 is not positive"));
         ++count;
     }
-    CHECK(count == 42);
-    CHECK_NOTHROW(load_template(edited_template("t272.toml", "hvtp_band", "0").string()));
+    CHECK(count == 43);
+    CHECK_NOTHROW(load_template(edited_template("t272.toml", "hvtp_side", "0").string()));
+    CHECK_NOTHROW(load_template(edited_template("t272.toml", "nsdm_side", "0").string()));
 }
 
 TEST_CASE("the shared rule table is given once") {

@@ -33,7 +33,7 @@ so it needs root), and nothing else:
 Then:
 
     make -j$(nproc)   # the tool, every cell on both templates, GDS, LEF, Liberty and Verilog
-    make check        # unit tests, layout cases, characterisation tests, and both sign-off runs
+    make check        # unit tests, layout cases, characterisation tests, cross-template match, both sign-off runs
 
 Without -j, make runs one job at a time. With it, make builds the cells and runs one characterisation job a
 cell, template and corner side by side. On commit 693a7ac, from a clean clone on this machine (Intel Xeon at
