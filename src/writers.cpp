@@ -54,8 +54,7 @@ std::string write_mag(const CellLayout& layout, const Template& tmpl, const Plac
         hints["PSDM"] = {Rect{0, rail, W, ptap_top}, Rect{0, H - rail, W, H + rail}};
     } else {
         // nsdm steps down at the sides, as in hd, to keep nsd.2 from the nsdm of the kit's tap
-        Coord step = tmpl.nsdm_side > 0 ? tmpl.nsdm_step() : 0;
-        if (step > 0 && tmpl.nsdm_side < tmpl.n_implant_top())
+        if (Coord step = tmpl.nsdm_step(); tmpl.nsdm_side > 0 && tmpl.nsdm_side < tmpl.n_implant_top())
             hints["NSDM"] = {Rect{0, -rail, W, tmpl.nsdm_side},
                              Rect{step, tmpl.nsdm_side, W - step, tmpl.n_implant_top()}};
         else
